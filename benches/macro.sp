@@ -1,0 +1,77 @@
+WHISP macro: the whole macro and its sequencer at typical (schematic)
+* The whole job at typical: the 16 x 16 macro (whisp_macro, every block as transistors) driven by the sequencer's RTL
+* in d_cosim through the kit's stdcell buffers (benches/whisp_seq.inc). Reset, then one untilted evaluation (sixteen
+* row ramps, each row read out in four words), then the sequencer's test (a 4-word pattern written and read back).
+* The deck samples every cell's Q and QB when its row's wordline falls (the fall of WLEN in that row's slot) and prints
+* 'whisp_node ROW COL BIT SPREAD'; the sequencer prints its reads (WHISP_PASS) and the test's result. The post script,
+* scripts/macro_figures.tcl, counts wrong_bits: every bit read that differs from its cell, every row not read, and
+* every pattern bit read back wrong. energy_nj is the macro's supply and the reference, current times voltage
+* integrated over the evaluation, from its START to its DONE; the sequencer's buffers have a supply of their own.
+.include spice/whisp_macro.spice
+.include benches/whisp_seq.inc
+.include benches/timing.inc
+.param iref=2u
+.csparam cs_iref={iref}
+* The macro's supply (measured), the logic's supply (the sequencer's stdcell buffers), the reference.
+VDDM VDDM 0 {vdd}
+VDDL VDDL 0 {vdd}
+IIREF 0 IREF {iref}
+XCIREF IREF 0 cap_cmim w=11.5u l=11.5u
+* Clock: 20 ns, 100 ps edges, through 500 ohm of kit rppd (the clock net's source impedance).
+VCLK CLKS 0 pulse(0 {vdd} 5n 100p 100p 9.9n {tck})
+XRCLK CLKS CLK 0 rppd w=0.5u l=0.96u
+* Host: reset released at 50 ns; START at 105 ns (evaluate, OP=0) and at t_test (test, OP=2); tap code 4.
+.param t_test=33u
+VRST RST_N 0 pwl(0 0 50n 0 50.1n {vdd})
+VSTART START 0 pwl(0 0 105n 0 105.1n {vdd} 145n {vdd} 145.1n 0 {t_test} 0 {t_test+0.1n} {vdd} {t_test+40n} {vdd} {t_test+40.1n} 0)
+VOP0 OP0 0 0
+VOP1 OP1 0 pwl(0 0 {t_test-100n} 0 {t_test-99.9n} {vdd})
+VEC0 EC0 0 0
+VEC1 EC1 0 0
+VEC2 EC2 0 {vdd}
+XS VDDL 0 CLK RST_N START OP0 OP1 EC0 EC1 EC2 RDY DOUT0 DOUT1 DOUT2 DOUT3
++ RAMP ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3
++ BUSY DONE ERROR TEST_FAIL whisp_seq_io
+XM VDDM 0 IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE
++ DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 whisp_macro
+.control
+set num_threads=1
+option noinit
+save v(wlen) v(done) v(start) v(rdy) v(iref) i(vddm) v(xm.vdda)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    set nd = "xm.xarr.xr{$r}.xc{$c}"
+    save v({$nd}.q) v({$nd}.qb)
+  end
+end
+* One analysis only (d_cosim runs Icarus once). xtrtol: XSPICE lowers trtol to 1; 7 is ngspice's default.
+set xtrtol=7
+tran 1n 36u 0 2n
+let vsup = v(vddm)[0]
+let vhalf = vsup/2
+* Every cell's node pair at its row's wordline fall: WLEN's fall in that row's slot (WLEN is high only from bias to
+* the end of the hold, once a row in an evaluation).
+let n = 1
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran twl when v(wlen)=$&vhalf fall=$&n
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    set nd = "xm.xarr.xr{$r}.xc{$c}"
+    meas tran qv find v({$nd}.q) at=$&twl
+    meas tran qbv find v({$nd}.qb) at=$&twl
+    let bit = qv gt qbv
+    let spread = abs(qv - qbv)
+    echo "whisp_node $r $c $&bit $&spread"
+  end
+  let n = n + 1
+end
+* Energy of the evaluation: from its START to the sequencer's DONE.
+meas tran t_eval_start when v(start)=$&vhalf rise=1
+meas tran t_eval_done when v(done)=$&vhalf rise=1
+let pmacro = -i(vddm)*v(vddm) + v(iref)*cs_iref
+meas tran e_eval integ pmacro from=$&t_eval_start to=$&t_eval_done
+let energy_nj = e_eval*1e9
+let eval_us = (t_eval_done - t_eval_start)*1e6
+print energy_nj eval_us vsup
+echo "netlist: schematic, spice/whisp_macro.spice whisp_macro with rtl/whisp_seq.sv in d_cosim"
+.endc
+.end

@@ -1,0 +1,38 @@
+# The sequencer's RTL: what ngspice's d_cosim loads, and the Icarus development bench. Run from the project root:
+#   make -f mk/rtl.mk seq-cosim   builds build/whisp_seq_cosim.vvp (benches/whisp_seq.inc loads it through
+#                                 sim_args "$ROOT/build/whisp_seq_cosim.vvp")
+#   make -f mk/rtl.mk seq-tb      builds and runs tests/whisp_seq_tb.sv; its last line is 'N passed, M failed' and
+#                                 the target fails on any failed check
+# The lead's Makefile includes this file; its targets and variables all start with seq- / SEQ_.
+
+# Included before a Makefile's own first target, this file must not become its default goal: keep the goal as it was.
+SEQ_GOAL_BEFORE := $(.DEFAULT_GOAL)
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+SEQ_RTL    := rtl/whisp_seq.sv
+SEQ_COSIM  := build/whisp_seq_cosim.vvp
+SEQ_TB_VVP := build/whisp_seq_tb.vvp
+SEQ_FLAGS  := -g2012
+
+.PHONY: seq-cosim seq-tb seq-clean
+
+seq-cosim: $(SEQ_COSIM)
+
+$(SEQ_COSIM): $(SEQ_RTL) rtl/whisp_seq_cosim.sv mk/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) $(SEQ_FLAGS) -s whisp_seq_cosim -o $@ $(SEQ_RTL) rtl/whisp_seq_cosim.sv
+
+$(SEQ_TB_VVP): $(SEQ_RTL) tests/whisp_seq_tb.sv mk/rtl.mk
+	@mkdir -p $(@D)
+	$(IVERILOG) $(SEQ_FLAGS) -s whisp_seq_tb -o $@ $(SEQ_RTL) tests/whisp_seq_tb.sv
+
+# vvp exits non-zero on the bench's $fatal; -n makes a $stop end the run instead of waiting for input.
+seq-tb: $(SEQ_TB_VVP)
+	cd build && $(VVP) -n whisp_seq_tb.vvp
+
+seq-clean:
+	rm -f $(SEQ_COSIM) $(SEQ_TB_VVP)
+
+.DEFAULT_GOAL := $(SEQ_GOAL_BEFORE)

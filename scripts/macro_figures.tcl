@@ -1,0 +1,86 @@
+#!/usr/bin/env tclsh
+# The macro and function benches' figure wrong_bits, from one run's log: their post script.
+# Usage: tclsh scripts/macro_figures.tcl [LOG]   (default: $SIGNOFF_DIR/run.log)
+# Reads the deck's 'whisp_node ROW COL BIT SPREAD' lines (each cell's Q > QB at its row's wordline fall, and |Q - QB|
+# in volts) and the sequencer's lines: 'WHISP_PASS pass=P row=R bits=XXXX' (bit k = column k), 'WHISP_DONE op=O
+# error=E', and 'WHISP_TEST_PASS' or 'WHISP_TEST_FAIL n=N'. Prints:
+#   wrong_bits        bits read that differ from their cell, plus 16 for each row of the pass that was never read,
+#                     plus the pattern bits read back wrong (16 if the test never ended)
+#   rows_read         rows of the pass that the sequencer read
+#   node_spread_min_v the smallest |Q - QB| at wordline fall: how far from undecided the least decided cell was
+# Option -pass P picks the pass compared (default untilted); -rows LIST the rows that the bench ramps (default 0-15).
+source [file join [file dirname [info script]] whisp_log.tcl]
+
+proc macro_figures {path {pass untilted} {rows {}}} {
+    if {$rows eq ""} { for {set r 0} {$r < 16} {incr r} { lappend rows $r } }
+    set text [whisp::read_log $path]
+    array set node {}
+    set spread_min Inf
+    foreach row [whisp::tagged $text whisp_node 4] {
+        lassign $row r c b s
+        set key [expr {int($r)}],[expr {int($c)}]
+        if {$r < 0 || $r > 15 || $c < 0 || $c > 15} { error "whisp_node out of range: $row" }
+        set node($key) [whisp::bit $b "node $key"]
+        if {$s < $spread_min} { set spread_min $s }
+    }
+    foreach r $rows {
+        for {set c 0} {$c < 16} {incr c} {
+            if {![info exists node($r,$c)]} { error "no whisp_node line for row $r column $c" }
+        }
+    }
+    array set read {}
+    foreach line [split $text \n] {
+        if {![string match WHISP_PASS* [string trim $line]]} { continue }
+        if {![regexp {^\s*WHISP_PASS pass=(\w+) row=(\d+) bits=([0-9a-fA-FxXzZ]{4})\M} $line -> p r hex]} {
+            error "malformed line: '$line'"
+        }
+        if {$p ne $pass} { continue }
+        if {[info exists read($r)]} { error "row $r of pass $pass read twice" }
+        set read($r) $hex
+    }
+    set wrong 0
+    set nread 0
+    foreach r $rows {
+        if {![info exists read($r)]} { incr wrong 16; continue }
+        incr nread
+        set hex $read($r)
+        if {![string is xdigit -strict $hex]} { incr wrong 16; continue }
+        scan $hex %x v
+        for {set c 0} {$c < 16} {incr c} {
+            if {(($v >> $c) & 1) != $node($r,$c)} {
+                incr wrong
+                puts "whisp_wrong row $r column $c read [expr {($v >> $c) & 1}] cell $node($r,$c)"
+            }
+        }
+    }
+    if {[regexp -line {^\s*WHISP_TEST_FAIL n=(\d+)} $text -> n]} {
+        incr wrong $n
+    } elseif {![regexp -line {^\s*WHISP_TEST_PASS\s*$} $text]} {
+        puts "whisp_wrong the pattern test never ended"
+        incr wrong 16
+    }
+    foreach {all op err} [regexp -all -inline -line {^\s*WHISP_DONE op=(\w+) error=(\d)} $text] {
+        if {$err} { puts "whisp_wrong operation $op ended in error" }
+    }
+    whisp::put wrong_bits $wrong
+    whisp::put rows_read $nread
+    whisp::put node_spread_min_v $spread_min
+}
+
+if {[info script] eq $::argv0} {
+    set path [file join [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "."}] run.log]
+    set pass untilted
+    set rows {}
+    foreach {k v} $argv {
+        switch -- $k {
+            -pass { set pass $v }
+            -rows { set rows $v }
+            -log  { set path $v }
+            default { puts stderr "macro_figures: unknown option $k"; exit 1 }
+        }
+    }
+    if {[catch {macro_figures $path $pass $rows} msg]} {
+        puts stderr "macro_figures: $msg"
+        exit 1
+    }
+}

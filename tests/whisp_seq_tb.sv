@@ -1,0 +1,502 @@
+// Self-checking Icarus bench of the WHISP sequencer (rtl/whisp_seq.sv), a development test.
+//
+// A behavioural stand-in of the macro answers the sequencer: RDY a set number of cycles after RAMP rises (or never,
+// or stuck high), a row decided at RAMP rise from three 256-bit data sets (untilted, tilted toward 1, toward 0)
+// chosen by the TAP/POL seen while TILT_EN was high, DOUT 3 ns after RD rises and held until the next RD, and writes
+// while WE and WLEN are high. A cycle checker follows every operation and checks the phase order and the counts
+// (N_ERASE, N_BIAS, N_HOLD after the synchronised RDY, RDY_TIMEOUT, separate edges for WLEN and PRE_N, the read
+// pairs, the final erase and the idle state). The results are read through the host port and compared with what
+// the data sets give. Outputs are checked for x and z at every cycle after reset.
+// Last line: 'N passed, M failed'; exit status 1 on a failure (Icarus's $finish_and_return).
+//
+// Run: make -f mk/rtl.mk seq-tb   (from the project root)
+
+`timescale 1ns / 1ps
+
+module whisp_seq_tb;
+
+  localparam int N_ERASE = 8, N_BIAS = 6, N_HOLD = 10, RDY_TIMEOUT = 100;
+  localparam logic [1:0] OP_EVAL = 2'd0, OP_ENROL = 2'd1, OP_TEST = 2'd2;
+  localparam logic [2:0] ERR_NONE = 3'd0, ERR_RDY_TIMEOUT = 3'd1, ERR_RDY_STUCK = 3'd2, ERR_SELECTED = 3'd3,
+                         ERR_ONES = 3'd4, ERR_BAD_OP = 3'd5, ERR_BAD_TAP = 3'd6;
+  localparam int MAX_OP_CYCLES = 4000;
+
+  logic clk = 1'b0, rst_n = 1'b0;
+  always #10 clk = ~clk;   // 20 ns bench clock
+
+  // host
+  logic        start = 1'b0;
+  logic [1:0]  op = 2'd0;
+  logic [2:0]  tap_code = 3'd0;
+  logic        busy, done, error, test_fail;
+  logic [2:0]  error_code;
+  logic [4:0]  fail_bits;
+  logic [3:0]  rd_row = 4'd0;
+  logic [1:0]  rd_sel = 2'd0;
+  logic [15:0] rd_data;
+  logic        rd_valid;
+  // macro
+  logic        RAMP, ERASE, WLEN, PRE_N, TILT_EN, POL, RD, WE;
+  logic [3:0]  ROW, DIN;
+  logic [2:0]  TAP;
+  logic [1:0]  COL;
+  logic        RDY = 1'b0;
+  logic [3:0]  DOUT = 4'd0;
+
+  whisp_seq dut (
+      .clk, .rst_n, .start, .op, .tap_code, .busy, .done, .error, .error_code, .test_fail, .fail_bits,
+      .rd_row, .rd_sel, .rd_data, .rd_valid,
+      .RAMP, .ERASE, .ROW, .WLEN, .PRE_N, .TILT_EN, .TAP, .POL, .COL, .RD, .WE, .DIN, .RDY, .DOUT);
+
+  // ---------------------------------------------------------------------------------------------------------------
+  // Macro stand-in
+  logic [255:0] d_untilt, d_one, d_zero;  // cell row*16+col: its power-up value in each kind of pass
+  logic [255:0] mem;                       // the array's state
+  logic [255:0] stuck_en = '0, stuck_val = '0;
+  int           rdy_delay = 5;             // RDY rises this many sampled RAMP-high edges after RAMP rose
+  int           rdy_fail_row = -1;         // RDY never comes for a ramp of this row (-2: never, any ramp)
+  bit           rdy_stuck = 1'b0;
+  logic [2:0]   bias_tap = '0;
+  logic         bias_pol = 1'b0;
+  int           ramp_row = 0;
+  int           cyc = 0, rdy_seen_cyc = -1, ramp_count = 0;
+  logic         rdy_prev = 1'b0;
+  int           powerups = 0;
+
+  always @(negedge clk) if (TILT_EN) begin bias_tap = TAP; bias_pol = POL; end
+
+  always @(posedge RAMP) begin
+    #0.1;
+    ramp_row = (WLEN && !ERASE) ? int'(ROW) : -1;
+    if (WLEN && !ERASE) begin
+      powerups++;
+      if (bias_tap == 3'd0)  mem[ROW * 16 +: 16] = d_untilt[ROW * 16 +: 16];
+      else if (bias_pol)     mem[ROW * 16 +: 16] = d_one[ROW * 16 +: 16];
+      else                   mem[ROW * 16 +: 16] = d_zero[ROW * 16 +: 16];
+    end else begin
+      for (int k = 0; k < 8; k++) mem[32 * k +: 32] = $urandom;   // whole array up unaddressed: any state
+    end
+  end
+
+  always @(posedge RD) begin
+    #3;
+    for (int j = 0; j < 4; j++)
+      DOUT[j] = stuck_en[ROW * 16 + 4 * j + COL] ? stuck_val[ROW * 16 + 4 * j + COL] : mem[ROW * 16 + 4 * j + COL];
+  end
+
+  always @(negedge clk) if (WE && WLEN) for (int j = 0; j < 4; j++) mem[ROW * 16 + 4 * j + COL] = DIN[j];
+
+  always @(posedge clk) begin
+    bit never;
+    cyc = cyc + 1;
+    if (RDY && !rdy_prev) rdy_seen_cyc = cyc;       // first edge that samples RDY high
+    rdy_prev = RDY;
+    if (RAMP) ramp_count = ramp_count + 1; else ramp_count = 0;
+    never = (rdy_fail_row == -2) || (rdy_fail_row >= 0 && ramp_row == rdy_fail_row);
+    RDY <= #1 rdy_stuck || (!never && RAMP && ramp_count >= rdy_delay);
+  end
+
+  // ---------------------------------------------------------------------------------------------------------------
+  // Bookkeeping
+  int passed = 0, failed = 0, perr = 0, xz_errs = 0;
+  bit xz_watch = 1'b0;
+
+  task automatic chk(input bit cond, input string what);
+    if (cond) passed++;
+    else begin failed++; $display("FAIL t=%0t: %s", $time, what); end
+  endtask
+
+  task automatic pcheck(input bit cond, input string what);
+    if (!cond) begin
+      perr++;
+      if (perr <= 8)
+        $display("  phase error t=%0t cyc=%0d %s: RAMP=%b ERASE=%b ROW=%0d WLEN=%b PRE_N=%b TILT_EN=%b TAP=%0d POL=%b COL=%0d RD=%b WE=%b DIN=%h",
+                 $time, cyc, what, RAMP, ERASE, ROW, WLEN, PRE_N, TILT_EN, TAP, POL, COL, RD, WE, DIN);
+    end
+  endtask
+
+  // No output may be x or z from the first cycle of reset on. (All outputs on one wire: Icarus 13's $isunknown
+  // reports a false x for some wide concatenations of mixed widths written in its argument.)
+  wire [69:0] all_outputs = {busy, done, error, error_code, test_fail, fail_bits, rd_data, rd_valid, RAMP, ERASE,
+                             ROW, WLEN, PRE_N, TILT_EN, TAP, POL, COL, RD, WE, DIN};
+  always @(negedge clk)
+    if (xz_watch && $isunknown(all_outputs)) begin
+      xz_errs++;
+      if (xz_errs < 5) $display("  x/z on an output at t=%0t: %b", $time, all_outputs);
+    end
+
+  // ---------------------------------------------------------------------------------------------------------------
+  // Cycle checker. Each task starts at the falling edge in the middle of the first cycle of its phase.
+
+  function automatic logic [3:0] pattern(input int w);
+    case (w) 0: return 4'hA; 1: return 4'h5; 2: return 4'h3; default: return 4'hC; endcase
+  endfunction
+
+  int last_ramp_cycles;
+
+  // One row. ended = 1 if the ramp ended in error (RAMP fell without reads).
+  task automatic watch_row(input int r, input logic [2:0] tap, input logic pol, output bit ended);
+    int n;
+    ended = 1'b0;
+    n = 0;
+    while (ERASE) begin
+      pcheck(!RAMP && PRE_N && !TILT_EN && !RD && !WE && !WLEN, "erase");
+      n++; @(negedge clk);
+    end
+    pcheck(n == N_ERASE, $sformatf("erase lasted %0d cycles", n));
+    n = 0;
+    while (TILT_EN) begin
+      pcheck(!ERASE && !RAMP && WLEN && ROW == r && TAP == tap && POL == pol && PRE_N && !RD && !WE, "bias");
+      n++; @(negedge clk);
+    end
+    pcheck(n == N_BIAS, $sformatf("bias lasted %0d cycles", n));
+    pcheck(RAMP && !TILT_EN, "RAMP rises on the edge where TILT_EN falls");
+    n = 0;
+    while (RAMP && WLEN) begin
+      pcheck(!ERASE && !TILT_EN && ROW == r && PRE_N && !RD && !WE, "ramp");
+      n++; @(negedge clk);
+    end
+    last_ramp_cycles = n;
+    if (ERASE || !RAMP) begin ended = 1'b1; return; end
+    pcheck(cyc - rdy_seen_cyc == N_HOLD + 2, $sformatf("WLEN fell %0d edges after RDY was sampled", cyc - rdy_seen_cyc));
+    pcheck(RAMP && !WLEN && PRE_N && !RD && !WE && !ERASE && ROW == r, "wordline off on its own edge");
+    @(negedge clk);
+    for (int c = 0; c < 4; c++) begin
+      pcheck(RAMP && !WLEN && !PRE_N && !RD && !WE && !ERASE && ROW == r && COL == c, "read cycle a");
+      @(negedge clk);
+      pcheck(RAMP && !WLEN && PRE_N && RD && !WE && !ERASE && ROW == r && COL == c, "read cycle b");
+      @(negedge clk);
+    end
+    pcheck(ERASE && !RAMP, "RAMP falls with ERASE rising");
+  endtask
+
+  task automatic watch_final();
+    int n;
+    n = 0;
+    while (ERASE && n < 50) begin
+      pcheck(!RAMP && PRE_N && !TILT_EN && !RD && !WE && !WLEN, "final erase");
+      n++; @(negedge clk);
+    end
+    pcheck(n == N_ERASE, $sformatf("final erase lasted %0d cycles", n));
+    pcheck(!RAMP && !ERASE && PRE_N && !WLEN && !TILT_EN && !RD && !WE && ROW == 0 && TAP == 0 && !POL,
+           "idle: gated standby");
+    pcheck(done && !busy, "done and not busy when idle");
+  endtask
+
+  // A pass operation: npass passes with the given TAP/POL. timeout_row >= 0: RDY never comes for that row's ramp of
+  // the first pass.
+  task automatic watch_passes(input int npass, input logic [2:0] tap0, input logic pol0, input logic [2:0] tap1,
+                              input logic pol1, input int timeout_row);
+    bit ended;
+    for (int p = 0; p < npass; p++)
+      for (int r = 0; r < 16; r++) begin
+        watch_row(r, p ? tap1 : tap0, p ? pol1 : pol0, ended);
+        if (ended) begin
+          pcheck(p == 0 && r == timeout_row, $sformatf("a ramp of row %0d ended early", r));
+          pcheck(last_ramp_cycles == RDY_TIMEOUT, $sformatf("RAMP high %0d cycles before the timeout", last_ramp_cycles));
+          pcheck(error && error_code == ERR_RDY_TIMEOUT, "error raised with the timeout");
+          watch_final();
+          return;
+        end
+      end
+    pcheck(timeout_row < 0, "a timeout was expected");
+    watch_final();
+  endtask
+
+  task automatic watch_test(input bit expect_timeout);
+    int n;
+    n = 0;
+    while (RAMP && !WLEN && !ERASE) begin
+      pcheck(PRE_N && !WE && !RD && !TILT_EN, "test ramp");
+      n++; @(negedge clk);
+    end
+    if (ERASE) begin
+      pcheck(expect_timeout && n == RDY_TIMEOUT, $sformatf("test ramp ended after %0d cycles", n));
+      watch_final();
+      return;
+    end
+    pcheck(!expect_timeout, "a timeout was expected");
+    pcheck(n > 0, "test starts with RAMP and no erase");
+    pcheck(cyc - rdy_seen_cyc == N_HOLD + 2, $sformatf("writes began %0d edges after RDY was sampled", cyc - rdy_seen_cyc));
+    for (int w = 0; w < 4; w++) begin
+      for (int k = 0; k < 2; k++) begin
+        pcheck(RAMP && WLEN && WE && PRE_N && !RD && !ERASE && ROW == w && COL == w && DIN == pattern(w), "write");
+        @(negedge clk);
+      end
+      pcheck(RAMP && !WLEN && WE && PRE_N && !RD && ROW == w && COL == w && DIN == pattern(w), "write: wordline off");
+      @(negedge clk);
+      pcheck(RAMP && !WLEN && !WE && !PRE_N && !RD, "write: precharge");
+      @(negedge clk);
+    end
+    for (int w = 0; w < 4; w++) begin
+      pcheck(RAMP && !WLEN && !WE && !PRE_N && !RD && !ERASE && ROW == w && COL == w, "test read a");
+      @(negedge clk);
+      pcheck(RAMP && !WLEN && !WE && PRE_N && RD && !ERASE && ROW == w && COL == w, "test read b");
+      @(negedge clk);
+    end
+    pcheck(ERASE && !RAMP, "RAMP falls with ERASE rising after the test");
+    watch_final();
+  endtask
+
+  // ---------------------------------------------------------------------------------------------------------------
+  // Operations
+
+  // Start an operation; returns at the falling edge in its first cycle.
+  task automatic start_op(input logic [1:0] o, input logic [2:0] code);
+    @(negedge clk);
+    op = o; tap_code = code; start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+  endtask
+
+  task automatic wait_idle();
+    int n;
+    n = 0;
+    while (!(done && !busy) && n < MAX_OP_CYCLES) begin @(negedge clk); n++; end
+    chk(done && !busy, "operation ended");
+  endtask
+
+  // Read every row through the host port and compare.
+  task automatic check_port(input logic [1:0] sel, input bit valid, input logic [255:0] want, input string what);
+    int bad;
+    bad = 0;
+    for (int r = 0; r < 16; r++) begin
+      @(negedge clk);
+      rd_sel = sel; rd_row = r[3:0];
+      #1;
+      if (rd_valid !== valid) bad++;
+      else if (valid && rd_data !== want[r * 16 +: 16]) begin
+        bad++;
+        if (bad < 3) $display("  %s row %0d: got %h want %h", what, r, rd_data, want[r * 16 +: 16]);
+      end else if (!valid && rd_data !== 16'd0) bad++;
+    end
+    chk(bad == 0, $sformatf("%s read through the port (%0d rows wrong)", what, bad));
+  endtask
+
+  function automatic int popcount(input logic [255:0] v);
+    int n = 0;
+    for (int i = 0; i < 256; i++) n += v[i];
+    return n;
+  endfunction
+
+  // Evaluate, expect success.
+  task automatic do_evaluate(input string what);
+    perr = 0;
+    start_op(OP_EVAL, 3'd5);   // the tap code is ignored by an evaluation
+    chk(busy && !done && !error, {what, ": busy after start"});
+    watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, -1);
+    chk(perr == 0, {what, ": phase order and counts of an untilted pass"});
+    chk(!error && error_code == ERR_NONE, {what, ": no error"});
+    check_port(2'd0, 1'b1, d_untilt, {what, ": response"});
+    check_port(2'd1, 1'b0, '0, {what, ": no mask after an evaluation"});
+  endtask
+
+  // Enrol with code; expect accept (want_err = ERR_NONE) or a refusal.
+  task automatic do_enrol(input logic [2:0] code, input logic [2:0] want_err, input string what);
+    logic [255:0] mask;
+    perr = 0;
+    start_op(OP_ENROL, code);
+    watch_passes(2, code, 1'b1, code, 1'b0, -1);
+    chk(perr == 0, {what, ": phase order and counts of two tilted passes (toward 1, then toward 0)"});
+    mask = ~(d_one ^ d_zero);
+    if (want_err == ERR_NONE) begin
+      chk(!error && error_code == ERR_NONE, {what, ": accepted"});
+      check_port(2'd1, 1'b1, mask, {what, ": mask"});
+      check_port(2'd2, 1'b1, d_one & mask, {what, ": enrolled values"});
+      check_port(2'd0, 1'b1, d_one, {what, ": response (tilt-toward-1 pass)"});
+    end else begin
+      chk(error && error_code == want_err, $sformatf("%s: refused with code %0d (got error=%b code=%0d)", what, want_err,
+                                                     error, error_code));
+      check_port(2'd1, 1'b0, '0, {what, ": no mask"});
+      check_port(2'd2, 1'b0, '0, {what, ": no enrolled values"});
+      check_port(2'd0, 1'b0, '0, {what, ": no response"});
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------------------------------------------
+  // Data sets
+
+  // A seeded array of cell offsets (arbitrary units, -100..100) against a tilt of 30: toward 1 reads 1 above -30,
+  // toward 0 reads 1 above +30; the selected cells are those beyond +-30.
+  task automatic make_offsets(input int seed);
+    int s, off;
+    s = seed;
+    for (int i = 0; i < 256; i++) begin
+      s = (s * 1103515245 + 12345) & 32'h7fffffff;
+      off = (s >>> 8) % 201 - 100;
+      d_untilt[i] = off > 0;
+      d_one[i]    = off > -30;
+      d_zero[i]   = off > 30;
+    end
+  endtask
+
+  // nsel agreeing cells of which nones are ones; the other cells disagree (1 toward 1, 0 toward 0).
+  task automatic make_counts(input int nsel, input int nones);
+    int k;
+    for (int i = 0; i < 256; i++) begin
+      k = (i * 97) % 256;   // spread the agreeing cells over the array
+      if (i < nsel) begin d_one[k] = (i < nones); d_zero[k] = (i < nones); end
+      else          begin d_one[k] = 1'b1;        d_zero[k] = 1'b0; end
+      d_untilt[k] = d_one[k];
+    end
+  endtask
+
+  // S7: no reference, so every read returns the sense amplifier's own offset (SA j: columns 4j..4j+3).
+  task automatic make_sa_offsets();
+    logic [3:0] sa = 4'b1101;
+    for (int i = 0; i < 256; i++) begin
+      d_one[i] = sa[(i % 16) / 4]; d_zero[i] = d_one[i]; d_untilt[i] = d_one[i];
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------------------------------------------
+  initial begin
+    int n;
+    logic [255:0] m;
+    if ($test$plusargs("vcd")) begin $dumpfile("whisp_seq_tb.vcd"); $dumpvars(0, whisp_seq_tb); end
+
+    // Reset, asserted from time 0; outputs watched from the first edge on.
+    rst_n = 1'b0;
+    xz_watch = 1'b1;
+    repeat (3) @(negedge clk);
+    chk(!$isunknown(all_outputs), "all outputs defined during reset");
+    chk(!RAMP && !ERASE && PRE_N && !WLEN && !TILT_EN && !RD && !WE && !busy && !done && !error,
+        "reset state is gated standby, idle");
+    rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+    chk(!RAMP && !ERASE && PRE_N && !busy && !done, "idle after reset");
+    check_port(2'd0, 1'b0, '0, "no response after reset");
+
+    // 1. Evaluation.
+    make_offsets(11);
+    do_evaluate("evaluate");
+
+    // 2. Enrolment, accepted. Check the data set's own figures first.
+    n = popcount(~(d_one ^ d_zero));
+    chk(n > 26 && n < 231, $sformatf("data set: %0d selected cells", n));
+    do_enrol(3'd3, ERR_NONE, "enrol tap 3");
+
+    // 3. An evaluation after an enrolment clears the mask's valid flag.
+    do_evaluate("evaluate after enrol");
+
+    // 4. S7: no reference, both passes agree everywhere: refused (selected above 90 %).
+    make_sa_offsets();
+    do_enrol(3'd2, ERR_SELECTED, "enrol, sense-amplifier offsets only (S7)");
+
+    // 5. Refusal bounds. 230 selected of 256 (89.8 %) is accepted, 231 (90.2 %) refused.
+    make_counts(230, 115); do_enrol(3'd1, ERR_NONE,     "enrol, 230 selected");
+    make_counts(231, 115); do_enrol(3'd1, ERR_SELECTED, "enrol, 231 selected");
+    // Ones fraction of the agreeing cells: 10 of 100 and 90 of 100 accepted, 9 and 91 refused, none selected refused.
+    make_counts(100, 10); do_enrol(3'd7, ERR_NONE, "enrol, 10 % ones");
+    make_counts(100, 9);  do_enrol(3'd7, ERR_ONES, "enrol, 9 % ones");
+    make_counts(100, 90); do_enrol(3'd7, ERR_NONE, "enrol, 90 % ones");
+    make_counts(100, 91); do_enrol(3'd7, ERR_ONES, "enrol, 91 % ones");
+    make_counts(0, 0);    do_enrol(3'd7, ERR_ONES, "enrol, no cell selected");
+
+    // 6. RDY timeout (S7): RDY never comes for row 5 of an evaluation, and for row 0 of an enrolment.
+    make_offsets(23);
+    rdy_fail_row = 5;
+    perr = 0;
+    start_op(OP_EVAL, 3'd0);
+    watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, 5);
+    chk(perr == 0, "RDY timeout in an evaluation: RAMP high RDY_TIMEOUT cycles, then final erase and idle");
+    chk(error && error_code == ERR_RDY_TIMEOUT, "RDY timeout raises error");
+    check_port(2'd0, 1'b0, '0, "RDY timeout: no response");
+    rdy_fail_row = 0;
+    perr = 0;
+    start_op(OP_ENROL, 3'd3);
+    watch_passes(2, 3'd3, 1'b1, 3'd3, 1'b0, 0);
+    chk(perr == 0 && error && error_code == ERR_RDY_TIMEOUT, "RDY timeout in an enrolment");
+    check_port(2'd1, 1'b0, '0, "RDY timeout: no mask");
+    check_port(2'd2, 1'b0, '0, "RDY timeout: no enrolled values");
+    rdy_fail_row = -1;
+
+    // 7. The timeout bound: RDY sampled 98 edges after RAMP rose still passes (2 edges of synchroniser), 99 does not.
+    rdy_delay = 97;
+    do_evaluate("evaluate, RDY after 97 cycles");
+    rdy_delay = 98;
+    perr = 0;
+    start_op(OP_EVAL, 3'd0);
+    watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, 0);
+    chk(perr == 0 && error && error_code == ERR_RDY_TIMEOUT, "RDY after 98 cycles times out");
+    rdy_delay = 5;
+
+    // 8. RDY stuck high: refused before the first ramp.
+    rdy_stuck = 1'b1;
+    repeat (3) @(negedge clk);
+    perr = 0;
+    start_op(OP_EVAL, 3'd0);
+    n = 0;
+    while (!RAMP && !done && n < 100) begin @(negedge clk); n++; end
+    chk(!RAMP, "RDY stuck high: RAMP never rises");
+    wait_idle();
+    chk(error && error_code == ERR_RDY_STUCK, "RDY stuck high raises error");
+    check_port(2'd0, 1'b0, '0, "RDY stuck high: no response");
+    start_op(OP_TEST, 3'd0);
+    wait_idle();
+    chk(!RAMP && error && error_code == ERR_RDY_STUCK, "RDY stuck high: the test does not start");
+    rdy_stuck = 1'b0;
+    repeat (3) @(negedge clk);
+
+    // 9. Bad requests: enrolment with tap code 0, an unknown op.
+    start_op(OP_ENROL, 3'd0);
+    chk(!busy && done && error && error_code == ERR_BAD_TAP && !RAMP && !ERASE, "enrol with tap code 0 refused at once");
+    start_op(2'd3, 3'd1);
+    chk(!busy && done && error && error_code == ERR_BAD_OP && !RAMP && !ERASE, "unknown op refused at once");
+
+    // 10. Test mode: a good array, then one stuck cell (row 2, column 6, which the pattern writes to 1).
+    perr = 0;
+    n = powerups;
+    start_op(OP_TEST, 3'd0);
+    watch_test(1'b0);
+    chk(perr == 0, "test mode: phase order and counts");
+    chk(!error && !test_fail && fail_bits == 0, "test mode: pattern read back");
+    chk(powerups == n, "test mode: no row power-up, no erase before the writes");
+    check_port(2'd0, 1'b0, '0, "test mode: no response");
+    stuck_en[2 * 16 + 6] = 1'b1; stuck_val[2 * 16 + 6] = 1'b0;
+    perr = 0;
+    start_op(OP_TEST, 3'd0);
+    watch_test(1'b0);
+    chk(perr == 0 && !error && test_fail && fail_bits == 5'd1, $sformatf("test mode: one stuck bit found (fail_bits=%0d)", fail_bits));
+    stuck_en = '0;
+    rdy_fail_row = -2;
+    perr = 0;
+    start_op(OP_TEST, 3'd0);
+    watch_test(1'b1);
+    chk(perr == 0 && error && error_code == ERR_RDY_TIMEOUT && !test_fail, "test mode: RDY timeout");
+    rdy_fail_row = -1;
+
+    // 11. A start held high runs once; a reset in the middle of an operation returns to gated standby.
+    make_offsets(5);
+    @(negedge clk); op = OP_EVAL; start = 1'b1;
+    @(negedge clk);
+    chk(busy, "a start held high starts");
+    wait_idle();
+    repeat (5) @(negedge clk);
+    chk(!busy && !RAMP && !ERASE, "a start held high runs one operation");
+    start = 1'b0;
+    start_op(OP_ENROL, 3'd2);
+    repeat (200) @(negedge clk);
+    rst_n = 1'b0;
+    #1;
+    chk(!RAMP && !ERASE && PRE_N && !WLEN && !TILT_EN && !RD && !WE && !busy && !error, "reset mid-operation: standby");
+    @(negedge clk); rst_n = 1'b1;
+    repeat (3) @(negedge clk);
+    check_port(2'd1, 1'b0, '0, "reset mid-operation: no mask");
+
+    chk(xz_errs == 0, $sformatf("no output x or z after reset (%0d cycles with one)", xz_errs));
+
+    // The summary is the last line; $finish_and_return (Icarus) sets the exit status without a line of its own.
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish_and_return(failed != 0);
+  end
+
+  // A hung bench fails.
+  initial begin
+    #5ms;
+    $display("FAIL: the bench ran out of time");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $finish_and_return(1);
+  end
+
+endmodule
