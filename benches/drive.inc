@@ -8,3 +8,17 @@ XN1 MID IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XP2 OUT MID VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 XN2 OUT MID VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 .ends whisp_bench_drv
+
+* The reference current IREF (1 uA, the supply's nominal) as the bench's Norton source: 1 uA drawn from its own
+* supply VDDI (the reference's energy is VDDI's current times its voltage), a 20 Mohm output resistance (a bench
+* element standing for the source's finite output impedance: 25 nA less at the pin's 0.5 V), 100 fF of kit MIM as
+* the pin's capacitance, and a kit NMOS diode (gate and drain on the pin, source on VDDI) that holds the pin near
+* VDDI + Vtn while the supply's input is switched off (RAMP low), as a real source's compliance would; below VDDI it
+* is off. Without the output resistance, ngspice's step control stalled at the pin as the supply's mirror switched on
+* (docs/design-notes.md).
+.subckt whisp_bench_iref IREF VDDI
+IREF VDDI IREF 1u
+RSH IREF 0 20meg
+XCIREF IREF 0 cap_cmim w=8.16u l=8.16u
+XCLAMP IREF IREF VDDI 0 sg13_lv_nmos w=0.5u l=0.5u
+.ends whisp_bench_iref

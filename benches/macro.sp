@@ -10,20 +10,19 @@ WHISP macro: the whole macro and its sequencer at typical (schematic)
 .include spice/whisp_macro.spice
 .include benches/whisp_seq.inc
 .include benches/timing.inc
-.param iref=2u
-.csparam cs_iref={iref}
-* The macro's supply (measured), the logic's supply (the sequencer's stdcell buffers), the reference.
+.include benches/drive.inc
+* The macro's supply (measured), the logic's supply (the sequencer's stdcell buffers), the reference's supply.
 VDDM VDDM 0 {vdd}
 VDDL VDDL 0 {vdd}
-IIREF 0 IREF {iref}
-XCIREF IREF 0 cap_cmim w=11.5u l=11.5u
+VDDI VDDI 0 {vdd}
+XIREF IREF VDDI whisp_bench_iref
 * Clock: 20 ns, 100 ps edges, through 500 ohm of kit rppd (the clock net's source impedance).
 VCLK CLKS 0 pulse(0 {vdd} 5n 100p 100p 9.9n {tck})
 XRCLK CLKS CLK 0 rppd w=0.5u l=0.96u
-* Host: reset released at 50 ns; START at 105 ns (evaluate, OP=0) and at t_test (test, OP=2); tap code 4.
-.param t_test=33u
+* Host: reset released at 50 ns; START at 115 ns, mid-cycle (evaluate, OP=0) and at t_test (test, OP=2); tap code 4.
+.param t_test=33.5u
 VRST RST_N 0 pwl(0 0 50n 0 50.1n {vdd})
-VSTART START 0 pwl(0 0 105n 0 105.1n {vdd} 145n {vdd} 145.1n 0 {t_test} 0 {t_test+0.1n} {vdd} {t_test+40n} {vdd} {t_test+40.1n} 0)
+VSTART START 0 pwl(0 0 115n 0 115.1n {vdd} 155n {vdd} 155.1n 0 {t_test} 0 {t_test+0.1n} {vdd} {t_test+40n} {vdd} {t_test+40.1n} 0)
 VOP0 OP0 0 0
 VOP1 OP1 0 pwl(0 0 {t_test-100n} 0 {t_test-99.9n} {vdd})
 VEC0 EC0 0 0
@@ -37,7 +36,7 @@ XM VDDM 0 IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 T
 .control
 set num_threads=1
 option noinit
-save v(wlen) v(done) v(start) v(rdy) v(iref) i(vddm) v(xm.vdda)
+save v(vddm) v(vddi) v(wlen) v(done) v(start) v(rdy) i(vddm) i(vddi) v(xm.vdda)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set nd = "xm.xarr.xr{$r}.xc{$c}"
@@ -67,7 +66,7 @@ end
 * Energy of the evaluation: from its START to the sequencer's DONE.
 meas tran t_eval_start when v(start)=$&vhalf rise=1
 meas tran t_eval_done when v(done)=$&vhalf rise=1
-let pmacro = -i(vddm)*v(vddm) + v(iref)*cs_iref
+let pmacro = -i(vddm)*v(vddm) - i(vddi)*v(vddi)
 meas tran e_eval integ pmacro from=$&t_eval_start to=$&t_eval_done
 let energy_nj = e_eval*1e9
 let eval_us = (t_eval_done - t_eval_start)*1e6

@@ -17,11 +17,11 @@ WHISP puf: one row's enrolment and field evaluations (schematic)
 .include spice/whisp_macro.spice
 .include benches/drive.inc
 .include benches/timing.inc
-.param tap=0 pol=0 iref=2u
-* Supply, reference (current source with a 200 fF kit MIM pin capacitance as its real impedance).
+.param tap=0 pol=0
+* Supply, and the reference from its own bench source (benches/drive.inc).
 VDD VDD 0 {vdd}
-IIREF 0 IREF {iref}
-XCIREF IREF 0 cap_cmim w=11.5u l=11.5u
+VDDI VDDI 0 {vdd}
+XIREF IREF VDDI whisp_bench_iref
 * Bench logic waveforms (100 ps edges) through whisp_bench_drv to the pins.
 VERA ERAL 0 pwl(0 {vdd} {t_bias} {vdd} {t_bias+100p} 0)
 VTEN TENL 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd} {t_ramp} {vdd} {t_ramp+100p} 0)
@@ -56,9 +56,28 @@ XCD3 DOUT3 0 cap_cmim w=2.6u l=2.6u
 .control
 set num_threads=1
 option noinit
+* Save only what the figures read.
+save v(vdd) v(xm.vdda) v(rdy) v(xm.bl0) v(xm.blb0)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  set nd = "xm.xrow.xc$c"
+  save v({$nd}.q) v({$nd}.qb)
+end
 * Conditions of the seven ramps: index 0 is the corner as loaded (its own vdd and temperature, set by the run).
-compose vsv values 0 1.2 1.2 1.08 1.08 1.32 1.32
-compose tsv values 0 27 27 -40 125 -40 125
+* (set one by one: compose reads '27 -40' as one expression)
+let vsv = vector(7)
+let tsv = vector(7)
+let vsv[1] = 1.2
+let tsv[1] = 27
+let vsv[2] = 1.2
+let tsv[2] = 27
+let vsv[3] = 1.08
+let tsv[3] = -40
+let vsv[4] = 1.08
+let tsv[4] = 125
+let vsv[5] = 1.32
+let tsv[5] = -40
+let vsv[6] = 1.32
+let tsv[6] = 125
 * Enrolment tap: 4 steps of the ladder (about 18 mV at 1.2 V, near 0.8 sigma of the flip tilt; docs/design-notes.md).
 let tap_enrol = 4
 compose tapv values 0 1 1 0 0 0 0
@@ -80,8 +99,9 @@ repeat 7
     reset
     option temp = $&tnow
   end
-* tstep 5 ns: ngspice caps its internal step at tstep, and the ramp needs no finer print grid.
-  tran 5n 1.85u
+* tstep 2 ns: ngspice caps its internal step at tstep; 5 ns let the step control stall at the supply's reference
+* input as it switches on (docs/design-notes.md).
+  tran 2n 1.85u
   let vsup = v(vdd)[0]
   if k eq 0
     let vown = vsup

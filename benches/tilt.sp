@@ -15,11 +15,13 @@ WHISP tilt: the tilt driver on the bitlines, in the sequencer's timing (schemati
 .include spice/whisp_macro.spice
 .include benches/drive.inc
 .include benches/timing.inc
-.param tap=4 pol=1 iref=2u
+.param tap=4 pol=1
 .csparam cs_t_rel={t_ramp-1n}
 VDD VDD 0 {vdd}
-IIREF 0 IREF {iref}
-XCIREF IREF 0 cap_cmim w=11.5u l=11.5u
+VDDI VDDI 0 {vdd}
+XIREF IREF VDDI whisp_bench_iref
+XIREFB IREFB VDDI whisp_bench_iref
+XIREFC IREFC VDDI whisp_bench_iref
 VERA ERAL 0 pwl(0 {vdd} {t_bias} {vdd} {t_bias+100p} 0)
 VTEN TENL 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd} {t_ramp} {vdd} {t_ramp+100p} 0)
 VWLEN WLENL 0 pwl(0 0 {t_bias} 0 {t_bias+100p} {vdd})
@@ -43,9 +45,9 @@ XD10 LO LOW VDD 0 whisp_bench_drv
 XD11 HI HIGH VDD 0 whisp_bench_drv
 XA VDD 0 IREF RAMP RDYA ERASE LOW LOW LOW LOW WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL LOW LOW LOW LOW
 + LOW LOW LOW LOW DA0 DA1 DA2 DA3 whisp_rowmacro
-XB VDD 0 IREF RAMP RDYB ERASE HIGH LOW LOW LOW WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL LOW LOW LOW LOW
+XB VDD 0 IREFB RAMP RDYB ERASE HIGH LOW LOW LOW WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL LOW LOW LOW LOW
 + LOW LOW LOW LOW DB0 DB1 DB2 DB3 whisp_rowmacro_alike
-XC VDD 0 IREF RAMP RDYC ERASE HIGH LOW LOW LOW WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL LOW LOW LOW LOW
+XC VDD 0 IREFC RAMP RDYC ERASE HIGH LOW LOW LOW WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL LOW LOW LOW LOW
 + LOW LOW LOW LOW DC0 DC1 DC2 DC3 whisp_rowmacro
 * Next stage on the outputs: about 10 fF of wire each (kit MIM).
 XCRA RDYA 0 cap_cmim w=2.6u l=2.6u
@@ -66,6 +68,11 @@ XCDC3 DC3 0 cap_cmim w=2.6u l=2.6u
 .control
 set num_threads=1
 option noinit
+* Save only what the figures read.
+save v(xc.vdda) v(xa.xcore.xtilt.t4)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xa.bl$c) v(xa.blb$c) v(xb.bl$c) v(xb.blb$c) v(xc.bl$c) v(xc.blb$c)
+end
 compose tapv values 4 4 0 0
 compose polv values 1 0 1 0
 let tl = vector(2)*0

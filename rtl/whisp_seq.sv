@@ -24,8 +24,22 @@
 //                   have their own edge (the review's smaller points).
 //   RDA/RDB x4      COL=0..3; cycle a PRE_N=0 (precharge), cycle b PRE_N=1 RD=1. DOUT[j] is sampled at the end of
 //                   cycle b and is the cell of column 4j+COL: bit row*16 + 4j + COL of the pass result.
-//   then the next row's ERASE (RAMP falls with ERASE rising); after row 15 of the last pass a final ERASE of N_ERASE
+//   REL    1        RAMP=0 ERASE=0, the rest as in idle (PRE_N=1, TILT_EN=0, WLEN=0, RD=WE=0) but TAP/POL held for
+//                   the pass and ROW already the next erase's. The header turns off on its own edge, one cycle
+//                   before the clamp: with RAMP falling and ERASE rising on one edge the header PMOS still conducts
+//                   while every wordline rises and every bitline is pulled to VSS (a 330 uA crowbar, and the header
+//                   gate driven to -0.37 V through the Miller capacitor; the supply's transistor bench). The
+//                   header turn-off ordered against the clamp is one of the review's smaller points.
+//   then the next row's ERASE; after row 15 of the last pass the same release cycle (FREL), a final ERASE of N_ERASE
 //   cycles and idle with ERASE=0 RAMP=0 PRE_N=1 (gated standby: the supply clamped, bitlines not precharged).
+// One row, from the first cycle of its ERASE to the first of the next row's: N_ERASE + N_BIAS + N_HOLD + a + 12
+// cycles, where a is the number of edges from the one where RAMP rises to the first that samples RDY high
+// (a <= RDY_TIMEOUT - 2): ERASE N_ERASE, BIAS N_BIAS, RAMP a + 2, HOLD N_HOLD, WLOFF 1, reads 8, REL 1.
+//
+// The rule, wherever RAMP falls: after any cycle with RAMP=1 the next ERASE comes one cycle after RAMP falls, with a
+// cycle of RAMP=0 ERASE=0 between (REL before a row's ERASE, FREL before the final ERASE: the end of a row, of a
+// pass, of a test, or an error while RAMP is high, such as the RDY timeout or a refusal). From idle, or after a
+// cycle with RAMP already low (an error at the end of BIAS), the ERASE starts at once.
 //
 // Storage is two 256-bit shift registers, resp_q and mask_q (the minimum for a mask and an enrolled value per cell).
 // Each read k = row*4 + COL shifts its four DOUT bits in at the top, so after a pass read k sits at bits 4k+3..4k:
@@ -49,7 +63,8 @@
 // Test mode (op=2): RAMP=1 without erase until RDY (same timeout), N_HOLD cycles, then words w=0..3 at ROW=w COL=w
 // with DIN = A, 5, 3, C: two cycles WLEN=1 WE=1 PRE_N=1, one cycle WLEN=0 with WE still 1 (the wordline closes while
 // the write drivers still hold the bitlines, on its own edge), one precharge cycle PRE_N=0; then the four words are
-// read back as in a row read (a: PRE_N=0, b: PRE_N=1 RD=1) and every wrong bit is counted (test_fail, fail_bits).
+// read back as in a row read (a: PRE_N=0, b: PRE_N=1 RD=1) and every wrong bit is counted (test_fail, fail_bits);
+// then FREL (RAMP falls) and the final ERASE.
 //
 // A stuck-high RDY would make a ramp look ready at once, the same false enrolment as S7: RDY must be low in the last
 // cycle before RAMP rises (end of BIAS, or at the start of a test), else error.
@@ -104,10 +119,27 @@ module whisp_seq (
   // Pass kinds.
   localparam logic [1:0] P_UNTILT = 2'd0, P_ONE = 2'd1, P_ZERO = 2'd2;
 
-  typedef enum logic [3:0] {
+  // S_REL and S_FREL: the header release, one cycle with RAMP=0 and ERASE=0 after any cycle with RAMP=1 and before
+  // the next ERASE (S_REL before a row's S_ERASE, S_FREL before S_FINAL). The header PMOS must be off before the
+  // clamp and the erase start: with RAMP falling and ERASE rising on one edge, the header is still on while every
+  // wordline rises and every bitline is pulled to VSS, a 330 uA crowbar, and the header gate is driven to -0.37 V
+  // through the Miller capacitor (the supply's transistor bench).
+  typedef enum logic [4:0] {
     S_IDLE, S_ERASE, S_BIAS, S_RAMP, S_HOLD, S_WLOFF, S_RDA, S_RDB, S_FINAL,
-    S_TRAMP, S_THOLD, S_TWR, S_TWREL, S_TPRE, S_TRDA, S_TRDB
+    S_TRAMP, S_THOLD, S_TWR, S_TWREL, S_TPRE, S_TRDA, S_TRDB, S_REL, S_FREL
   } state_t;
+
+  // Macro outputs, one flop each (out_q, decoded from the next state below).
+  typedef struct packed {
+    logic       ramp, erase;
+    logic [3:0] row;
+    logic       wlen, pre_n, tilt_en;
+    logic [2:0] tap;
+    logic       pol;
+    logic [1:0] col;
+    logic       rd, we;
+    logic [3:0] din;
+  } macro_t;
 
   // ---- registers ----
   state_t       state_q;
@@ -123,6 +155,11 @@ module whisp_seq (
   logic [8:0]   ones_cnt_q;     // ones among the selected cells
   logic         resp_valid_q, mask_valid_q;
   logic [255:0] resp_q, mask_q;
+  macro_t       out_q;
+  macro_t       out_d;
+  wire          ramp_now = out_q.ramp;   // RAMP, TAP and POL in this cycle
+  wire [2:0]    tap_now  = out_q.tap;
+  wire          pol_now  = out_q.pol;
 
   wire rdy_s  = rdy_sync[1];
   wire go     = start & ~start_q;
@@ -237,6 +274,10 @@ module whisp_seq (
 
       S_FINAL: if (cnt_q == 7'(N_ERASE - 1)) begin state_d = S_IDLE; cnt_d = '0; end
 
+      // Header release: RAMP fell on the edge into this cycle; ERASE rises on the next one.
+      S_REL:  begin state_d = S_ERASE; cnt_d = '0; end
+      S_FREL: begin state_d = S_FINAL; cnt_d = '0; end
+
       // ---- test mode ----
       S_THOLD: if (cnt_q == 7'(N_HOLD - 1)) begin state_d = S_TWR; cnt_d = '0; row_d = '0; end
 
@@ -268,6 +309,12 @@ module whisp_seq (
       col_d = '0;
       if (state_q != S_IDLE) state_d = S_FINAL;
     end
+
+    // Header release, wherever RAMP falls (the end of a row, of a pass or of a test, or an error with RAMP high):
+    // ramp_now is RAMP in this cycle, so an ERASE that would follow it at once is put one cycle later, after a
+    // cycle with RAMP=0 and ERASE=0. Row, column and pass counters have already been advanced for the ERASE.
+    if (ramp_now && state_d == S_ERASE) begin state_d = S_REL;  cnt_d = '0; end
+    if (ramp_now && state_d == S_FINAL) begin state_d = S_FREL; cnt_d = '0; end
   end
 
   // Pass-2 agreement of this read, and its counts.
@@ -291,24 +338,12 @@ module whisp_seq (
   assign n_test_err = 3'(test_err[0]) + 3'(test_err[1]) + 3'(test_err[2]) + 3'(test_err[3]);
 
   // ---- macro outputs, decoded from the next state and registered ----
-  typedef struct packed {
-    logic       ramp, erase;
-    logic [3:0] row;
-    logic       wlen, pre_n, tilt_en;
-    logic [2:0] tap;
-    logic       pol;
-    logic [1:0] col;
-    logic       rd, we;
-    logic [3:0] din;
-  } macro_t;
-
   // Idle: everything low but PRE_N (precharge off): gated standby.
   function automatic macro_t idle_out();
     idle_out       = '0;
     idle_out.pre_n = 1'b1;
   endfunction
 
-  macro_t     out_d, out_q;
   logic       in_pass_d;
   logic [1:0] word_d;          // test word: ROW=COL=word
   logic [3:0] word_din;
@@ -317,10 +352,12 @@ module whisp_seq (
   always_comb begin
     out_d       = idle_out();
     in_pass_d   = state_d == S_ERASE || state_d == S_BIAS || state_d == S_RAMP || state_d == S_HOLD ||
-                  state_d == S_WLOFF || state_d == S_RDA || state_d == S_RDB;
+                  state_d == S_WLOFF || state_d == S_RDA || state_d == S_RDB || state_d == S_REL ||
+                  state_d == S_FREL;
     if (in_pass_d) begin
       // TAP/POL are held for the whole pass, so the tap mux settles during ERASE and never switches in a row;
-      // they act only while TILT_EN is high.
+      // they act only while TILT_EN is high. In S_REL and S_FREL ROW is already the next ERASE's row (0 before
+      // S_FINAL); TAP/POL are held below.
       out_d.row = row_d;
       out_d.tap = (pass_d == P_UNTILT) ? 3'd0 : code_d;
       out_d.pol = (pass_d == P_ONE);
@@ -334,6 +371,9 @@ module whisp_seq (
       S_RDA:   begin out_d.ramp = 1'b1; out_d.pre_n = 1'b0; out_d.col = col_d; end
       S_RDB:   begin out_d.ramp = 1'b1; out_d.rd = 1'b1; out_d.col = col_d; end
       S_FINAL: out_d.erase = 1'b1;
+      // The header release: RAMP=0 ERASE=0, the rest as in idle but TAP/POL held as they were for the pass that
+      // ran (pass_d may already be the next pass's; a new pass's TAP/POL start with its first ERASE).
+      S_REL, S_FREL: begin out_d.tap = tap_now; out_d.pol = pol_now; end
       S_TRAMP, S_THOLD: out_d.ramp = 1'b1;
       S_TWR:   begin out_d.ramp = 1'b1; out_d.row = row_d; out_d.col = word_d; out_d.wlen = 1'b1;
                      out_d.we = 1'b1; out_d.din = word_din; end

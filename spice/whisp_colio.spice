@@ -7,8 +7,9 @@
 *
 * Mux (design review S5): a mux device conducts only while RD or WE is high. With both low, every NMOS gate is at VSS
 * and every PMOS gate at VDD, so during a ramp all 16 columns carry the same off pair and no column sees the sense
-* amplifier or the write driver. The data lines DL_j / DLB_j (sense-amplifier side) are precharged and equalised to
-* VDD while RD and WE are low; nothing in this block precharges a bitline.
+* amplifier or the write driver. The data lines DL_j / DLB_j (sense-amplifier side) sit at VSS while RD and WE are
+* low, so the off mux feeds the floating pairs of a ramp little leakage (S2); a pulse at the start of RD or WE
+* precharges and equalises them to VDD before the mux opens. Nothing in this block precharges a bitline.
 *
 * Sense enable (design review S6): SAE = RD and (dummy bitline discharged). The dummy path starts at RD and copies the
 * wordline driver's path from RD (NOR2, inverter, NAND3, NAND2 driver, as in whisp_wl) with the same loads, into a
@@ -18,11 +19,13 @@
 * VDD/2) when a real bitline pair has split by about a quarter of that; the detector tracks VDD, process and
 * temperature with the real wordline and bitline.
 *
-* Read: RD high -> mux on, data-line precharge off; the selected pair follows its bitlines; SAE fires; the
+* Read: RD high -> data lines released and precharged to VDD for about 250 ps, then the mux opens; the selected
+* pair follows its bitlines; SAE fires; the
 * StrongARM resolves, the NOR latch behind two inverters takes the result, DOUT_j follows. RD low -> SAE low, the SA
 * outputs reset high, which the latch ignores: DOUT_j holds until the next read.
-* Write: WE high with DIN_j = 1 pulls DLB_j (so BLB of the selected column) to VSS, DIN_j = 0 pulls DL_j; the other
-* line stays at its precharge level.
+* Write: WE high, after the same pulse, with DIN_j = 1 pulls DLB_j (so BLB of the selected column) to VSS, DIN_j = 0
+* pulls DL_j; the other line stays at its precharge level. RD or WE low -> the mux closes at once, and the data lines
+* return to VSS once END has fallen too.
 *
 * Units: L = 0.13 um wherever a device only switches; the sense amplifier's matched devices are longer for offset
 * (delvto sigma: lv nmos 3.9 mV um / sqrt(WL), lv pmos 2.2 mV um / sqrt(WL)). Junction areas from the model (as=0).
@@ -33,6 +36,12 @@
 XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends whisp_colio_inv
+
+.subckt whisp_colio_invl A Y VDD VSS wn=0.3u wp=0.6u
+* Inverter at L = 0.3 um: a delay stage.
+XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.3u
+XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.3u
+.ends whisp_colio_invl
 
 .subckt whisp_colio_nand2 A B Y VDD VSS wn=1.0u wp=1.0u
 * A is the input next to the output.
@@ -62,31 +71,41 @@ XNB Y B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 
 * ---- One group: four columns, mux, data-line precharge, write driver, sense amplifier, output latch -----------------
 .subckt whisp_colio_group BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
-+ EN WEI SAE DIN DOUT VDD VSS
-* Mux: one transmission gate per line. Read needs only to pass the bitline level onto the data line (a few fF);
-* write pulls a bitline (about 10 fF) to VSS through the NMOS in well under a nanosecond. 0.3/0.13 um each side
-* keeps the off pair's junction and leakage small, since every column carries it through the ramp (S2, S5).
++ PCB DLZ WEI SAE DIN DOUT VDD VSS
+* Mux: one transmission gate per line. While RD and WE are low the data lines sit at VSS and the bitlines float near
+* VSS (ramp) or sit at VDD (precharged): the NMOS is the device that leaks into a floating pair near VSS, so it is
+* 0.3/0.13 um: minimum L leaks least on this kit (lv nmos at ff 125 C, Vds 0.1 V: 0.68 nA at 0.3/0.13 um, 7 nA at
+* 0.5/0.3 um), the same leg as whisp_tilt's erase device. The PMOS, whose gate is then at VDD far above both its
+* sides, leaks 0.07 nA; 0.5/0.13 um passes the bitline near VDD onto the data line (about 15 fF with the SA's gates)
+* on a read. Write: NMOS and PMOS together pull a bitline (about 30 fF) to VSS within a nanosecond at slow.
 XTN0 BL0 SEL0 DL VSS sg13_lv_nmos w=0.3u l=0.13u
-XTP0 BL0 SELB0 DL VDD sg13_lv_pmos w=0.3u l=0.13u
+XTP0 BL0 SELB0 DL VDD sg13_lv_pmos w=0.5u l=0.13u
 XTN1 BL1 SEL1 DL VSS sg13_lv_nmos w=0.3u l=0.13u
-XTP1 BL1 SELB1 DL VDD sg13_lv_pmos w=0.3u l=0.13u
+XTP1 BL1 SELB1 DL VDD sg13_lv_pmos w=0.5u l=0.13u
 XTN2 BL2 SEL2 DL VSS sg13_lv_nmos w=0.3u l=0.13u
-XTP2 BL2 SELB2 DL VDD sg13_lv_pmos w=0.3u l=0.13u
+XTP2 BL2 SELB2 DL VDD sg13_lv_pmos w=0.5u l=0.13u
 XTN3 BL3 SEL3 DL VSS sg13_lv_nmos w=0.3u l=0.13u
-XTP3 BL3 SELB3 DL VDD sg13_lv_pmos w=0.3u l=0.13u
+XTP3 BL3 SELB3 DL VDD sg13_lv_pmos w=0.5u l=0.13u
 XUN0 BLB0 SEL0 DLB VSS sg13_lv_nmos w=0.3u l=0.13u
-XUP0 BLB0 SELB0 DLB VDD sg13_lv_pmos w=0.3u l=0.13u
+XUP0 BLB0 SELB0 DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 XUN1 BLB1 SEL1 DLB VSS sg13_lv_nmos w=0.3u l=0.13u
-XUP1 BLB1 SELB1 DLB VDD sg13_lv_pmos w=0.3u l=0.13u
+XUP1 BLB1 SELB1 DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 XUN2 BLB2 SEL2 DLB VSS sg13_lv_nmos w=0.3u l=0.13u
-XUP2 BLB2 SELB2 DLB VDD sg13_lv_pmos w=0.3u l=0.13u
+XUP2 BLB2 SELB2 DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 XUN3 BLB3 SEL3 DLB VSS sg13_lv_nmos w=0.3u l=0.13u
-XUP3 BLB3 SELB3 DLB VDD sg13_lv_pmos w=0.3u l=0.13u
-* Data-line precharge and equaliser, on while EN (RD or WE) is low: the data lines (about 5 fF) settle to VDD and to
-* each other within a few hundred ps after a write; 0.5/0.13 um.
-XPCL DL EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPCR DLB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XPEQ DL EN DLB VDD sg13_lv_pmos w=0.5u l=0.13u
+XUP3 BLB3 SELB3 DLB VDD sg13_lv_pmos w=0.5u l=0.13u
+* Data lines while RD and WE are low: held at VSS (DLZ high, NMOS 0.5/0.13 um), not at VDD. A data line at VDD
+* behind the off mux fed each floating bitline of a ramp 5.4 nA on average at ff 125 C, up to 3.8 nA more on one
+* line of a pair than the other (8 samples): 64 mV of differential drift in 0.5 us on 30 fF (design review S2).
+* At VSS (with the mux below) the same measure is given in the report.
+XZL DL DLZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XZR DLB DLZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* Data-line precharge and equaliser: a pulse (PCB low) at the start of RD or WE, before the mux opens, takes the
+* data lines to VDD, so the precharged bitlines see no charge sharing. PMOS 1.0/0.13 um: 15 fF to VDD in well under
+* the pulse (about 250 ps at slow); equaliser 0.5/0.13 um.
+XPCL DL PCB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPCR DLB PCB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPEQ DL PCB DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 * Write driver: a two-NMOS stack a line, WE next to the data line and the data bit next to VSS, so with WE low both
 * data lines see the same off device whatever DIN is (data next to the line gave a 2 mV DIN-dependent offset).
 * 1.0/0.13 um each: the stack and the mux NMOS pull a bitline to VSS against the cell's 0.15 um pull-up in a few
@@ -97,13 +116,16 @@ XWB2 WB DIN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XWL1 DL WEI WS VSS sg13_lv_nmos w=1.0u l=0.13u
 XWL2 WS DINB VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 * Sense amplifier: StrongARM latch. DL high (a stored 1) discharges X first, so OUTB falls and OUT stays high.
-* Input pair 2.0/0.26 um: delvto sigma of the pair 7.6 mV, the main part of the 15 mV offset budget; the data lines
-* are still a few fF. Tail 2.0/0.13 um: fast decision at slow with a gate at VDD.
+* Offset budget 15 mV sigma; measured 8.2 mV at slow and 10.3 mV at typical (40 samples each, SA offset bench). A
+* first cut of 2.0/0.26 um inputs and 1.0/0.2 um latch devices measured 14.3 mV at slow, too close to the budget.
+* Input pair 4.0/0.3 um: delvto sigma of the pair 4.5 mV. Its gate charge pulls both data lines and the selected
+* bitlines down together as the tail turns on, alike on both sides. Tail 3.0/0.13 um: the decision is a
+* few tens of ps at slow with its gate at VDD.
 XS1 X DL T VSS sg13_lv_nmos w=4.0u l=0.3u
 XS2 XB DLB T VSS sg13_lv_nmos w=4.0u l=0.3u
 XST T SAE VSS VSS sg13_lv_nmos w=3.0u l=0.13u
-* Cross-coupled pair: NMOS 1.0/0.2 um and PMOS 1.0/0.2 um; their mismatch is divided by the input pair's gain
-* before the latch takes over; 0.2 um length halves their delvto sigma against the minimum at little speed cost.
+* Cross-coupled pair: NMOS 2.0/0.3 um (pair sigma 7.1 mV) and PMOS 1.5/0.3 um (4.6 mV); their mismatch reaches the
+* input divided by the input pair's gain before the latch takes over.
 XS3 OUTB OUT X VSS sg13_lv_nmos w=2.0u l=0.3u
 XS4 OUT OUTB XB VSS sg13_lv_nmos w=2.0u l=0.3u
 XS5 OUTB OUT VDD VDD sg13_lv_pmos w=1.5u l=0.3u
@@ -133,12 +155,28 @@ XDQ Q QD VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3
 
-* Enable: EN = RD or WE. NOR2 (0.5 / 2.0 um series P) and an inverter of 1.0/2.0 um that drives four NAND3 inputs,
-* 8 precharge and 4 equaliser gates (about 12 fF with wire).
+* Enable: EN = RD or WE. NOR2 (0.5 / 2.0 um series P) and an inverter of 1.0/2.0 um that drives the delay line and
+* three gates below.
 XENO RD WE ENB VDD VSS whisp_colio_nor2 wn=0.5u wp=2.0u
 XENI ENB EN VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
-* WE buffer: two inverters; the second (1.0/2.0 um) drives the 8 write-stack gates (about 10 fF).
-XWE1 WE WEB VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
+* Delay line: END is EN delayed by four small inverters (0.3/0.6 um, one at L 0.3 um for delay): about 250 ps at
+* slow, the width of the data-line precharge pulse.
+XED1 EN ED1 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
+XED2 ED1 ED2 VDD VSS whisp_colio_invl wn=0.3u wp=0.6u
+XED3 ED2 ENDB VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
+XED4 ENDB END VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
+* PCB = not(EN and not END): low for the pulse after EN rises, never when EN falls. NAND2 1.0/1.0 um for 8
+* precharge and 4 equaliser gates (about 12 fF).
+XPCB EN ENDB PCB VDD VSS whisp_colio_nand2 wn=1.0u wp=1.0u
+* ENS = EN and END: the mux opens after the pulse and closes as soon as EN falls. NOR2 of ENB and ENDB (0.5 / 1.0 um
+* series P), four NAND3 inputs.
+XENS ENB ENDB ENS VDD VSS whisp_colio_nor2 wn=0.5u wp=1.0u
+* DLZ = not(EN or END): data lines held at VSS only once the mux is closed (END has fallen too). 0.5 / 2.0 um series
+* P for 8 pull-down gates.
+XDLZ EN END DLZ VDD VSS whisp_colio_nor2 wn=0.5u wp=2.0u
+* Write enable: WEI = WE and ENS (NAND2 0.5/0.5 um, inverter 1.0/2.0 um for the 8 write-stack gates, about 10 fF),
+* so the write stack waits for the precharge pulse to end and the mux to open.
+XWE1 WE ENS WEB VDD VSS whisp_colio_nand2 wn=0.5u wp=0.5u
 XWE2 WEB WEI VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 * RD buffer: RDI gates the dummy-bitline precharge and the SAE NAND; 0.5/1.0 um then 1.0/2.0 um.
 XRD1 RD RDB VDD VSS whisp_colio_inv wn=0.5u wp=1.0u
@@ -148,13 +186,13 @@ XCA0 COL0 CB0 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
 XCA1 COL1 CB1 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
 XCT0 CB0 CT0 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
 XCT1 CB1 CT1 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
-* Select: SELB_c = not(COL = c and EN) drives 8 mux PMOS gates (PMOS off while EN is low); an inverter gives SEL_c
+* Select: SELB_c = not(COL = c and ENS) drives 8 mux PMOS gates (PMOS off while ENS is low); an inverter gives SEL_c
 * for the 8 mux NMOS gates. NAND3 1.5 um series N / 1.0 um P, inverter 1.0/2.0 um: about 8 fF each line, each
 * group 4 columns across (wire estimate 2 fF a line).
-XDS0 EN CB1 CB0 SELB0 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
-XDS1 EN CB1 CT0 SELB1 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
-XDS2 EN CT1 CB0 SELB2 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
-XDS3 EN CT1 CT0 SELB3 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
+XDS0 ENS CB1 CB0 SELB0 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
+XDS1 ENS CB1 CT0 SELB1 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
+XDS2 ENS CT1 CB0 SELB2 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
+XDS3 ENS CT1 CT0 SELB3 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
 XIS0 SELB0 SEL0 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 XIS1 SELB1 SEL1 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 XIS2 SELB2 SEL2 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
@@ -193,11 +231,16 @@ XDN1 DQ1 VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XDL DBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u m=14
 XCWDBL DBL VSS cap_cmim w=1.64u l=1.64u
 XDTN DBL VSS VDD VSS sg13_lv_nmos w=0.3u l=0.13u
-XDTP DBL VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-* Load of the precharge and tilt devices on each real bitline (whisp_tilt): wire estimate until copied as devices.
-XCWDTL DBL VSS cap_cmim w=1.15u l=1.15u
-* Dummy-bitline precharge while RD is low: 1.0/0.13 um restores the line in about 100 ps.
-XDPC DBL RDI VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XDTP DBL VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* The precharge and tilt devices on each real bitline (whisp_tilt), copied off: column TG of 0.15/0.13 um each side
+* and erase NMOS 0.3/0.13 um; their far side at VDD, so the idle (precharged) dummy line leaks through none of them.
+* The dummy line's own precharge below stands for whisp_tilt's precharge PMOS and equaliser (0.4 + 0.4 um).
+XDCN DBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XDCP DBL VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XDE DBL VSS VDD VSS sg13_lv_nmos w=0.3u l=0.13u
+* Dummy-bitline precharge while RD is low: 0.8/0.13 um, the junction of the real line's precharge and equaliser, and
+* restores the line in about 100 ps.
+XDPC DBL RDI VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 * Detector: an inverter with a balanced trip (0.3/0.6 um), then SAE = RDI and DBLI (NAND2 1.0/1.0 um) and the
 * SAE driver (2.0/4.0 um) for 4 tails, 16 reset gates and the wire across four groups (wire estimate 4 fF).
 XDD DBL DBLI VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
@@ -206,12 +249,12 @@ XDSE SAEB SAE VDD VSS whisp_colio_inv wn=2.0u wp=4.0u
 XCWSAE SAE VSS cap_cmim w=1.63u l=1.63u
 
 * ---- Groups --------------------------------------------------------------------------------------------------------
-XG0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 EN WEI SAE DIN0 DOUT0 VDD VSS
+XG0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCB DLZ WEI SAE DIN0 DOUT0 VDD VSS
 + whisp_colio_group
-XG1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 EN WEI SAE DIN1 DOUT1 VDD VSS
+XG1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCB DLZ WEI SAE DIN1 DOUT1 VDD VSS
 + whisp_colio_group
-XG2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 EN WEI SAE DIN2 DOUT2 VDD VSS
+XG2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCB DLZ WEI SAE DIN2 DOUT2 VDD VSS
 + whisp_colio_group
-XG3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 EN WEI SAE DIN3 DOUT3 VDD
+XG3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCB DLZ WEI SAE DIN3 DOUT3 VDD
 + VSS whisp_colio_group
 .ends whisp_colio

@@ -5,8 +5,11 @@
 // chosen by the TAP/POL seen while TILT_EN was high, DOUT 3 ns after RD rises and held until the next RD, and writes
 // while WE and WLEN are high. A cycle checker follows every operation and checks the phase order and the counts
 // (N_ERASE, N_BIAS, N_HOLD after the synchronised RDY, RDY_TIMEOUT, separate edges for WLEN and PRE_N, the read
-// pairs, the final erase and the idle state). The results are read through the host port and compared with what
-// the data sets give. Outputs are checked for x and z at every cycle after reset.
+// pairs, the header release, the final erase and the idle state) and the length of each row. A second checker
+// watches every cycle of the whole run for the header release: ERASE never high while RAMP is high nor on the edge
+// where RAMP falls; after every ramp one cycle with RAMP=0 ERASE=0 and the rest as in idle (TAP/POL held), then
+// ERASE; every ERASE N_ERASE cycles long. The results are read through the host port and compared with what the
+// data sets give. Outputs are checked for x and z at every cycle after reset.
 // Last line: 'N passed, M failed'; exit status 1 on a failure (Icarus's $finish_and_return).
 //
 // Run: make -f mk/rtl.mk seq-tb   (from the project root)
@@ -126,6 +129,52 @@ module whisp_seq_tb;
     end
 
   // ---------------------------------------------------------------------------------------------------------------
+  // Header release, over every cycle from reset on (a reset clears it, so an erase cut by reset is not counted).
+  // The cycle after one with RAMP=1 and RAMP now 0 is the release: ERASE=0, PRE_N=1, TILT_EN=0, WLEN=0, RD=WE=0,
+  // TAP/POL as in the cycle before; the cycle after the release has ERASE=1.
+  int  rel_errs = 0, ramp_falls = 0, releases = 0, erase_runs = 0, erase_len_errs = 0, erase_run = 0;
+  bit  prev_ramp = 1'b0, prev_rel = 1'b0, prev_pol = 1'b0;
+  logic [2:0] prev_tap = '0;
+
+  task automatic rel_error(input string what);
+    rel_errs++;
+    if (rel_errs <= 8)
+      $display("  release error t=%0t cyc=%0d %s: RAMP=%b ERASE=%b ROW=%0d WLEN=%b PRE_N=%b TILT_EN=%b TAP=%0d POL=%b RD=%b WE=%b",
+               $time, cyc, what, RAMP, ERASE, ROW, WLEN, PRE_N, TILT_EN, TAP, POL, RD, WE);
+  endtask
+
+  // The reset is asynchronous: it clears the history at once, whatever the order of events at a clock edge.
+  always @(negedge rst_n) begin prev_ramp = 1'b0; prev_rel = 1'b0; erase_run = 0; end
+
+  always @(negedge clk) begin
+    if (!rst_n) begin
+      prev_ramp = 1'b0; prev_rel = 1'b0; erase_run = 0;
+    end else begin
+      if (RAMP && ERASE) rel_error("ERASE high while RAMP is high");
+      if (prev_ramp && !RAMP) begin
+        ramp_falls++;
+        if (ERASE) rel_error("ERASE rose on the edge where RAMP fell");
+        else if (PRE_N && !TILT_EN && !WLEN && !RD && !WE && TAP == prev_tap && POL == prev_pol) releases++;
+        else rel_error("release cycle not as idle with TAP/POL held");
+      end
+      if (prev_rel && !ERASE) rel_error("no ERASE in the cycle after the release");
+      if (ERASE) erase_run++;
+      else if (erase_run != 0) begin
+        erase_runs++;
+        if (erase_run != N_ERASE) begin
+          erase_len_errs++;
+          $display("  release error t=%0t cyc=%0d: ERASE lasted %0d cycles", $time, cyc, erase_run);
+        end
+        erase_run = 0;
+      end
+      prev_rel  = prev_ramp && !RAMP;
+      prev_ramp = RAMP;
+      prev_tap  = TAP;
+      prev_pol  = POL;
+    end
+  end
+
+  // ---------------------------------------------------------------------------------------------------------------
   // Cycle checker. Each task starts at the falling edge in the middle of the first cycle of its phase.
 
   function automatic logic [3:0] pattern(input int w);
@@ -134,10 +183,20 @@ module whisp_seq_tb;
 
   int last_ramp_cycles;
 
+  // The header release, one cycle after RAMP fell: RAMP=0 ERASE=0, the rest as in idle, TAP/POL of the pass held.
+  // Returns at the falling edge of the cycle after it, the first of the ERASE that follows.
+  task automatic watch_release(input logic [2:0] tap, input logic pol, input string what);
+    pcheck(!RAMP && !ERASE && PRE_N && !TILT_EN && !WLEN && !RD && !WE && TAP == tap && POL == pol,
+           {what, ": release, RAMP low and ERASE not yet high"});
+    @(negedge clk);
+    pcheck(ERASE && !RAMP, {what, ": ERASE rises one cycle after RAMP fell"});
+  endtask
+
   // One row. ended = 1 if the ramp ended in error (RAMP fell without reads).
   task automatic watch_row(input int r, input logic [2:0] tap, input logic pol, output bit ended);
-    int n;
+    int n, c_erase, c_ramp;
     ended = 1'b0;
+    c_erase = cyc;
     n = 0;
     while (ERASE) begin
       pcheck(!RAMP && PRE_N && !TILT_EN && !RD && !WE && !WLEN, "erase");
@@ -151,6 +210,7 @@ module whisp_seq_tb;
     end
     pcheck(n == N_BIAS, $sformatf("bias lasted %0d cycles", n));
     pcheck(RAMP && !TILT_EN, "RAMP rises on the edge where TILT_EN falls");
+    c_ramp = cyc;
     n = 0;
     while (RAMP && WLEN) begin
       pcheck(!ERASE && !TILT_EN && ROW == r && PRE_N && !RD && !WE, "ramp");
@@ -167,7 +227,14 @@ module whisp_seq_tb;
       pcheck(RAMP && !WLEN && PRE_N && RD && !WE && !ERASE && ROW == r && COL == c, "read cycle b");
       @(negedge clk);
     end
-    pcheck(ERASE && !RAMP, "RAMP falls with ERASE rising");
+    // The release cycle: RAMP falls, ERASE does not rise on this edge. ROW already addresses the next erase's row
+    // (row 0 after row 15: the next pass or the final erase).
+    pcheck(ROW == 4'((r + 1) % 16), "release: ROW of the next erase");
+    // One row from its first ERASE cycle to the first of the next ERASE, a = edges from RAMP's rise to the first
+    // that samples RDY high.
+    pcheck(cyc - c_erase + 1 == N_ERASE + N_BIAS + N_HOLD + (rdy_seen_cyc - c_ramp) + 12,
+           $sformatf("row %0d lasted %0d cycles with a = %0d", r, cyc - c_erase + 1, rdy_seen_cyc - c_ramp));
+    watch_release(tap, pol, "end of a row");
   endtask
 
   task automatic watch_final();
@@ -195,6 +262,7 @@ module whisp_seq_tb;
           pcheck(p == 0 && r == timeout_row, $sformatf("a ramp of row %0d ended early", r));
           pcheck(last_ramp_cycles == RDY_TIMEOUT, $sformatf("RAMP high %0d cycles before the timeout", last_ramp_cycles));
           pcheck(error && error_code == ERR_RDY_TIMEOUT, "error raised with the timeout");
+          watch_release(p ? tap1 : tap0, p ? pol1 : pol0, "RDY timeout");
           watch_final();
           return;
         end
@@ -210,8 +278,9 @@ module whisp_seq_tb;
       pcheck(PRE_N && !WE && !RD && !TILT_EN, "test ramp");
       n++; @(negedge clk);
     end
-    if (ERASE) begin
+    if (ERASE || !RAMP) begin
       pcheck(expect_timeout && n == RDY_TIMEOUT, $sformatf("test ramp ended after %0d cycles", n));
+      watch_release(3'd0, 1'b0, "test RDY timeout");
       watch_final();
       return;
     end
@@ -234,7 +303,7 @@ module whisp_seq_tb;
       pcheck(RAMP && !WLEN && !WE && PRE_N && RD && !ERASE && ROW == w && COL == w, "test read b");
       @(negedge clk);
     end
-    pcheck(ERASE && !RAMP, "RAMP falls with ERASE rising after the test");
+    watch_release(3'd0, 1'b0, "end of the test");
     watch_final();
   endtask
 
@@ -485,6 +554,9 @@ module whisp_seq_tb;
     check_port(2'd1, 1'b0, '0, "reset mid-operation: no mask");
 
     chk(xz_errs == 0, $sformatf("no output x or z after reset (%0d cycles with one)", xz_errs));
+    chk(rel_errs == 0, $sformatf("header release over the whole run: ERASE never with RAMP nor on its falling edge, ERASE right after the release (%0d errors)", rel_errs));
+    chk(ramp_falls > 0 && releases == ramp_falls, $sformatf("a release cycle after every ramp (%0d ramps ended, %0d releases)", ramp_falls, releases));
+    chk(erase_runs > 0 && erase_len_errs == 0, $sformatf("every ERASE lasted N_ERASE cycles (%0d erases, %0d wrong)", erase_runs, erase_len_errs));
 
     // The summary is the last line; $finish_and_return (Icarus) sets the exit status without a line of its own.
     $display("%0d passed, %0d failed", passed, failed);

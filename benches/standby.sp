@@ -1,0 +1,43 @@
+WHISP standby: gated standby current of the whole macro (schematic)
+* The whole macro (whisp_macro) held in the sequencer's idle state: RAMP low (header off, VDDA clamped), ERASE,
+* TILT_EN, WLEN, RD and WE low, PRE_N high (bitlines not precharged), the ladder and the SAE chain off. The current is
+* read from a settled transient, not from an operating point (a failed .op falls back to a transient one and can
+* leave latches unsettled): the macro first runs an erase (ERASE high for 8 cycles, as after every pass), then idles
+* for 2 us, and the current is averaged over the last 500 ns.
+*   current_na     the macro's supply current plus the reference's, from their sources (VDD, VDDI)
+*   vdda_mv        VDDA at the end (the clamp's hold)
+.include spice/whisp_macro.spice
+.include benches/drive.inc
+.include benches/timing.inc
+VDD VDD 0 {vdd}
+VDDI VDDI 0 {vdd}
+VDDB VDDB 0 {vdd}
+XIREF IREF VDDI whisp_bench_iref
+VERA ERAL 0 pwl(0 {vdd} {t_bias} {vdd} {t_bias+100p} 0)
+VLO LO 0 0
+VHI HI 0 {vdd}
+XD1 ERAL ERASE VDDB 0 whisp_bench_drv
+XD2 HI PRE_N VDDB 0 whisp_bench_drv
+XD3 LO LOW VDDB 0 whisp_bench_drv
+XM VDD 0 IREF LOW RDY ERASE LOW LOW LOW LOW LOW PRE_N LOW LOW LOW LOW LOW LOW LOW LOW LOW
++ LOW LOW LOW LOW DOUT0 DOUT1 DOUT2 DOUT3 whisp_macro
+* Next stage on the outputs: about 10 fF of wire each (kit MIM).
+XCRDY RDY 0 cap_cmim w=2.6u l=2.6u
+XCD0 DOUT0 0 cap_cmim w=2.6u l=2.6u
+XCD1 DOUT1 0 cap_cmim w=2.6u l=2.6u
+XCD2 DOUT2 0 cap_cmim w=2.6u l=2.6u
+XCD3 DOUT3 0 cap_cmim w=2.6u l=2.6u
+.control
+set num_threads=1
+option noinit
+save i(vdd) i(vddi) v(xm.vdda)
+tran 10n 2.2u 0 20n
+meas tran imacro avg i(vdd) from=1.7u to=2.2u
+meas tran iref avg i(vddi) from=1.7u to=2.2u
+meas tran vdda_end find v(xm.vdda) at=2.2u
+let current_na = -(imacro + iref)*1e9
+let vdda_mv = vdda_end*1000
+print current_na vdda_mv
+echo "netlist: schematic, spice/whisp_macro.spice whisp_macro, idle after an erase"
+.endc
+.end

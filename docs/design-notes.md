@@ -1,0 +1,41 @@
+# WHISP design notes
+
+Each design failure met while building the macro, with its cause and its fix. Figures name the run that made them;
+all are schematic runs unless said otherwise.
+
+## 1. The first tilt step forced every cell
+**Seen:** with a ladder step of 8.9 mV and the enrolment at tap 6 (53 mV), every cell of the row followed the tilt:
+both enrolment ramps gave all ones and all zeros (scratch run of benches/puf.sp at typical, seed 3).
+**Cause:** the step was set from a flip-tilt spread of 62 mV rms measured with the bitlines started by an initial
+condition (two rows, 32 cells, bisection of a per-column tilt). Through the real driver the pair's tilt is set on
+bitlines that carry the driver's and the column mux's junctions and, with the wordline up during bias, the cells'
+storage nodes; the cell's mismatch current is then integrated on more charge, and the flip tilt in volts shrinks:
+the linear estimate of benches/puf.sp gave 19 mV rms on the same seed.
+**Fix:** step 4.5 mV (rppd step resistors 1.0 x 0.9 um), enrolment at tap 4 (about 18 mV, near 0.8 of the spread).
+The step is now set from the flip-tilt spread measured on the whole row as the puf bench runs it.
+
+## 2. The bench's reference stalled the transient
+**Seen:** 'Timestep too small ... trouble with node iref' (or the mirror's gate node) in one to three of the seven
+ramps of benches/puf.sp at typical, at different instants from RAMP's rise to mid-ramp; tighter charge and current
+tolerances, gear or trapezoidal integration and a larger gmin did not clear it; a 1 ns step limit did, at twice the
+run time.
+**Cause:** the supply switches its reference input off outside RAMP and on at RAMP's rise. Behind the pin the bench
+had an ideal 1 uA source (or a 1:1 kit PMOS mirror, which also left the supply short of current near the top of its
+compliance: RDY at 1.23 us against 0.95 us). A current source with no conductance of its own makes the pin's voltage
+hang on the supply's switches alone; a first try at a compliance clamp (a PMOS diode wired the wrong way round)
+also fed the pin extra current and made the ramp three times too fast (RDY 0.27 us after RAMP).
+**Fix:** the bench's reference is a Norton source: 1 uA from its own supply VDDI, 20 Mohm of output resistance,
+100 fF of pin capacitance and an NMOS diode to VDDI as its compliance (benches/drive.inc, whisp_bench_iref).
+
+## 3. ngspice control-language traps met in the decks
+- `compose v values 27 -40` reads '27 -40' as one expression (-13): the first puf run enrolled at -13 C without an
+  error. The decks set such vectors element by element.
+- `$c.q` in a node name is read as the variable `c.q`: node names are built as `{$nd}.q`.
+- The transient's print step also caps ngspice's internal step: `tran 1n` forced 1850 steps a ramp; the ramps use
+  5 ns (the decisions are read by interpolation at RDY + 200 ns, long after they settle).
+- A deck that runs the sequencer in d_cosim runs exactly one analysis: Icarus can't be started twice in one run.
+
+## 4. The sequencer through d_cosim (from its first cut)
+- The RTL never ran, with no error: Icarus's bridge gives a vector's first node to its most significant bit, so the
+  clock landed on the wrong bit. Both vectors are declared ascending ([0:N]).
+- XSPICE lowers trtol to 1; `set xtrtol=7` keeps ngspice's default and ran 1.38 times faster with the same edges.
