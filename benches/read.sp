@@ -11,8 +11,9 @@ WHISP read bench: a written pattern read back; RD at the macro pin to DOUT (sche
 * Figures: read_errors (DOUT wrong at the end of a read slot, bit by bit: a wrong DOUT is a failure), access_ns
 * (worst RD 50% at the macro pin to DOUT 50%, over the reads and bits that toggled), sae_diff_mv (least bitline
 * differential of a selected column at SAE 50%, signed so that a split the right way is positive), sae_ns (worst RD
-* to SAE), edges (DOUT toggles timed, 8 expected), vdda_v (VDDA at the first read), read_pj (energy from VDD
-* over the second read's 7 ns slot: precharge release, read, precharge; the row budget is about 15 pJ for four).
+* to SAE), edges (DOUT toggles timed: 8, plus any of the first read), vdda_v (VDDA at the first read),
+* read_pj (energy from VDD over the second read's 7 ns slot: precharge release, read, precharge; the row budget is
+* about 15 pJ for four reads).
 .include spice/whisp_macro.spice
 
 VDD vdd 0 {vdd}

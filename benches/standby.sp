@@ -4,15 +4,16 @@ WHISP standby: gated standby current of the whole macro (schematic)
 * read from a settled transient, not from an operating point (a failed .op falls back to a transient one and can
 * leave latches unsettled): the macro first runs an erase (ERASE high for 8 cycles, as after every pass), then idles
 * for 2 us, and the current is averaged over the last 500 ns.
-*   current_na     the macro's supply current plus the reference's, from their sources (VDD, VDDI)
+*   current_na     the macro's supply current, from VDD (the reference gated by the host, see below)
 *   vdda_mv        VDDA at the end (the clamp's hold)
 .include spice/whisp_macro.spice
 .include benches/drive.inc
 .include benches/timing.inc
 VDD VDD 0 {vdd}
-VDDI VDDI 0 {vdd}
 VDDB VDDB 0 {vdd}
-XIREF IREF VDDI whisp_bench_iref
+* Gated standby: the host gates its reference in idle (the supply's reference diode sits on the pin at all times,
+* so an ungated 1 uA would flow through it); the pin is left on the source's 20 Mohm output resistance.
+RIREF IREF 0 20meg
 VERA ERAL 0 pwl(0 {vdd} {t_bias} {vdd} {t_bias+100p} 0)
 VLO LO 0 0
 VHI HI 0 {vdd}
@@ -30,12 +31,11 @@ XCD3 DOUT3 0 cap_cmim w=2.6u l=2.6u
 .control
 set num_threads=1
 option noinit
-save i(vdd) i(vddi) v(xm.vdda)
+save i(vdd) v(xm.vdda)
 tran 10n 2.2u 0 20n
 meas tran imacro avg i(vdd) from=1.7u to=2.2u
-meas tran iref avg i(vddi) from=1.7u to=2.2u
 meas tran vdda_end find v(xm.vdda) at=2.2u
-let current_na = -(imacro + iref)*1e9
+let current_na = -imacro*1e9
 let vdda_mv = vdda_end*1000
 print current_na vdda_mv
 echo "netlist: schematic, spice/whisp_macro.spice whisp_macro, idle after an erase"

@@ -9,7 +9,8 @@
 * and every PMOS gate at VDD, so during a ramp all 16 columns carry the same off pair and no column sees the sense
 * amplifier or the write driver. The data lines DL_j / DLB_j (sense-amplifier side) sit at VSS while RD and WE are
 * low, so the off mux feeds the floating pairs of a ramp little leakage (S2); a pulse at the start of RD or WE
-* precharges and equalises them to VDD before the mux opens. Nothing in this block precharges a bitline.
+* precharges and equalises them to VDD as the mux opens, before the wordline rises. The bitlines themselves are
+* precharged by whisp_tilt.
 *
 * Sense enable (design review S6): SAE = RD and (dummy bitline discharged). The dummy path starts at RD and copies the
 * wordline driver's path from RD (NOR2, inverter, NAND3, NAND2 driver, as in whisp_wl) with the same loads, into a
@@ -19,8 +20,8 @@
 * VDD/2) when a real bitline pair has split by about a quarter of that; the detector tracks VDD, process and
 * temperature with the real wordline and bitline.
 *
-* Read: RD high -> data lines released and precharged to VDD for about 250 ps, then the mux opens; the selected
-* pair follows its bitlines; SAE fires; the
+* Read: RD high -> mux on, data lines released and pulsed to VDD for about 200 ps; the selected pair follows its
+* bitlines; SAE fires; the
 * StrongARM resolves, the NOR latch behind two inverters takes the result, DOUT_j follows. RD low -> SAE low, the SA
 * outputs reset high, which the latch ignores: DOUT_j holds until the next read.
 * Write: WE high, after the same pulse, with DIN_j = 1 pulls DLB_j (so BLB of the selected column) to VSS, DIN_j = 0
@@ -36,12 +37,6 @@
 XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u
 XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends whisp_colio_inv
-
-.subckt whisp_colio_invl A Y VDD VSS wn=0.3u wp=0.6u
-* Inverter at L = 0.3 um: a delay stage.
-XP Y A VDD VDD sg13_lv_pmos w={wp} l=0.3u
-XN Y A VSS VSS sg13_lv_nmos w={wn} l=0.3u
-.ends whisp_colio_invl
 
 .subckt whisp_colio_nand2 A B Y VDD VSS wn=1.0u wp=1.0u
 * A is the input next to the output.
@@ -97,15 +92,17 @@ XUP3 BLB3 SELB3 DLB VDD sg13_lv_pmos w=0.5u l=0.13u
 * Data lines while RD and WE are low: held at VSS (DLZ high, NMOS 0.5/0.13 um), not at VDD. A data line at VDD
 * behind the off mux fed each floating bitline of a ramp 5.4 nA on average at ff 125 C, up to 3.8 nA more on one
 * line of a pair than the other (8 samples): 64 mV of differential drift in 0.5 us on 30 fF (design review S2).
-* At VSS (with the mux below) the same measure is given in the report.
+* At VSS with the mux above: 0.56 to 0.75 nA a line on average, worst pair difference 1.8 nA (30 mV in 0.5 us), the
+* same order as whisp_tilt's erase leg (0.3/0.13 um NMOS) on each line.
 XZL DL DLZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XZR DLB DLZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* Data-line precharge and equaliser: a pulse (PCB low) at the start of RD or WE, before the mux opens, takes the
-* data lines to VDD, so the precharged bitlines see no charge sharing. PMOS 1.0/0.13 um: 15 fF to VDD in well under
-* the pulse (about 250 ps at slow); equaliser 0.5/0.13 um.
-XPCL DL PCB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XPCR DLB PCB VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XPEQ DL PCB DLB VDD sg13_lv_pmos w=0.5u l=0.13u
+* Data-line precharge and equaliser: a pulse (PCB low, about 200 ps at slow) as RD or WE rises and the mux opens
+* takes the data lines, and with them the selected bitlines, back to VDD and to each other, so the charge the data
+* lines take from the precharged bitlines is replaced before the wordline rises. PMOS 2.0/0.13 um: 15 fF to VDD in
+* about 30 ps; equaliser 1.0/0.13 um.
+XPCL DL PCB VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XPCR DLB PCB VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XPEQ DL PCB DLB VDD sg13_lv_pmos w=1.0u l=0.13u
 * Write driver: a two-NMOS stack a line, WE next to the data line and the data bit next to VSS, so with WE low both
 * data lines see the same off device whatever DIN is (data next to the line gave a 2 mV DIN-dependent offset).
 * 1.0/0.13 um each: the stack and the mux NMOS pull a bitline to VSS against the cell's 0.15 um pull-up in a few
@@ -159,20 +156,21 @@ XDQ Q QD VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 * three gates below.
 XENO RD WE ENB VDD VSS whisp_colio_nor2 wn=0.5u wp=2.0u
 XENI ENB EN VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
-* Delay line: END is EN delayed by four small inverters (0.3/0.6 um, one at L 0.3 um for delay): about 250 ps at
-* slow, the width of the data-line precharge pulse.
+* Delay line: END is EN delayed by four minimum inverters (0.3/0.6 um): about 200 ps at slow, the width of the
+* data-line precharge pulse.
 XED1 EN ED1 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
-XED2 ED1 ED2 VDD VSS whisp_colio_invl wn=0.3u wp=0.6u
+XED2 ED1 ED2 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
 XED3 ED2 ENDB VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
 XED4 ENDB END VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
-* PCB = not(EN and not END): low for the pulse after EN rises, never when EN falls. NAND2 1.0/1.0 um for 8
-* precharge and 4 equaliser gates (about 12 fF).
-XPCB EN ENDB PCB VDD VSS whisp_colio_nand2 wn=1.0u wp=1.0u
-* ENS = EN and END: the mux opens after the pulse and closes as soon as EN falls. NOR2 of ENB and ENDB (0.5 / 1.0 um
-* series P), four NAND3 inputs.
+* PCB = not(EN and not END): low for the pulse after EN rises, never when EN falls. NAND2 2.0/2.0 um for 8
+* precharge and 4 equaliser gates (about 25 fF). At slow (offset bench, nominal) PCB is below VDD/2 from RD + 0.36
+* to RD + 0.58 ns, reaching 0.24 V, and the replica wordline crosses VDD/2 at RD + 0.49 ns: the pulse ends as the
+* cells start to pull, about 0.4 ns before SAE, so it only trims the start of the bitline split.
+XPCB EN ENDB PCB VDD VSS whisp_colio_nand2 wn=2.0u wp=2.0u
+* ENS = EN and END (NOR2 of ENB and ENDB, 0.5 / 1.0 um series P): the write stack waits for the pulse to end.
 XENS ENB ENDB ENS VDD VSS whisp_colio_nor2 wn=0.5u wp=1.0u
-* DLZ = not(EN or END): data lines held at VSS only once the mux is closed (END has fallen too). 0.5 / 2.0 um series
-* P for 8 pull-down gates.
+* DLZ = not(EN or END): data lines held at VSS only after the mux has closed (END falls three gates after EN, the
+* mux two). 0.5 / 2.0 um series P for 8 pull-down gates.
 XDLZ EN END DLZ VDD VSS whisp_colio_nor2 wn=0.5u wp=2.0u
 * Write enable: WEI = WE and ENS (NAND2 0.5/0.5 um, inverter 1.0/2.0 um for the 8 write-stack gates, about 10 fF),
 * so the write stack waits for the precharge pulse to end and the mux to open.
@@ -186,13 +184,13 @@ XCA0 COL0 CB0 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
 XCA1 COL1 CB1 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
 XCT0 CB0 CT0 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
 XCT1 CB1 CT1 VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
-* Select: SELB_c = not(COL = c and ENS) drives 8 mux PMOS gates (PMOS off while ENS is low); an inverter gives SEL_c
+* Select: SELB_c = not(COL = c and EN) drives 8 mux PMOS gates (PMOS off while EN is low); an inverter gives SEL_c
 * for the 8 mux NMOS gates. NAND3 1.5 um series N / 1.0 um P, inverter 1.0/2.0 um: about 8 fF each line, each
 * group 4 columns across (wire estimate 2 fF a line).
-XDS0 ENS CB1 CB0 SELB0 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
-XDS1 ENS CB1 CT0 SELB1 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
-XDS2 ENS CT1 CB0 SELB2 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
-XDS3 ENS CT1 CT0 SELB3 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
+XDS0 EN CB1 CB0 SELB0 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
+XDS1 EN CB1 CT0 SELB1 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
+XDS2 EN CT1 CB0 SELB2 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
+XDS3 EN CT1 CT0 SELB3 VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
 XIS0 SELB0 SEL0 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 XIS1 SELB1 SEL1 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 XIS2 SELB2 SEL2 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u

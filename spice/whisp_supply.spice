@@ -3,16 +3,15 @@
 *
 * IREF: 1 uA nominal, sourced into the IREF pin by the host (the benches: a 1 uA source with its own compliance).
 * The pin is the gate of the mirror diode XMN0 at every time, so it sits at its operating voltage (0.33 V at
-* typical, benches/puf.sp)
-* whether RAMP is high or low: no charge of the pin (a reference pin may carry a picofarad) dumps into the mirror
-* when the ramp starts, and the sinks carry IREF from their first ns. The mirrors' output branches (sink, comparator
-* tail, second-stage sink) are switched off outside RAMP and draw nothing from VDD; the reference itself flows into
-* the diode while RAMP=0 (1 uA from the host's reference, not from VDD), so gated standby counts it unless the host
-* gates its reference.
+* typical, benches/puf.sp) whether RAMP is high or low: no charge of the pin (a reference pin may carry a picofarad)
+* dumps into the mirror when the ramp starts, and the sinks carry IREF from their first ns. The mirrors' output
+* branches (sink, comparator tail, second-stage sink) are switched off outside RAMP and draw nothing from VDD; the
+* reference itself flows into the diode while RAMP=0 (1 uA from the host's reference, not from VDD), so gated
+* standby counts it unless the host gates its reference.
 *
 * RAMP=0: the unstarved pull-up XMPU holds the header gate G at VDD (header off); the clamp XMCL comes on only once
 * G is within about |Vtp| of VDD (NAND of RAMPB and G, its G input skewed high), so header and clamp never conduct
-* together. Mirrors, replica and comparator are off; the ready flag is low.
+* together. The mirror outputs, replica and comparator are off (the diode keeps the reference); the ready flag is low.
 * RAMP=1: the mirrors come on. While the replica XMR (a copy of the header, gate on G) still carries less than its
 * detector current, the fast pull-down XMF1/XMF2 drops G toward the header's turn-on (design review S3: the gate
 * does not slew by |Vtp| at the starved rate) and the clamp stays on, so G's fall does not couple through C_M into
@@ -77,8 +76,9 @@ XI5N2 CN FEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * The earlier design opened the diode outside RAMP: the pin rose to the source's compliance (about VDD + Vtn) and
 * its charge (0.13 pC at 100 fF, 1.6 pC at 1 pF) dumped into the mirror at RAMP's rise; the sink then pulled G
 * several times too hard (RDY 0.23 us after RAMP at 1 pF, against 0.97 us with the pin held) and the solver
-* stalled at RAMP's rise. Mirror unit 1u/2u: 2 um2 keeps the sink's delvto sigma near 2.8 mV; the gate line (the pin: four
-* units, about 100 fF, plus the pin's own) stays charged, so the sinks carry IREF as soon as their switches close.
+* stalled at RAMP's rise. Mirror unit 1u/2u: 2 um2 keeps the sink's delvto sigma near 2.8 mV; the gate line
+* (the pin: four units, about 100 fF, plus the pin's own) stays charged, so the sinks carry IREF as soon as their
+* switches close.
 XMN0 IREF IREF VSS VSS sg13_lv_nmos w=1u l=2u
 * Starved sink, 1:1: the Miller current IREF that sets the slope. The series switch (minimum L) keeps the long
 * sink, which is biased on at every time, out of gated standby (only the switch's off leakage, about 2 nA at ff

@@ -39,3 +39,27 @@ also fed the pin extra current and made the ramp three times too fast (RDY 0.27 
 - The RTL never ran, with no error: Icarus's bridge gives a vector's first node to its most significant bit, so the
   clock landed on the wrong bit. Both vectors are declared ascending ([0:N]).
 - XSPICE lowers trtol to 1; `set xtrtol=7` keeps ngspice's default and ran 1.38 times faster with the same edges.
+
+## 5. The whole-array bench spent its time on the clock's corners
+**Seen:** the macro bench (whole array, supply, sequencer in d_cosim) took about 100 s for its first 0.7 us, and
+1,350 time points; with the sequencer held in reset (no output moving) it was the same, and with the clock stopped it
+took 26 s and 400 points (scratch runs of benches/macro.sp at typical).
+**Cause:** a PULSE source's every corner is a breakpoint, after which ngspice restarts from a tiny step and grows it
+again: about 20 points an edge, each a solution of the whole array.
+**Fix:** the bench's clock is a 50 MHz sine squared up by its own two-inverter driver of kit devices, then 500 ohm
+of kit rppd into the sequencer's clock pin: real edges, no corners. Also KLU and ngspice's default reltol (1e-3) in
+that deck alone (1.6 times faster than the default solver at 1e-4, same readout).
+
+## 6. Open: ngspice stalls mid-ramp once the real supply drives the array
+**Seen:** 'Timestep too small' with the whole macro (benches/macro.sp, first ramp, at 0.77 us, VDDA 0.46 V, every
+sample) and in one to three of the seven ramps of each puf run (0.59 to 0.86 us), reported at the reference pin or
+'cause unrecorded'. A dump of every node at the stall (scratch run of the macro deck at typical, sample 1) shows the
+supply's nodes moving smoothly and the unaddressed cells' storage nodes snapping (75 mV in the last 14 ps step),
+with VDDA near 0.46 V. With a stiff stand-in for the supply (an ideal ramp behind 20 ohm) the same row, tilt driver
+and loads ran all seven ramps without a stall.
+**Tried, none cleared it (scratch runs, typical):** a 2 pF decoupling capacitor on VDDA; rshunt 1e12; gmin 1e-10;
+tighter chgtol and abstol; looser abstol and vntol with itl4 = 100; first-order gear (maxord = 1); trapezoidal
+integration; a 1 ns or 2 ns step limit; KLU; 0.2 fF wire estimates on each storage node; small capacitors on the
+supply's floating latch and pull-down nodes; the supply holding its reference pin at the diode voltage (which did
+clear the stall at RAMP's rise and made the slope independent of the pin's capacitance).
+**Status:** not fixed. The rows of benches puf and macro stand in signoff/pending with this cause.
