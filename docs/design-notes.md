@@ -63,3 +63,32 @@ integration; a 1 ns or 2 ns step limit; KLU; 0.2 fF wire estimates on each stora
 supply's floating latch and pull-down nodes; the supply holding its reference pin at the diode voltage (which did
 clear the stall at RAMP's rise and made the slope independent of the pin's capacitance).
 **Status:** not fixed. The rows of benches puf and macro stand in signoff/pending with this cause.
+
+## 7. The array supply's first cut (from its own bench, benches/ramp.sp, schematic)
+- VDDA driven to -0.47 V at RAMP's rise: the pre-bias pulled the header gate down while VDDA floated and C_M coupled
+  it. Fix: the clamp stays on during the pre-bias.
+- The slope 25 % fast: mid-ramp the replica's current hovered near its detector's sink and the fast pull-down came
+  back on. Fix: the pre-bias enable is latched (one shot a ramp).
+- The latch set at RAMP's rise, so no pre-bias: the detector sink's long gate was driven by the enable and its edge
+  coupled into the replica node. Fix: a small switch takes the enable; the long sink's gate is tied high.
+- A 12 uA header spike at the start: charge from the reference pin overshot the mirror's bias. Fix: the detector's
+  sink is no longer taken from the mirror; later the mirror diode was put on the pin at all times (note 2).
+- RDY at 0.959 VDD: the comparator pair's gate capacitance moved the divider taps by 35 mV. Fix: 400 fF taps, a
+  smaller pair, reset released before the reference rises. RDY early: the comparator's low output sits at its tail
+  voltage. Fix: a second, PMOS common-source stage. A RDY glitch at RAMP's rise after gating the comparator's supply.
+  Fix: RDY enabled by a signal delayed about 10 ns.
+- Standby 91 nA at fast: the comparator's and replica's leakage. Fix: a switched supply for both and stacked
+  switches: 48 nA from VDD at fast (ramp bench).
+- A relaxation oscillation: a pull-down on the gate triggered by RDY stepped VDDA down through C_M, which dropped
+  RDY again. Fix: removed.
+- ERASE on the edge where RAMP falls: the header, still on, and the cells drew a 330 uA crowbar and the header gate
+  went to -0.37 V. Fix: the sequencer's release cycle (RAMP low, ERASE low) before every erase that follows a ramp.
+- Open: when RAMP falls, the gate's last rise after the header is off couples through C_M into VDDA before the clamp
+  comes on: VDDA 0.1 to 0.24 V above VDD for a few ns (vdda_kick_mv in the ramp bench).
+- Bench mechanics: the phase-margin copy needs its cells held in the ramp's state (without it the mismatch-free
+  cells sit at their symmetric point and the crowbar crushes the loop gain), rshunt for the -40 C operating point,
+  and the servo switched out during the transient.
+
+## 8. The sequencer's release cycle (from its Icarus bench)
+- The release cycle showed the next pass's TAP/POL at the change of pass, because the pass counter advances on the
+  edge where RAMP falls. Fix: TAP/POL are held from the output flops in the release states.
