@@ -113,8 +113,9 @@ XWB2 WB DIN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XWL1 DL WEI WS VSS sg13_lv_nmos w=1.0u l=0.13u
 XWL2 WS DINB VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 * Sense amplifier: StrongARM latch. DL high (a stored 1) discharges X first, so OUTB falls and OUT stays high.
-* Offset budget 15 mV sigma; measured 8.2 mV at slow and 10.3 mV at typical (40 samples each, SA offset bench). A
-* first cut of 2.0/0.26 um inputs and 1.0/0.2 um latch devices measured 14.3 mV at slow, too close to the budget.
+* Offset budget 15 mV sigma; measured 8.5 mV at slow (36 samples, the whole block with its own control and replica,
+* offset bench of the column-I/O work). A first cut of 2.0/0.26 um inputs and 1.0/0.2 um latch devices measured
+* 14.3 mV at slow (40 samples, group alone), too close to the budget.
 * Input pair 4.0/0.3 um: delvto sigma of the pair 4.5 mV. Its gate charge pulls both data lines and the selected
 * bitlines down together as the tail turns on, alike on both sides. Tail 3.0/0.13 um: the decision is a
 * few tens of ps at slow with its gate at VDD.

@@ -92,3 +92,22 @@ clear the stall at RAMP's rise and made the slope independent of the pin's capac
 ## 8. The sequencer's release cycle (from its Icarus bench)
 - The release cycle showed the next pass's TAP/POL at the change of pass, because the pass counter advances on the
   edge where RAMP falls. Fix: TAP/POL are held from the output flops in the release states.
+
+## 9. The column I/O's first cut (from its own scratch benches and benches/read.sp, schematic)
+- Sense-amplifier hysteresis of about 11 mV at slow: a NAND latch on the SA outputs loaded them unequally with the
+  stored bit. Fix: equal inverters between the SA and a NOR latch (offset with mismatch off from +11 to about 1 mV).
+- An offset of about 2 mV that followed DIN: the write stack's DIN device sat next to the data line. Fix: the WE
+  device next to the data line.
+- Offset sigma 14.3 mV at slow, at the budget: first sizes too small. Fix: inputs 4.0/0.3 um, latch NMOS 2.0/0.3,
+  latch PMOS 1.5/0.3, tail 3.0/0.13: sigma 8.5 mV at slow over 36 samples (scratch offset bench, a 2 mV staircase).
+- Leakage into the floating bitlines during a ramp (design review S2): with the data lines held at VDD, the off mux
+  fed each bitline 5.4 nA on average at fast, 125 C, up to 3.8 nA between the lines of a pair (64 mV of drift in
+  0.5 us on 30 fF). Fix: data lines idle at VSS, precharged by a pulse at RD or WE; now 0.56 to 0.75 nA a line,
+  1.8 nA worst between a pair. A longer-L mux NMOS leaked more on this kit at ff, 125 C, so it stays 0.3/0.13 um.
+  Still over the budget; see leak_drift in signoff/pending.
+- The mux opened only after the precharge pulse, with SAE: the SA read the data lines' own precharge mismatch (one
+  sample -47 mV, sigma 13.4 mV). Fix: the mux opens on RD or WE at once, the pulse alongside it.
+- A weak precharge pulse (a 1.0/1.0 um NAND2 reached only 0.26 V). Fix: NAND2 2.0/2.0 um, precharge PMOS 2.0 um,
+  equaliser 1.0 um.
+- The read bench's operating point failed at slow with 500 ohm source resistors, and in 3 of 8 samples at the
+  supply comparator's capacitor-only nodes. Fix: the stdcell buffers alone are the source impedance, and rshunt.
