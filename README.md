@@ -44,7 +44,7 @@ machine, one ngspice thread a run; "pending" rows stand in signoff/pending with 
 | evaluation_energy | <= 4 nJ | macro, typical, 2 | not measured: the whole-array run stalls at 0.78 to 0.80 us, in the first row's ramp | stalls after about 3 min |
 | macro_typical | 0 bits | macro, typical, 2 | not measured (same stall) | as above |
 | ramp_stability | >= 45 deg | ramp, all five corners | met: 92.7 (typical), 106.2 (slow), 91.6 (fast) deg; the supply's ramp 0.97 / 1.09 / 1.07 us, discharge 20 / 27 / 20 ns | about 2.5 min |
-| standby_current (stretch) | <= 100 nA | standby, fast | STANDBY_RESULT | under 1 min |
+| standby_current (stretch) | <= 100 nA | standby, fast | 2870 nA, not met (the blocks' logic on VDD leaks at ff, 125 C; the supply's own share is 48 nA); the reference gated by the host | under 1 min |
 | noise_error (stretch) | <= 1e-6 | noise | not built yet | - |
 | tilt settled at release (project, not yet in CI) | >= 99 % | tilt, fast, by hand | 98.9 % (the unaddressed rows' leakage through the column switches) | about 7 min |
 | tilt polarity, column spread, zero tilt (project, not yet in CI) | 10 %, 2 %, 2 mV | tilt, fast, by hand | 0.0006 %, 0.0001 %, 0.004 mV | as above |
