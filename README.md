@@ -54,7 +54,8 @@ machine, one ngspice thread a run; "pending" rows stand in signoff/pending with 
 Runs that made the figures: ramp, `signoff sim signoff/whisp.toml ramp --corner C` (typical, slow, fast); read,
 `signoff sim ... read --corner slow --samples 8`; tilt, `signoff sim ... tilt --corner fast` (benches/tilt.sp, run while it was a bench of signoff/whisp.toml; at slow and fs its first ramp did not end in 15 minutes, so it was taken out of the configuration); standby, `signoff sim
 ... standby --corner fast`; puf and macro, `signoff sim ... puf --corner typical --samples 2` and `... macro --corner
-typical --samples 2`. CI's `signoff run` repeats all of them; its report is build/signoff/whisp/report.json.
+typical --samples 2`. CI's `signoff run` repeats all of them (47 minutes wall on 8 cores for the whole of .ci/run, once, on a clean clone;
+verdict SIGNOFF OPEN, not signed off); its report is build/signoff/whisp/report.json.
 
 
 ## Commands
