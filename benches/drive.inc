@@ -14,8 +14,7 @@ XN2 OUT MID VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 * element standing for the source's finite output impedance: 25 nA less at the pin's 0.5 V), 100 fF of kit MIM as
 * the pin's capacitance, and a kit NMOS diode (gate and drain on the pin, source on VDDI) that holds the pin near
 * VDDI + Vtn while the supply's input is switched off (RAMP low), as a real source's compliance would; below VDDI it
-* is off. Without the output resistance, ngspice's step control stalled at the pin as the supply's mirror switched on
-* (docs/design-notes.md).
+* is off. The mid-ramp stall of design note 6 remains with this source (docs/design-notes.md, notes 2 and 6).
 .subckt whisp_bench_iref IREF VDDI
 IREF VDDI IREF 1u
 RSH IREF 0 20meg

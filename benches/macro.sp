@@ -18,7 +18,8 @@ VDDI VDDI 0 {vdd}
 XIREF IREF VDDI whisp_bench_iref
 * Clock: 20 ns, a sine squared up by the bench's two-inverter driver (real edges of about 60 ps from kit devices),
 * through 500 ohm of kit rppd (the clock net's source impedance). A PULSE source's corners cost ngspice about 20 time
-* points an edge for the whole array; the squared sine has no corners and ran four times faster (design notes).
+* points an edge for the whole array; the squared sine has no corners and took about a third of the time points in a
+* short trial (design notes, 5).
 VCLK CLKO 0 sin({vdd/2} {vdd/2} {1/tck} 0 0 -90)
 XCKD CLKO CLKS VDDL 0 whisp_bench_drv
 XRCLK CLKS CLK 0 rppd w=0.5u l=0.96u
@@ -40,8 +41,8 @@ XM VDDM 0 IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 T
 set num_threads=1
 option noinit
 * KLU and ngspice's default reltol (1e-3, the configuration's 1e-4 is for the statistics benches): the whole array
-* with the sequencer's clock edges costs about 40 time points a clock period, and this ran 1.6 times faster than the
-* default solver at 1e-4 with the same readout (docs/design-notes.md).
+* with the sequencer's clock edges costs about 40 time points a clock period; in a short trial (first 0.7 us) this got
+* further in less time than the default solver at 1e-4; no full run has finished to compare readouts (design notes).
 option klu reltol=1e-3
 save v(vddm) v(vddi) v(wlen) v(done) v(start) v(rdy) i(vddm) i(vddi) v(xm.vdda)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

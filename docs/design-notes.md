@@ -24,8 +24,10 @@ had an ideal 1 uA source (or a 1:1 kit PMOS mirror, which also left the supply s
 compliance: RDY at 1.23 us against 0.95 us). A current source with no conductance of its own makes the pin's voltage
 hang on the supply's switches alone; a first try at a compliance clamp (a PMOS diode wired the wrong way round)
 also fed the pin extra current and made the ramp three times too fast (RDY 0.27 us after RAMP).
-**Fix:** the bench's reference is a Norton source: 1 uA from its own supply VDDI, 20 Mohm of output resistance,
-100 fF of pin capacitance and an NMOS diode to VDDI as its compliance (benches/drive.inc, whisp_bench_iref).
+**Fix, in part:** the bench's reference is a Norton source: 1 uA from its own supply VDDI, 20 Mohm of output
+resistance, 100 fF of pin capacitance and an NMOS diode to VDDI as its compliance (benches/drive.inc,
+whisp_bench_iref); the supply now holds its pin at the diode voltage. The stall at RAMP's rise is gone; the
+mid-ramp one is not (note 6).
 
 ## 3. ngspice control-language traps met in the decks
 - `compose v values 27 -40` reads '27 -40' as one expression (-13): the first puf run enrolled at -13 C without an
@@ -47,8 +49,10 @@ took 26 s and 400 points (scratch runs of benches/macro.sp at typical).
 **Cause:** a PULSE source's every corner is a breakpoint, after which ngspice restarts from a tiny step and grows it
 again: about 20 points an edge, each a solution of the whole array.
 **Fix:** the bench's clock is a 50 MHz sine squared up by its own two-inverter driver of kit devices, then 500 ohm
-of kit rppd into the sequencer's clock pin: real edges, no corners. Also KLU and ngspice's default reltol (1e-3) in
-that deck alone (1.6 times faster than the default solver at 1e-4, same readout).
+of kit rppd into the sequencer's clock pin: real edges, no corners; in a short trial it took 400 time points to
+0.43 us where the PULSE clock took about 1,350 to 0.7 us. Also KLU and ngspice's default reltol (1e-3) in
+that deck alone (in the same short trial it got further in less time than the default solver at 1e-4; no full run
+has finished, so the readouts were never compared).
 
 ## 6. Open: ngspice stalls mid-ramp once the real supply drives the array
 **Seen:** 'Timestep too small' with the whole macro (benches/macro.sp, first ramp, at 0.77 us, VDDA 0.46 V, every
