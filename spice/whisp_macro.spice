@@ -1,19 +1,20 @@
-* whisp_macro: the WHISP SRAM PUF macro, and its one-row variants for the statistics benches.
+* whisp_macro: the WHISP SRAM PUF macro, and its one-row variant for the statistics benches.
 * The only file that benches include. It reads the five blocks' files and wires them:
 *   whisp_supply (PMOS header, NMOS clamp, slope generator, RDY) makes VDDA, the array supply;
-*   whisp_wl drives the 16 wordlines from VDD; whisp_tilt precharges, erases and tilts the 32 bitlines;
+*   whisp_wl drives the 16 wordlines from VDD and switches each row's rail VDDR<r> onto VDDA;
+*   whisp_tilt precharges, erases and tilts the 32 bitlines;
 *   whisp_colio muxes 4 of the 16 columns into 4 sense amplifiers and write drivers;
-*   whisp_array holds the 16 x 16 cells; its n-well (VNW) is tied to VDDA (see whisp_array.spice).
-* whisp_core is everything but the cells, so that the whole macro and the one-row variants share one wiring.
+*   whisp_array holds the 16 x 16 cells, a rail a row; its n-well (VNW) is tied to VDDA (see whisp_array.spice).
+* whisp_core is everything but the cells, so that the whole macro and the one-row variant share one wiring.
 .include whisp_array.spice
 .include whisp_supply.spice
 .include whisp_wl.spice
 .include whisp_tilt.spice
 .include whisp_colio.spice
 
-.subckt whisp_core VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA
+.subckt whisp_core VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VDDR0 VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15
 XSUP VDD VSS VDDA RAMP IREF RDY whisp_supply
-XWL ROW0 ROW1 ROW2 ROW3 WLEN RD ERASE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS whisp_wl
+XWL ROW0 ROW1 ROW2 ROW3 WLEN RD ERASE VDDA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDR0 VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15 VDD VSS whisp_wl
 XTILT VDD VSS PRE_N TILT_EN ERASE TAP0 TAP1 TAP2 POL BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 whisp_tilt
 XCIO VDD VSS BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 whisp_colio
 * Wire estimate: VDDA spread over the array and to the header, about 150 um of wide Metal3 (30 fF, kit cap_cmim).
@@ -22,11 +23,11 @@ XCVA VDDA VSS cap_cmim w=4.5u l=4.5u
 
 * The whole macro: 16 x 16 cells.
 .subckt whisp_macro VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3
-XCORE VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA whisp_core
-XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VDDA VSS whisp_array
+XCORE VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VDDR0 VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15 whisp_core
+XARR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDR0 VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15 VDDA VSS whisp_array
 .ends whisp_macro
 
-* The wordlines of the 15 rows that the one-row variants leave out: each keeps a row's wordline load, 32 access
+* The wordlines of the 15 rows that the one-row variant leaves out: each keeps a row's wordline load, 32 access
 * gates and the wire, about 10 fF (kit cap_cmim), so the decoder sees its real load.
 .subckt whisp_wlloads WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VSS
 XCWL1 WL1 VSS cap_cmim w=2.6u l=2.6u
@@ -46,19 +47,33 @@ XCWL14 WL14 VSS cap_cmim w=2.6u l=2.6u
 XCWL15 WL15 VSS cap_cmim w=2.6u l=2.6u
 .ends whisp_wlloads
 
-* One row of the macro for the statistics benches: row 0 as transistors (whisp_row on WL0), the 15 unaddressed rows
-* as whisp_rowload (access devices with stored states, and the rows' load on VDDA); WL1 to WL15 on whisp_wlloads.
-.subckt whisp_rowmacro VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3
-XCORE VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA whisp_core
-XROW BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 VDDA VDDA VSS whisp_row
-XLOAD BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDDA VDDA VSS whisp_rowload
-XWLL WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VSS whisp_wlloads
-.ends whisp_rowmacro
+* The rails of the 15 rows that the one-row variant leaves out: each keeps a row's rail load, the rail wire and
+* 16 cells' junctions, about 6.6 fF (kit cap_cmim), so each off rail's clamp and TG see their real load.
+.subckt whisp_railloads VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15 VSS
+XCVR1 VDDR1 VSS cap_cmim w=2.1u l=2.1u
+XCVR2 VDDR2 VSS cap_cmim w=2.1u l=2.1u
+XCVR3 VDDR3 VSS cap_cmim w=2.1u l=2.1u
+XCVR4 VDDR4 VSS cap_cmim w=2.1u l=2.1u
+XCVR5 VDDR5 VSS cap_cmim w=2.1u l=2.1u
+XCVR6 VDDR6 VSS cap_cmim w=2.1u l=2.1u
+XCVR7 VDDR7 VSS cap_cmim w=2.1u l=2.1u
+XCVR8 VDDR8 VSS cap_cmim w=2.1u l=2.1u
+XCVR9 VDDR9 VSS cap_cmim w=2.1u l=2.1u
+XCVR10 VDDR10 VSS cap_cmim w=2.1u l=2.1u
+XCVR11 VDDR11 VSS cap_cmim w=2.1u l=2.1u
+XCVR12 VDDR12 VSS cap_cmim w=2.1u l=2.1u
+XCVR13 VDDR13 VSS cap_cmim w=2.1u l=2.1u
+XCVR14 VDDR14 VSS cap_cmim w=2.1u l=2.1u
+XCVR15 VDDR15 VSS cap_cmim w=2.1u l=2.1u
+.ends whisp_railloads
 
-* As whisp_rowmacro, with every unaddressed cell holding 1: the worst differential bitline leakage (design review S2).
-.subckt whisp_rowmacro_alike VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3
-XCORE VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA whisp_core
-XROW BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 VDDA VDDA VSS whisp_row
-XLOAD BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDDA VDDA VSS whisp_rowload_alike
+* One row of the macro for the statistics benches: row 0 as transistors (whisp_row on WL0 and VDDR0), the 15
+* unaddressed rows as whisp_rowload (erased cells on clamped rails, as the bitlines see them); WL1 to WL15 on
+* whisp_wlloads and VDDR1 to VDDR15 on whisp_railloads.
+.subckt whisp_rowmacro VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3
+XCORE VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VDDR0 VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15 whisp_core
+XROW BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 VDDR0 VDDA VSS whisp_row
+XLOAD BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VSS whisp_rowload
 XWLL WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VSS whisp_wlloads
-.ends whisp_rowmacro_alike
+XVRL VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15 VSS whisp_railloads
+.ends whisp_rowmacro

@@ -1,17 +1,7 @@
-* whisp_tilt: bitline precharge, erase leg and tilt driver of the WHISP array.
-* PRE_N=0: every bitline to VDD, pairs equalised (reads).  ERASE=1: every bitline to VSS (erase between ramps).
-* TILT_EN=1: both lines of every pair driven from the ladder: the POL-selected line to tap TAP, its partner to tap 0
-*   (VSS, the base level); POL=1 raises BL (tilt toward 1), POL=0 raises BLB (toward 0). TILT_EN falls as RAMP rises,
-*   and then both lines float: no cell current ever flows into the ladder or a line shared between columns.
-* Matched paths (design review S8): the tilted level TT comes from the tap mux, the base level TBS from a dummy mux of
-* the same devices, selected by the same code, with every input on tap 0. A swap stage of four equal TGs steers TT and
-* TBS onto the two column lines LBL and LBLB by POL, and each column has one equal TG per line. So BL and BLB see the
-* same devices at every code, POL only swaps them, and TAP=0 is zero tilt with every device of a tilted code on.
-* Ladder: one rppd string from VDD through a PMOS head switch, on only while TILT_EN (about 15 uA at 1.2 V, budget
-* 20 uA); seven equal step resistors from tap 7 down to tap 0 at VSS. Step = VDD * Rstep / Rtotal, about 4.5 mV at 1.2 V (0.2 of the measured flip-tilt sigma; enrolment uses tap 4),
-* set from the measured flip-tilt spread (see the datasheet); enrolment is at 1.2 V, where the step is defined.
+* whisp_tilt bitline precharge, erase legs and tilt driver
 .subckt whisp_tilt VDD VSS PRE_N TILT_EN ERASE TAP0 TAP1 TAP2 POL BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-* Control inverters, small (each drives a few TG gates and wire): 0.5/1.0 um, L 0.13 um.
+
+* control inverters, a few gates each
 XPI_TENN TENN TILT_EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XNI_TENN TENN TILT_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPI_POLN POLN POL VDD VDD sg13_lv_pmos w=1.0u l=0.13u
@@ -22,27 +12,14 @@ XPI_TB1 TB1 TAP1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XNI_TB1 TB1 TAP1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPI_TB2 TB2 TAP2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XNI_TB2 TB2 TAP2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* TEN drives the 32 column TGs' N gates (32 x 0.2 fF and 35 um of wire): a second inverter of 1.0/2.0 um.
+
+* column gate drive, 32 gates and 35 um of wire
 XPI_TEN TEN TENN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XNI_TEN TEN TENN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPI_TENN2 TENB TEN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XNI_TENN2 TENB TEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-* Ladder. Head switch: PMOS 2 um / 0.13 um, a few hundred ohms against 80 kohm, on only while TILT_EN.
-XPLAD LTOP TENN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-* Top resistor: rppd 0.5 um wide, 148 um long (about 77 kohm at 260 ohm/sq): sets the ladder current, about
-* 15 uA at 1.2 V, under the 20 uA budget at 1.32 V.
-XRTOP LTOP T7 VSS rppd w=0.5u l=148u
-* Step resistors: rppd 1 um wide, 0.9u long, seven equal ones from tap 7 to tap 0 (VSS); equal geometry, so the
-* steps match each other and track the top resistor over the res corners.
-XRS7 T7 T6 VSS rppd w=1.0u l=0.9u
-XRS6 T6 T5 VSS rppd w=1.0u l=0.9u
-XRS5 T5 T4 VSS rppd w=1.0u l=0.9u
-XRS4 T4 T3 VSS rppd w=1.0u l=0.9u
-XRS3 T3 T2 VSS rppd w=1.0u l=0.9u
-XRS2 T2 T1 VSS rppd w=1.0u l=0.9u
-XRS1 T1 VSS VSS rppd w=1.0u l=0.9u
-* Tap 0 is VSS itself: the base level of both lines.
-* Tap decoder: NAND3 (N 1.0 um in series, P 0.5 um) and inverter (0.5/1.0 um) per code, S<k> and SN<k>.
+XPI_TENB TENB TEN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNI_TENB TENB TEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+
+* tap decoder
 XPD0a SN0 TB0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPD0b SN0 TB1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPD0c SN0 TB2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -107,198 +84,235 @@ XND7b D7a TAP1 D7b VSS sg13_lv_nmos w=1.0u l=0.13u
 XND7c D7b TAP2 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XPS7 S7 SN7 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XNS7 S7 SN7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* Tap mux (to TT) and its dummy (to TBS, every input on tap 0): TGs of N 1.0 um and P 1.0 um, L 0.13 um; about
-* 1 kohm near VSS, so 16 bitlines (about 0.5 pF) settle in a few ns, far inside the 100 ns budget.
-XNM0 VSS S0 TT VSS sg13_lv_nmos w=1.0u l=0.13u
-XPM0 VSS SN0 TT VDD sg13_lv_pmos w=1.0u l=0.13u
-XNMD0 VSS S0 TBS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPMD0 VSS SN0 TBS VDD sg13_lv_pmos w=1.0u l=0.13u
-XNM1 T1 S1 TT VSS sg13_lv_nmos w=1.0u l=0.13u
-XPM1 T1 SN1 TT VDD sg13_lv_pmos w=1.0u l=0.13u
-XNMD1 VSS S1 TBS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPMD1 VSS SN1 TBS VDD sg13_lv_pmos w=1.0u l=0.13u
-XNM2 T2 S2 TT VSS sg13_lv_nmos w=1.0u l=0.13u
-XPM2 T2 SN2 TT VDD sg13_lv_pmos w=1.0u l=0.13u
-XNMD2 VSS S2 TBS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPMD2 VSS SN2 TBS VDD sg13_lv_pmos w=1.0u l=0.13u
-XNM3 T3 S3 TT VSS sg13_lv_nmos w=1.0u l=0.13u
-XPM3 T3 SN3 TT VDD sg13_lv_pmos w=1.0u l=0.13u
-XNMD3 VSS S3 TBS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPMD3 VSS SN3 TBS VDD sg13_lv_pmos w=1.0u l=0.13u
-XNM4 T4 S4 TT VSS sg13_lv_nmos w=1.0u l=0.13u
-XPM4 T4 SN4 TT VDD sg13_lv_pmos w=1.0u l=0.13u
-XNMD4 VSS S4 TBS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPMD4 VSS SN4 TBS VDD sg13_lv_pmos w=1.0u l=0.13u
-XNM5 T5 S5 TT VSS sg13_lv_nmos w=1.0u l=0.13u
-XPM5 T5 SN5 TT VDD sg13_lv_pmos w=1.0u l=0.13u
-XNMD5 VSS S5 TBS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPMD5 VSS SN5 TBS VDD sg13_lv_pmos w=1.0u l=0.13u
-XNM6 T6 S6 TT VSS sg13_lv_nmos w=1.0u l=0.13u
-XPM6 T6 SN6 TT VDD sg13_lv_pmos w=1.0u l=0.13u
-XNMD6 VSS S6 TBS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPMD6 VSS SN6 TBS VDD sg13_lv_pmos w=1.0u l=0.13u
-XNM7 T7 S7 TT VSS sg13_lv_nmos w=1.0u l=0.13u
-XPM7 T7 SN7 TT VDD sg13_lv_pmos w=1.0u l=0.13u
-XNMD7 VSS S7 TBS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPMD7 VSS SN7 TBS VDD sg13_lv_pmos w=1.0u l=0.13u
-* Swap stage by POL: POL=1 puts TT on LBL and TBS on LBLB; POL=0 the reverse. Four equal TGs, 1.0/1.0 um.
-XNW_TT_LBL TT POL LBL VSS sg13_lv_nmos w=1.0u l=0.13u
-XPW_TT_LBL TT POLN LBL VDD sg13_lv_pmos w=1.0u l=0.13u
-XNW_TBS_LBLB TBS POL LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
-XPW_TBS_LBLB TBS POLN LBLB VDD sg13_lv_pmos w=1.0u l=0.13u
-XNW_TBS_LBL TBS POLN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
-XPW_TBS_LBL TBS POL LBL VDD sg13_lv_pmos w=1.0u l=0.13u
-XNW_TT_LBLB TT POLN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
-XPW_TT_LBLB TT POL LBLB VDD sg13_lv_pmos w=1.0u l=0.13u
-* Wire estimates (kit cap_cmim, 1.5 fF/um2): LBL and LBLB run across the 16 columns, about 35 um of Metal2 (7 fF).
+
+* ladder enable, tilt_en and a nonzero tap
+XPL1 LADN TILT_EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPL2 LADN SN0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNL1 LADN TILT_EN LADM VSS sg13_lv_nmos w=1.0u l=0.13u
+XNL2 LADM SN0 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+
+* ladder, about 310 uA at 1.2 V
+* head 30 um: about 65 ohm, 1.6% of the string
+XPLAD LTOP LADN VDD VDD sg13_lv_pmos w=30u l=0.13u
+* top 14 sq
+XRTOP LTOP T7 VSS rppd w=2.0u l=28.3u
+* steps 30/1.4 um, 14.5 ohm each: 4.5 mV at 1.2 V, tap 4 about 60 ohm
+* The steps are wide and short, so their contacts are a sixth of each step and do not scale with the
+* sheet; tap 4 still stays within 1.6% of 14.8 mV a volt over the res corners.
+XRS7 T7 T6 VSS rppd w=30u l=1.4u
+XRS6 T6 T5 VSS rppd w=30u l=1.4u
+XRS5 T5 T4 VSS rppd w=30u l=1.4u
+XRS4 T4 T3 VSS rppd w=30u l=1.4u
+XRS3 T3 T2 VSS rppd w=30u l=1.4u
+XRS2 T2 T1 VSS rppd w=30u l=1.4u
+XRS1 T1 VSS VSS rppd w=30u l=1.4u
+
+* tap mux to TT, dummy mux to TBS
+* n 5 um: about 140 ohm near vss, under 0.3 kohm a path with the swap
+XNM0 VSS S0 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XPM0 VSS SN0 TT VDD sg13_lv_pmos w=2.0u l=0.13u
+XNMD0 VSS S0 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XPMD0 VSS SN0 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
+XNM1 T1 S1 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XPM1 T1 SN1 TT VDD sg13_lv_pmos w=2.0u l=0.13u
+XNMD1 VSS S1 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XPMD1 VSS SN1 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
+XNM2 T2 S2 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XPM2 T2 SN2 TT VDD sg13_lv_pmos w=2.0u l=0.13u
+XNMD2 VSS S2 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XPMD2 VSS SN2 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
+XNM3 T3 S3 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XPM3 T3 SN3 TT VDD sg13_lv_pmos w=2.0u l=0.13u
+XNMD3 VSS S3 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XPMD3 VSS SN3 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
+XNM4 T4 S4 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XPM4 T4 SN4 TT VDD sg13_lv_pmos w=2.0u l=0.13u
+XNMD4 VSS S4 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XPMD4 VSS SN4 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
+XNM5 T5 S5 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XPM5 T5 SN5 TT VDD sg13_lv_pmos w=2.0u l=0.13u
+XNMD5 VSS S5 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XPMD5 VSS SN5 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
+XNM6 T6 S6 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XPM6 T6 SN6 TT VDD sg13_lv_pmos w=2.0u l=0.13u
+XNMD6 VSS S6 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XPMD6 VSS SN6 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
+XNM7 T7 S7 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XPM7 T7 SN7 TT VDD sg13_lv_pmos w=2.0u l=0.13u
+XNMD7 VSS S7 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XPMD7 VSS SN7 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
+
+* swap by pol, same gates as the mux
+XNW_TT_LBL TT POL LBL VSS sg13_lv_nmos w=5.0u l=0.13u
+XPW_TT_LBL TT POLN LBL VDD sg13_lv_pmos w=2.0u l=0.13u
+XNW_TBS_LBLB TBS POL LBLB VSS sg13_lv_nmos w=5.0u l=0.13u
+XPW_TBS_LBLB TBS POLN LBLB VDD sg13_lv_pmos w=2.0u l=0.13u
+XNW_TBS_LBL TBS POLN LBL VSS sg13_lv_nmos w=5.0u l=0.13u
+XPW_TBS_LBL TBS POL LBL VDD sg13_lv_pmos w=2.0u l=0.13u
+XNW_TT_LBLB TT POLN LBLB VSS sg13_lv_nmos w=5.0u l=0.13u
+XPW_TT_LBLB TT POL LBLB VDD sg13_lv_pmos w=2.0u l=0.13u
+
+* tilt line wire, 35 um of metal2
 XCWL1 LBL VSS cap_cmim w=2.16u l=2.16u
 XCWL2 LBLB VSS cap_cmim w=2.16u l=2.16u
-* Per column: one TG a line, minimum devices (N 0.15/0.13, P 0.15/0.13): about 5 kohm on 30 fF, settled in ns; the
-* smallest junction and leakage on the floating line after release, and both lines of a pair alike.
-* Erase leg: NMOS 0.3/0.13 to VSS per line, off (VDS near 0) while the line floats near VSS.
-* Precharge: PMOS 0.4/0.13 per line and a 0.4/0.13 equaliser, gate PRE_N: 30 fF to VDD in well under a cycle.
+
+* precharge rail, joined to vdd only while pre_n is low
+* header, two 16 um in series: 32 lines of 30 fF in a few ns at slow
+* Stacked to halve its leakage into the clamped rail, about 45 nA at ff, 125 C against 98 nA for one 8 um.
+XPPR1 PRM PRE_N VDD VDD sg13_lv_pmos w=16u l=0.13u
+XPPR2 PRAIL PRE_N PRM VDD sg13_lv_pmos w=16u l=0.13u
+* clamp 0.3 um, against the header's leakage
+* The rail is clamped during reads too, so a precharged line leaks a few nA into it at ff, 125 C,
+* alike on both lines of a pair.
+XNPR PRAIL PRE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* per column
+* column gates 0.15 um, about 3 kohm: each carries only its own cell's hold current, about 1 uA
+* a side. Keep them equal to the copies on the column i/o's dummy line.
+* erase legs 0.3 um, 0.7 nA at ff, 125 C
+* precharge and equaliser 0.4 um
 XNC_BL0 BL0 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL0 BL0 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL0 BL0 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL0 BL0 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL0 BL0 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB0 BLB0 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB0 BLB0 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB0 BLB0 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB0 BLB0 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB0 BLB0 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_0 BL0 PRE_N BLB0 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL1 BL1 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL1 BL1 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL1 BL1 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL1 BL1 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL1 BL1 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB1 BLB1 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB1 BLB1 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB1 BLB1 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB1 BLB1 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB1 BLB1 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_1 BL1 PRE_N BLB1 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL2 BL2 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL2 BL2 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL2 BL2 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL2 BL2 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL2 BL2 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB2 BLB2 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB2 BLB2 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB2 BLB2 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB2 BLB2 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB2 BLB2 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_2 BL2 PRE_N BLB2 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL3 BL3 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL3 BL3 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL3 BL3 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL3 BL3 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL3 BL3 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB3 BLB3 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB3 BLB3 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB3 BLB3 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB3 BLB3 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB3 BLB3 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_3 BL3 PRE_N BLB3 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL4 BL4 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL4 BL4 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL4 BL4 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL4 BL4 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL4 BL4 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB4 BLB4 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB4 BLB4 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB4 BLB4 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB4 BLB4 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB4 BLB4 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_4 BL4 PRE_N BLB4 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL5 BL5 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL5 BL5 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL5 BL5 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL5 BL5 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL5 BL5 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB5 BLB5 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB5 BLB5 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB5 BLB5 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB5 BLB5 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB5 BLB5 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_5 BL5 PRE_N BLB5 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL6 BL6 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL6 BL6 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL6 BL6 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL6 BL6 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL6 BL6 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB6 BLB6 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB6 BLB6 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB6 BLB6 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB6 BLB6 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB6 BLB6 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_6 BL6 PRE_N BLB6 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL7 BL7 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL7 BL7 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL7 BL7 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL7 BL7 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL7 BL7 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB7 BLB7 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB7 BLB7 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB7 BLB7 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB7 BLB7 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB7 BLB7 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_7 BL7 PRE_N BLB7 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL8 BL8 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL8 BL8 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL8 BL8 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL8 BL8 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL8 BL8 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB8 BLB8 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB8 BLB8 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB8 BLB8 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB8 BLB8 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB8 BLB8 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_8 BL8 PRE_N BLB8 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL9 BL9 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL9 BL9 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL9 BL9 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL9 BL9 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL9 BL9 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB9 BLB9 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB9 BLB9 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB9 BLB9 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB9 BLB9 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB9 BLB9 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_9 BL9 PRE_N BLB9 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL10 BL10 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL10 BL10 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL10 BL10 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL10 BL10 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL10 BL10 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB10 BLB10 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB10 BLB10 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB10 BLB10 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB10 BLB10 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB10 BLB10 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_10 BL10 PRE_N BLB10 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL11 BL11 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL11 BL11 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL11 BL11 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL11 BL11 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL11 BL11 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB11 BLB11 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB11 BLB11 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB11 BLB11 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB11 BLB11 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB11 BLB11 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_11 BL11 PRE_N BLB11 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL12 BL12 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL12 BL12 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL12 BL12 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL12 BL12 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL12 BL12 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB12 BLB12 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB12 BLB12 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB12 BLB12 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB12 BLB12 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB12 BLB12 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_12 BL12 PRE_N BLB12 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL13 BL13 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL13 BL13 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL13 BL13 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL13 BL13 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL13 BL13 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB13 BLB13 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB13 BLB13 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB13 BLB13 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB13 BLB13 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB13 BLB13 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_13 BL13 PRE_N BLB13 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL14 BL14 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL14 BL14 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL14 BL14 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL14 BL14 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL14 BL14 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB14 BLB14 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB14 BLB14 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB14 BLB14 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB14 BLB14 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB14 BLB14 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_14 BL14 PRE_N BLB14 VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BL15 BL15 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BL15 BL15 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL15 BL15 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BL15 BL15 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BL15 BL15 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XNC_BLB15 BLB15 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
 XPC_BLB15 BLB15 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB15 BLB15 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPP_BLB15 BLB15 PRE_N VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPP_BLB15 BLB15 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_15 BL15 PRE_N BLB15 VDD sg13_lv_pmos w=0.4u l=0.13u
 .ends whisp_tilt

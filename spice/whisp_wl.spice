@@ -1,13 +1,16 @@
 * whisp_wl: wordline decoder and drivers of the WHISP array.
 * WL<r> = (ROW = r) and (WLEN or RD), or ERASE (every row, for the erase between ramps).
+* VDDR<r> = VDDA through a transmission gate while ROW = r and ERASE is low, else clamped to VSS.
 * Supplied from VDD, not VDDA: the addressed wordline stays at VDD through the whole array-supply ramp, so each
 * access device joins its storage node to its own floating bitline from the first millivolt of VDDA.
 * Structure: ROW bits buffered to true and complement; two 2-to-4 predecoders (NAND2 + inverter) for ROW[1:0] and
 * ROW[3:2]; EN = WLEN or RD (NOR2 + inverter); per row a NAND3 of the two predecoded lines and EN, then a NAND2 with
 * ERASE_N that is the wordline driver itself (WL = not(n_r and not ERASE)).
 * Path from RD: NOR2, INV, NAND3, NAND2 driver: four gates (budget: RD to WL at 90% <= 1.0 ns at slow).
+* Rail switches: per row a NAND3 of the two predecoded lines and ERASE_N, its inverter, the TG and a clamp. They do
+* not see WLEN or RD, so the rail stays on through the row's reads; they add no load to the RD path.
 * Unit sizes: L = 0.13 um everywhere (speed, no matching role); P about twice N for equal edges.
-.subckt whisp_wl ROW0 ROW1 ROW2 ROW3 WLEN RD ERASE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt whisp_wl ROW0 ROW1 ROW2 ROW3 WLEN RD ERASE VDDA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDR0 VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15 VDD VSS
 * Input inverters: each ROW pin sees one inverter and two predecoder gates; 0.5/1.0 um is ample for 4 gate loads.
 XPI0 RB0 ROW0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XNI0 RB0 ROW0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -252,4 +255,186 @@ XPD15a WL15 N15 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XPD15b WL15 ERN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XND15a WL15 N15 D15 VSS sg13_lv_nmos w=2.0u l=0.13u
 XND15b D15 ERN VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+* Row rails. The TG's NMOS carries the low part of the ramp, where a PMOS passes nothing, and its PMOS the top,
+* where the NMOS runs out of overdrive; both are sized for the row's ramp current (about 30 uA at release, more
+* while cells resolve) at under 10 mV of drop mid-ramp, where both are weakest. The PMOS sits in a well on VDDA
+* (VDDR never rises above it) so it has no body effect mid-ramp.
+* Select NAND3 (N 1.0 um each, P 1.0 um) and inverter (1.0/2.0 um): they switch only between ramps.
+* Clamp NMOS 1.0 um: holds an off rail against the off TG's leakage (well under 1 uA at ff, 125 C) within a mV.
+XPS0a RN0 PA0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS0b RN0 PB0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS0c RN0 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS0a RN0 PA0 S0a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS0b S0a PB0 S0b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS0c S0b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS0 RS0 RN0 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS0 RS0 RN0 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT0 VDDA RS0 VDDR0 VSS sg13_lv_nmos w=10u l=0.13u
+XPT0 VDDA RN0 VDDR0 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC0 VDDR0 RN0 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS1a RN1 PA1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS1b RN1 PB0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS1c RN1 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS1a RN1 PA1 S1a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS1b S1a PB0 S1b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS1c S1b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS1 RS1 RN1 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS1 RS1 RN1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT1 VDDA RS1 VDDR1 VSS sg13_lv_nmos w=10u l=0.13u
+XPT1 VDDA RN1 VDDR1 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC1 VDDR1 RN1 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS2a RN2 PA2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS2b RN2 PB0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS2c RN2 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS2a RN2 PA2 S2a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS2b S2a PB0 S2b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS2c S2b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS2 RS2 RN2 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS2 RS2 RN2 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT2 VDDA RS2 VDDR2 VSS sg13_lv_nmos w=10u l=0.13u
+XPT2 VDDA RN2 VDDR2 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC2 VDDR2 RN2 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS3a RN3 PA3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS3b RN3 PB0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS3c RN3 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS3a RN3 PA3 S3a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS3b S3a PB0 S3b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS3c S3b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS3 RS3 RN3 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS3 RS3 RN3 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT3 VDDA RS3 VDDR3 VSS sg13_lv_nmos w=10u l=0.13u
+XPT3 VDDA RN3 VDDR3 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC3 VDDR3 RN3 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS4a RN4 PA0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS4b RN4 PB1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS4c RN4 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS4a RN4 PA0 S4a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS4b S4a PB1 S4b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS4c S4b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS4 RS4 RN4 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS4 RS4 RN4 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT4 VDDA RS4 VDDR4 VSS sg13_lv_nmos w=10u l=0.13u
+XPT4 VDDA RN4 VDDR4 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC4 VDDR4 RN4 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS5a RN5 PA1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS5b RN5 PB1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS5c RN5 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS5a RN5 PA1 S5a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS5b S5a PB1 S5b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS5c S5b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS5 RS5 RN5 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS5 RS5 RN5 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT5 VDDA RS5 VDDR5 VSS sg13_lv_nmos w=10u l=0.13u
+XPT5 VDDA RN5 VDDR5 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC5 VDDR5 RN5 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS6a RN6 PA2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS6b RN6 PB1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS6c RN6 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS6a RN6 PA2 S6a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS6b S6a PB1 S6b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS6c S6b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS6 RS6 RN6 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS6 RS6 RN6 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT6 VDDA RS6 VDDR6 VSS sg13_lv_nmos w=10u l=0.13u
+XPT6 VDDA RN6 VDDR6 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC6 VDDR6 RN6 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS7a RN7 PA3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS7b RN7 PB1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS7c RN7 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS7a RN7 PA3 S7a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS7b S7a PB1 S7b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS7c S7b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS7 RS7 RN7 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS7 RS7 RN7 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT7 VDDA RS7 VDDR7 VSS sg13_lv_nmos w=10u l=0.13u
+XPT7 VDDA RN7 VDDR7 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC7 VDDR7 RN7 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS8a RN8 PA0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS8b RN8 PB2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS8c RN8 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS8a RN8 PA0 S8a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS8b S8a PB2 S8b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS8c S8b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS8 RS8 RN8 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS8 RS8 RN8 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT8 VDDA RS8 VDDR8 VSS sg13_lv_nmos w=10u l=0.13u
+XPT8 VDDA RN8 VDDR8 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC8 VDDR8 RN8 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS9a RN9 PA1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS9b RN9 PB2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS9c RN9 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS9a RN9 PA1 S9a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS9b S9a PB2 S9b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS9c S9b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS9 RS9 RN9 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS9 RS9 RN9 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT9 VDDA RS9 VDDR9 VSS sg13_lv_nmos w=10u l=0.13u
+XPT9 VDDA RN9 VDDR9 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC9 VDDR9 RN9 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS10a RN10 PA2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS10b RN10 PB2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS10c RN10 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS10a RN10 PA2 S10a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS10b S10a PB2 S10b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS10c S10b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS10 RS10 RN10 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS10 RS10 RN10 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT10 VDDA RS10 VDDR10 VSS sg13_lv_nmos w=10u l=0.13u
+XPT10 VDDA RN10 VDDR10 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC10 VDDR10 RN10 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS11a RN11 PA3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS11b RN11 PB2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS11c RN11 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS11a RN11 PA3 S11a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS11b S11a PB2 S11b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS11c S11b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS11 RS11 RN11 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS11 RS11 RN11 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT11 VDDA RS11 VDDR11 VSS sg13_lv_nmos w=10u l=0.13u
+XPT11 VDDA RN11 VDDR11 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC11 VDDR11 RN11 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS12a RN12 PA0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS12b RN12 PB3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS12c RN12 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS12a RN12 PA0 S12a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS12b S12a PB3 S12b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS12c S12b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS12 RS12 RN12 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS12 RS12 RN12 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT12 VDDA RS12 VDDR12 VSS sg13_lv_nmos w=10u l=0.13u
+XPT12 VDDA RN12 VDDR12 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC12 VDDR12 RN12 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS13a RN13 PA1 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS13b RN13 PB3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS13c RN13 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS13a RN13 PA1 S13a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS13b S13a PB3 S13b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS13c S13b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS13 RS13 RN13 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS13 RS13 RN13 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT13 VDDA RS13 VDDR13 VSS sg13_lv_nmos w=10u l=0.13u
+XPT13 VDDA RN13 VDDR13 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC13 VDDR13 RN13 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS14a RN14 PA2 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS14b RN14 PB3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS14c RN14 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS14a RN14 PA2 S14a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS14b S14a PB3 S14b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS14c S14b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS14 RS14 RN14 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS14 RS14 RN14 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT14 VDDA RS14 VDDR14 VSS sg13_lv_nmos w=10u l=0.13u
+XPT14 VDDA RN14 VDDR14 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC14 VDDR14 RN14 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS15a RN15 PA3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS15b RN15 PB3 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XPS15c RN15 ERN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNS15a RN15 PA3 S15a VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS15b S15a PB3 S15b VSS sg13_lv_nmos w=1.0u l=0.13u
+XNS15c S15b ERN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPRS15 RS15 RN15 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNRS15 RS15 RN15 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNT15 VDDA RS15 VDDR15 VSS sg13_lv_nmos w=10u l=0.13u
+XPT15 VDDA RN15 VDDR15 VDDA sg13_lv_pmos w=20u l=0.13u
+XNC15 VDDR15 RN15 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 .ends whisp_wl
