@@ -1,11 +1,5 @@
-# The sequencer's RTL: what ngspice's d_cosim loads, and the Icarus development bench. Run from the project root:
-#   make -f mk/rtl.mk seq-cosim   builds build/whisp_seq_cosim.vvp (benches/whisp_seq.inc loads it through
-#                                 sim_args "$ROOT/build/whisp_seq_cosim.vvp")
-#   make -f mk/rtl.mk seq-tb      builds and runs tests/whisp_seq_tb.sv; its last line is 'N passed, M failed' and
-#                                 the target fails on any failed check
-# The lead's Makefile includes this file; its targets and variables all start with seq- / SEQ_.
-
-# Included before a Makefile's own first target, this file must not become its default goal: keep the goal as it was.
+# Included by the lead's Makefile, so every target and variable here starts with seq- or SEQ_.
+# Included before the Makefile's own first target, this file must not become its default goal.
 SEQ_GOAL_BEFORE := $(.DEFAULT_GOAL)
 
 IVERILOG ?= iverilog

@@ -1,74 +1,3 @@
-// WHISP power-up sequencer (the architecture, "Logic").
-//
-// Runs one pass of sixteen row ramps (untilted, tilted toward 1, or toward 0), reads each row through the macro's
-// four sense amplifiers, and for an enrolment builds the mask and the enrolled values; a test mode writes and reads a
-// 4-word pattern. Synthesisable for sg13g2_stdcell: flops with an asynchronous active-low reset, no latches, no
-// initial blocks. Every macro input is the Q of a flop (out_q), so no decode glitch can reach a wordline, the tilt
-// driver or the supply switch; all of them are defined from reset on. S3, S4 and S7 name findings of the design
-// review.
-//
-// One row, in cycles of the bench clock (20 ns first cut):
-//   ERASE  N_ERASE  RAMP=0 ERASE=1: array supply clamped, every wordline high, every bitline at VSS (S4: no
-//                   remanence carried from the last ramp into the next decision).
-//   BIAS   N_BIAS   ERASE=0 TILT_EN=1 WLEN=1 ROW=r, TAP/POL of the pass. 6 cycles = 120 ns, longer than the 100 ns the
-//                   tilt driver is allowed to settle 32 bitlines (a review case: with 2 cycles a 24 mV tilt had only
-//                   reached 20 mV at release). TAP/POL are set from the pass's first ERASE and held for the whole
-//                   pass, so the tap mux never switches within a row; they act only while TILT_EN is high.
-//   RAMP   <=RDY_TIMEOUT  RAMP=1 and TILT_EN=0 on one edge, so the pair floats as the supply starts to rise. RDY is
-//                   synchronised by two flops. No RDY within RDY_TIMEOUT cycles: error, no mask and no response (S7).
-//                   The count runs to the synchronised RDY, so the macro's RDY must rise within RDY_TIMEOUT - 2
-//                   cycles (1.96 us) of RAMP; the ramp's own limit is 1.25 us.
-//   HOLD   N_HOLD   after the synchronised RDY, the supply settles to VDD with the wordline still high (S3). WLEN
-//                   falls N_HOLD + 2 edges after the first edge that samples RDY high.
-//   WLOFF  1        WLEN=0. PRE_N falls on the next edge, not this one: wordline, tilt release and precharge each
-//                   have their own edge (the review's smaller points).
-//   RDA/RDB x4      COL=0..3; cycle a PRE_N=0 (precharge), cycle b PRE_N=1 RD=1. DOUT[j] is sampled at the end of
-//                   cycle b and is the cell of column 4j+COL: bit row*16 + 4j + COL of the pass result.
-//   REL    1        RAMP=0 ERASE=0, the rest as in idle (PRE_N=1, TILT_EN=0, WLEN=0, RD=WE=0) but TAP/POL held for
-//                   the pass and ROW already the next erase's. The header turns off on its own edge, one cycle
-//                   before the clamp: with RAMP falling and ERASE rising on one edge the header PMOS still conducts
-//                   while every wordline rises and every bitline is pulled to VSS (a 330 uA crowbar, and the header
-//                   gate driven to -0.37 V through the Miller capacitor; the supply's transistor bench). The
-//                   header turn-off ordered against the clamp is one of the review's smaller points.
-//   then the next row's ERASE; after row 15 of the last pass the same release cycle (FREL), a final ERASE of N_ERASE
-//   cycles and idle with ERASE=0 RAMP=0 PRE_N=1 (gated standby: the supply clamped, bitlines not precharged).
-// One row, from the first cycle of its ERASE to the first of the next row's: N_ERASE + N_BIAS + N_HOLD + a + 12
-// cycles, where a is the number of edges from the one where RAMP rises to the first that samples RDY high
-// (a <= RDY_TIMEOUT - 2): ERASE N_ERASE, BIAS N_BIAS, RAMP a + 2, HOLD N_HOLD, WLOFF 1, reads 8, REL 1.
-//
-// The rule, wherever RAMP falls: after any cycle with RAMP=1 the next ERASE comes one cycle after RAMP falls, with a
-// cycle of RAMP=0 ERASE=0 between (REL before a row's ERASE, FREL before the final ERASE: the end of a row, of a
-// pass, of a test, or an error while RAMP is high, such as the RDY timeout or a refusal). From idle, or after a
-// cycle with RAMP already low (an error at the end of BIAS), the ERASE starts at once.
-//
-// Storage is two 256-bit shift registers, resp_q and mask_q (the minimum for a mask and an enrolled value per cell).
-// Each read k = row*4 + COL shifts its four DOUT bits in at the top, so after a pass read k sits at bits 4k+3..4k:
-// the cell of row r, column 4j+c is bit 16r + 4c + j, a fixed permutation (wiring, no write decoders).
-//   evaluate: resp_q = the untilted response.
-//   (after an enrolment the response port returns the tilt-toward-1 pass, for diagnosis)
-//   enrol:    pass 1 (toward 1) fills resp_q; pass 2 (toward 0) rotates resp_q by one read each read, so its
-//             bits 3..0 are always pass 1's bits of the same read, and shifts mask_q in with (pass 1 == pass 2); it
-//             counts the selected cells and the ones among them. After 64 rotations resp_q is back in order.
-//             Enrolled value = response where the mask is 1.
-// The host reads them through a 16-bit port by row (rd_row, rd_sel); the port returns zeros and rd_valid=0 unless the
-// last operation ended without error, so an operation that ends in error emits no response and no mask.
-//
-// Refusal (S7, a missing reference makes both passes read the sense amplifiers' own offsets, so they agree):
-//   selected fraction above 90 %  (selected >= 231 of 256), or
-//   ones fraction of the AGREEING (selected) cells outside 10-90 %, or no cell selected.
-// The agreeing cells are used rather than the tilt-toward-1 pass because that pass reads 1 in every unselected cell
-// by design (about 80 % ones at the planned 40 % selection), close to the 90 % bound on a healthy array; the enrolled
-// values are what the key is made of, so their balance is what must be checked.
-//
-// Test mode (op=2): RAMP=1 without erase until RDY (same timeout), N_HOLD cycles, then words w=0..3 at ROW=w COL=w
-// with DIN = A, 5, 3, C: two cycles WLEN=1 WE=1 PRE_N=1, one cycle WLEN=0 with WE still 1 (the wordline closes while
-// the write drivers still hold the bitlines, on its own edge), one precharge cycle PRE_N=0; then the four words are
-// read back as in a row read (a: PRE_N=0, b: PRE_N=1 RD=1) and every wrong bit is counted (test_fail, fail_bits);
-// then FREL (RAMP falls) and the final ERASE.
-//
-// A stuck-high RDY would make a ramp look ready at once, the same false enrolment as S7: RDY must be low in the last
-// cycle before RAMP rises (end of BIAS, or at the start of a test), else error.
-
 `timescale 1ns / 1ps
 
 module whisp_seq (
@@ -83,8 +12,8 @@ module whisp_seq (
     output logic         error,       // level: the last operation ended in error
     output logic [2:0]   error_code,  // cause, see ERR_*
     output logic         test_fail,   // level: the last test read a wrong bit
-    output logic [4:0]   fail_bits,   // how many of the 16 test bits were wrong
-    input  logic [3:0]   rd_row,      // host read port: row
+    output logic [5:0]   fail_bits,   // wrong bits of the last test, 0..32 (16 cells, pattern and complement)
+    input  logic [3:0]   rd_row,      // row of the host read port, and the row a test writes and reads
     input  logic [1:0]   rd_sel,      // 0 response, 1 mask, 2 enrolled values
     output logic [15:0]  rd_data,     // bit k = column k of the row
     output logic         rd_valid,
@@ -105,9 +34,10 @@ module whisp_seq (
     input  logic [3:0]   DOUT
 );
 
-  // Project decisions: the cycle counts of one row (see the header).
+  // row timing, in clock cycles
   localparam int N_ERASE     = 8;
   localparam int N_BIAS      = 6;
+  localparam int N_REL       = 12;
   localparam int N_HOLD      = 10;
   localparam int RDY_TIMEOUT = 100;
 
@@ -116,20 +46,19 @@ module whisp_seq (
   localparam logic [2:0] ERR_NONE = 3'd0, ERR_RDY_TIMEOUT = 3'd1, ERR_RDY_STUCK = 3'd2, ERR_SELECTED = 3'd3,
                          ERR_ONES = 3'd4, ERR_BAD_OP = 3'd5, ERR_BAD_TAP = 3'd6;
 
-  // Pass kinds.
+  // pass kinds
   localparam logic [1:0] P_UNTILT = 2'd0, P_ONE = 2'd1, P_ZERO = 2'd2;
 
-  // S_REL and S_FREL: the header release, one cycle with RAMP=0 and ERASE=0 after any cycle with RAMP=1 and before
-  // the next ERASE (S_REL before a row's S_ERASE, S_FREL before S_FINAL). The header PMOS must be off before the
-  // clamp and the erase start: with RAMP falling and ERASE rising on one edge, the header is still on while every
-  // wordline rises and every bitline is pulled to VSS, a 330 uA crowbar, and the header gate is driven to -0.37 V
-  // through the Miller capacitor (the supply's transistor bench).
+  // Every ERASE follows a cycle with RAMP=0 and ERASE=0 (S_REL, S_FREL, or the end of S_BIAS), including the first
+  // one after idle or reset. The header must be off before the clamp and the erase start, because with RAMP falling
+  // and ERASE rising on one edge every wordline rises and every bitline is pulled to VSS while the header still
+  // conducts (a 330 uA crowbar, and the header gate driven to -0.37 V through the Miller capacitor).
   typedef enum logic [4:0] {
-    S_IDLE, S_ERASE, S_BIAS, S_RAMP, S_HOLD, S_WLOFF, S_RDA, S_RDB, S_FINAL,
-    S_TRAMP, S_THOLD, S_TWR, S_TWREL, S_TPRE, S_TRDA, S_TRDB, S_REL, S_FREL
+    S_IDLE, S_REL, S_ERASE, S_BIAS, S_TILT, S_RAMP, S_HOLD, S_WLOFF, S_RDA, S_RDB, S_FREL, S_FINAL,
+    S_TPRE, S_TWR, S_TWREL, S_TRDA, S_TRDB
   } state_t;
 
-  // Macro outputs, one flop each (out_q, decoded from the next state below).
+  // macro outputs, one flop each
   typedef struct packed {
     logic       ramp, erase;
     logic [3:0] row;
@@ -141,32 +70,33 @@ module whisp_seq (
     logic [3:0] din;
   } macro_t;
 
-  // ---- registers ----
+  // registers
   state_t       state_q;
-  logic [6:0]   cnt_q;          // phase cycle counter (RDY_TIMEOUT fits in 7 bits)
-  logic [3:0]   row_q;          // row of a pass, word of a test
-  logic [1:0]   col_q;          // column of a read
-  logic [1:0]   pass_q;         // P_*
+  logic [6:0]   cnt_q;          // phase cycles; in a ramp, cycles since RAMP rose
+  logic [3:0]   row_q;
+  logic [1:0]   col_q;
+  logic [1:0]   pass_q;
+  logic         inv_q;          // test: writing and reading the complement
   logic [1:0]   op_q;
-  logic [2:0]   code_q;         // enrolment tap code, latched at start
-  logic [1:0]   rdy_sync;       // two-flop synchroniser
-  logic         start_q;        // for the rising edge of start
+  logic [2:0]   code_q;
+  logic [1:0]   rdy_sync;
+  logic         start_q;
   logic [8:0]   sel_cnt_q;      // selected cells, 0..256
   logic [8:0]   ones_cnt_q;     // ones among the selected cells
   logic         resp_valid_q, mask_valid_q;
   logic [255:0] resp_q, mask_q;
   macro_t       out_q;
   macro_t       out_d;
-  wire          ramp_now = out_q.ramp;   // RAMP, TAP and POL in this cycle
+  wire          ramp_now = out_q.ramp;
   wire [2:0]    tap_now  = out_q.tap;
   wire          pol_now  = out_q.pol;
 
-  wire rdy_s  = rdy_sync[1];
-  wire go     = start & ~start_q;
+  wire rdy_s = rdy_sync[1];
+  wire go    = start & ~start_q;
 
-  // Test pattern: word w at ROW=w, COL=w.
-  function automatic logic [3:0] pattern(input logic [1:0] w);
-    case (w)
+  // test pattern of word c; the second half of a test writes its complement
+  function automatic logic [3:0] pattern(input logic [1:0] c);
+    case (c)
       2'd0: pattern = 4'hA;
       2'd1: pattern = 4'h5;
       2'd2: pattern = 4'h3;
@@ -174,17 +104,20 @@ module whisp_seq (
     endcase
   endfunction
 
-  // ---- next state ----
+  // next state
   state_t     state_d;
   logic [6:0] cnt_d;
   logic [3:0] row_d;
   logic [1:0] col_d, pass_d, op_d;
+  logic       inv_d;
   logic [2:0] code_d;
-  logic       fail_now;            // an error ends the operation in this cycle
+  logic       fail_now;
   logic [2:0] fail_code;
-  logic       finish_ok;           // the last pass ended; judge it
+  logic       finish_ok;
 
-  // Refusal of an enrolment, on the counts including the last row's bits (sel_cnt_d, ones_cnt_d).
+  // refusal, on the counts including the last read
+  // A missing reference makes both passes read the sense amplifiers' own offsets and agree, hence the 90 % bound; the
+  // ones are counted among the agreeing cells because the toward-1 pass reads 1 in every unselected cell.
   logic [8:0]  sel_cnt_d, ones_cnt_d;
   logic [11:0] ones_x10, sel_x9;
   logic        refuse_sel, refuse_ones;
@@ -199,6 +132,7 @@ module whisp_seq (
     row_d     = row_q;
     col_d     = col_q;
     pass_d    = pass_q;
+    inv_d     = inv_q;
     op_d      = op_q;
     code_d    = code_q;
     fail_now  = 1'b0;
@@ -211,45 +145,46 @@ module whisp_seq (
         if (go) begin
           op_d   = op;
           code_d = tap_code;
-          row_d  = '0;
+          row_d  = (op == OP_TEST) ? rd_row : 4'd0;
           col_d  = '0;
-          if (op == OP_EVAL) begin
-            pass_d = P_UNTILT; state_d = S_ERASE;
-          end else if (op == OP_ENROL) begin
-            pass_d = P_ONE;
-            if (tap_code == 3'd0) begin fail_now = 1'b1; fail_code = ERR_BAD_TAP; end
-            else state_d = S_ERASE;
-          end else if (op == OP_TEST) begin
-            pass_d = P_UNTILT;
-            if (rdy_s) begin fail_now = 1'b1; fail_code = ERR_RDY_STUCK; end
-            else state_d = S_TRAMP;
-          end else begin
-            fail_now = 1'b1; fail_code = ERR_BAD_OP;
-          end
+          inv_d  = 1'b0;
+          pass_d = (op == OP_ENROL) ? P_ONE : P_UNTILT;
+          if (op == OP_ENROL && tap_code == 3'd0) begin fail_now = 1'b1; fail_code = ERR_BAD_TAP; end
+          else if (op == 2'd3)                    begin fail_now = 1'b1; fail_code = ERR_BAD_OP; end
+          else state_d = S_REL;
         end
       end
+
+      S_REL:   begin state_d = S_ERASE; cnt_d = '0; end
 
       S_ERASE: if (cnt_q == 7'(N_ERASE - 1)) begin state_d = S_BIAS; cnt_d = '0; end
 
+      // A stuck-high RDY would make a ramp look ready at once, so RDY must be low here.
       S_BIAS: if (cnt_q == 7'(N_BIAS - 1)) begin
         if (rdy_s) begin fail_now = 1'b1; fail_code = ERR_RDY_STUCK; end
-        else begin state_d = S_RAMP; cnt_d = '0; end
+        else begin state_d = S_TILT; cnt_d = '0; end
       end
 
-      // cnt_q = number of edges since RAMP rose, minus one.
-      S_RAMP, S_TRAMP: begin
-        if (rdy_s) begin
-          cnt_d = '0;
-          if (state_q == S_RAMP) state_d = S_HOLD;
-          else                   state_d = S_THOLD;
-        end else if (cnt_q == 7'(RDY_TIMEOUT - 1)) begin
-          fail_now = 1'b1; fail_code = ERR_RDY_TIMEOUT;
-        end
+      // The supply cannot be ready at the release level, so an RDY seen before TILT_EN falls is taken as stuck.
+      S_TILT: begin
+        if (rdy_s) begin fail_now = 1'b1; fail_code = ERR_RDY_STUCK; end
+        else if (cnt_q == 7'(N_REL - 1)) state_d = S_RAMP;
       end
 
-      S_HOLD: if (cnt_q == 7'(N_HOLD - 1)) begin state_d = S_WLOFF; cnt_d = '0; end
+      S_RAMP: begin
+        if (rdy_s) begin state_d = S_HOLD; cnt_d = '0; end
+        else if (cnt_q == 7'(RDY_TIMEOUT - 1)) begin fail_now = 1'b1; fail_code = ERR_RDY_TIMEOUT; end
+      end
 
-      S_WLOFF: begin state_d = S_RDA; col_d = '0; cnt_d = '0; end
+      S_HOLD: if (cnt_q == 7'(N_HOLD - 1)) begin
+        cnt_d = '0;
+        col_d = '0;
+        if (op_q == OP_TEST) state_d = S_TPRE;
+        else                 state_d = S_WLOFF;
+      end
+
+      // row read
+      S_WLOFF: begin state_d = S_RDA; cnt_d = '0; end
 
       S_RDA: begin state_d = S_RDB; cnt_d = '0; end
 
@@ -272,37 +207,38 @@ module whisp_seq (
         end
       end
 
+      S_FREL:  begin state_d = S_FINAL; cnt_d = '0; end
+
       S_FINAL: if (cnt_q == 7'(N_ERASE - 1)) begin state_d = S_IDLE; cnt_d = '0; end
 
-      // Header release: RAMP fell on the edge into this cycle; ERASE rises on the next one.
-      S_REL:  begin state_d = S_ERASE; cnt_d = '0; end
-      S_FREL: begin state_d = S_FINAL; cnt_d = '0; end
-
-      // ---- test mode ----
-      S_THOLD: if (cnt_q == 7'(N_HOLD - 1)) begin state_d = S_TWR; cnt_d = '0; row_d = '0; end
+      // test writes and reads
+      S_TPRE:  begin state_d = S_TWR; cnt_d = '0; end
 
       S_TWR:   if (cnt_q == 7'd1) begin state_d = S_TWREL; cnt_d = '0; end
 
-      S_TWREL: begin state_d = S_TPRE; cnt_d = '0; end
-
-      S_TPRE: begin
+      S_TWREL: begin
         cnt_d = '0;
-        if (row_q != 4'd3) begin row_d = row_q + 4'd1; state_d = S_TWR; end
-        else begin row_d = '0; state_d = S_TRDA; end
+        if (col_q != 2'd3) begin col_d = col_q + 2'd1; state_d = S_TPRE; end
+        else begin col_d = '0; state_d = S_TRDA; end
       end
 
-      S_TRDA: begin state_d = S_TRDB; cnt_d = '0; end
+      S_TRDA:  begin state_d = S_TRDB; cnt_d = '0; end
 
       S_TRDB: begin
         cnt_d = '0;
-        if (row_q != 4'd3) begin row_d = row_q + 4'd1; state_d = S_TRDA; end
-        else begin row_d = '0; finish_ok = 1'b1; state_d = S_FINAL; end
+        if (col_q != 2'd3) begin
+          col_d = col_q + 2'd1; state_d = S_TRDA;
+        end else if (!inv_q) begin
+          col_d = '0; inv_d = 1'b1; state_d = S_TPRE;
+        end else begin
+          col_d = '0; row_d = '0; finish_ok = 1'b1; state_d = S_FINAL;
+        end
       end
 
       default: begin state_d = S_IDLE; cnt_d = '0; end
     endcase
 
-    // An error ends the operation: the supply is clamped and the array erased (final ERASE), then idle.
+    // an error ends the operation with the final erase
     if (fail_now) begin
       cnt_d = '0;
       row_d = '0;
@@ -310,14 +246,12 @@ module whisp_seq (
       if (state_q != S_IDLE) state_d = S_FINAL;
     end
 
-    // Header release, wherever RAMP falls (the end of a row, of a pass or of a test, or an error with RAMP high):
-    // ramp_now is RAMP in this cycle, so an ERASE that would follow it at once is put one cycle later, after a
-    // cycle with RAMP=0 and ERASE=0. Row, column and pass counters have already been advanced for the ERASE.
+    // header release wherever RAMP falls
     if (ramp_now && state_d == S_ERASE) begin state_d = S_REL;  cnt_d = '0; end
     if (ramp_now && state_d == S_FINAL) begin state_d = S_FREL; cnt_d = '0; end
   end
 
-  // Pass-2 agreement of this read, and its counts.
+  // pass-2 agreement of this read
   logic [3:0] p1_bits, agree, agree_ones;
   logic [2:0] n_agree, n_agree_ones;
   assign p1_bits      = resp_q[3:0];
@@ -331,62 +265,51 @@ module whisp_seq (
   assign sel_cnt_d  = sel_cnt_q  + (count_pass2 ? 9'(n_agree)      : 9'd0);
   assign ones_cnt_d = ones_cnt_q + (count_pass2 ? 9'(n_agree_ones) : 9'd0);
 
-  // Test read-back: wrong bits of this word.
-  logic [3:0] test_err;
-  logic [2:0] n_test_err;
-  assign test_err   = DOUT ^ pattern(row_q[1:0]);
-  assign n_test_err = 3'(test_err[0]) + 3'(test_err[1]) + 3'(test_err[2]) + 3'(test_err[3]);
+  // test read-back
+  // A bit counts as wrong unless it equals the written value, so an x or z on DOUT in simulation is counted too.
+  logic [3:0] test_want, test_wrong;
+  logic [2:0] n_test_wrong;
+  assign test_want = pattern(col_q) ^ {4{inv_q}};
+  always_comb
+    for (int j = 0; j < 4; j++) begin
+      test_wrong[j] = 1'b1;
+      if (DOUT[j] == test_want[j]) test_wrong[j] = 1'b0;
+    end
+  assign n_test_wrong = 3'(test_wrong[0]) + 3'(test_wrong[1]) + 3'(test_wrong[2]) + 3'(test_wrong[3]);
 
-  // ---- macro outputs, decoded from the next state and registered ----
-  // Idle: everything low but PRE_N (precharge off): gated standby.
-  function automatic macro_t idle_out();
-    idle_out       = '0;
-    idle_out.pre_n = 1'b1;
-  endfunction
+  // macro outputs, decoded from the next state
+  // idle: gated standby, precharge off
+  // in field order: ramp, erase, row, wlen, pre_n, tilt_en, tap, pol, col, rd, we, din
+  localparam macro_t IDLE_OUT = {1'b0, 1'b0, 4'd0, 1'b0, 1'b1, 1'b0, 3'd0, 1'b0, 2'd0, 1'b0, 1'b0, 4'd0};
 
-  logic       in_pass_d;
-  logic [1:0] word_d;          // test word: ROW=COL=word
-  logic [3:0] word_din;
-  assign word_d   = row_d[1:0];
-  assign word_din = pattern(word_d);
+  logic tilt_op;
+  assign tilt_op = op_d != OP_TEST;
   always_comb begin
-    out_d       = idle_out();
-    in_pass_d   = state_d == S_ERASE || state_d == S_BIAS || state_d == S_RAMP || state_d == S_HOLD ||
-                  state_d == S_WLOFF || state_d == S_RDA || state_d == S_RDB || state_d == S_REL ||
-                  state_d == S_FREL;
-    if (in_pass_d) begin
-      // TAP/POL are held for the whole pass, so the tap mux settles during ERASE and never switches in a row;
-      // they act only while TILT_EN is high. In S_REL and S_FREL ROW is already the next ERASE's row (0 before
-      // S_FINAL); TAP/POL are held below.
+    out_d = IDLE_OUT;
+    if (state_d != S_IDLE && state_d != S_FINAL) begin
       out_d.row = row_d;
       out_d.tap = (pass_d == P_UNTILT) ? 3'd0 : code_d;
       out_d.pol = (pass_d == P_ONE);
     end
     case (state_d)
-      S_IDLE:  ;
-      S_ERASE: out_d.erase = 1'b1;
-      S_BIAS:  begin out_d.tilt_en = 1'b1; out_d.wlen = 1'b1; end
-      S_RAMP, S_HOLD: begin out_d.ramp = 1'b1; out_d.wlen = 1'b1; end
+      S_ERASE, S_FINAL: out_d.erase = 1'b1;
+      S_BIAS:  begin out_d.tilt_en = tilt_op; out_d.wlen = tilt_op; end
+      S_TILT:  begin out_d.ramp = 1'b1; out_d.tilt_en = tilt_op; out_d.wlen = tilt_op; end
+      S_RAMP, S_HOLD: begin out_d.ramp = 1'b1; out_d.wlen = tilt_op; end
       S_WLOFF: out_d.ramp = 1'b1;
-      S_RDA:   begin out_d.ramp = 1'b1; out_d.pre_n = 1'b0; out_d.col = col_d; end
-      S_RDB:   begin out_d.ramp = 1'b1; out_d.rd = 1'b1; out_d.col = col_d; end
-      S_FINAL: out_d.erase = 1'b1;
-      // The header release: RAMP=0 ERASE=0, the rest as in idle but TAP/POL held as they were for the pass that
-      // ran (pass_d may already be the next pass's; a new pass's TAP/POL start with its first ERASE).
+      S_RDA, S_TRDA, S_TPRE: begin out_d.ramp = 1'b1; out_d.pre_n = 1'b0; out_d.col = col_d; end
+      S_RDB, S_TRDB: begin out_d.ramp = 1'b1; out_d.rd = 1'b1; out_d.col = col_d; end
+      // TAP/POL held from the pass that ran; the next pass sets them with its first ERASE
       S_REL, S_FREL: begin out_d.tap = tap_now; out_d.pol = pol_now; end
-      S_TRAMP, S_THOLD: out_d.ramp = 1'b1;
-      S_TWR:   begin out_d.ramp = 1'b1; out_d.row = row_d; out_d.col = word_d; out_d.wlen = 1'b1;
-                     out_d.we = 1'b1; out_d.din = word_din; end
-      S_TWREL: begin out_d.ramp = 1'b1; out_d.row = row_d; out_d.col = word_d;
-                     out_d.we = 1'b1; out_d.din = word_din; end
-      S_TPRE:  begin out_d.ramp = 1'b1; out_d.row = row_d; out_d.col = word_d; out_d.pre_n = 1'b0; end
-      S_TRDA:  begin out_d.ramp = 1'b1; out_d.row = row_d; out_d.col = word_d; out_d.pre_n = 1'b0; end
-      S_TRDB:  begin out_d.ramp = 1'b1; out_d.row = row_d; out_d.col = word_d; out_d.rd = 1'b1; end
+      S_TWR:   begin out_d.ramp = 1'b1; out_d.col = col_d; out_d.wlen = 1'b1; out_d.we = 1'b1;
+                     out_d.din = pattern(col_d) ^ {4{inv_d}}; end
+      S_TWREL: begin out_d.ramp = 1'b1; out_d.col = col_d; out_d.we = 1'b1;
+                     out_d.din = pattern(col_d) ^ {4{inv_d}}; end
       default: ;
     endcase
   end
 
-  // ---- sequential ----
+  // sequential
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state_q      <= S_IDLE;
@@ -394,6 +317,7 @@ module whisp_seq (
       row_q        <= '0;
       col_q        <= '0;
       pass_q       <= P_UNTILT;
+      inv_q        <= 1'b0;
       op_q         <= OP_EVAL;
       code_q       <= '0;
       rdy_sync     <= '0;
@@ -408,13 +332,14 @@ module whisp_seq (
       error_code   <= ERR_NONE;
       test_fail    <= 1'b0;
       fail_bits    <= '0;
-      out_q        <= idle_out();
+      out_q        <= IDLE_OUT;
     end else begin
       state_q  <= state_d;
       cnt_q    <= cnt_d;
       row_q    <= row_d;
       col_q    <= col_d;
       pass_q   <= pass_d;
+      inv_q    <= inv_d;
       op_q     <= op_d;
       code_q   <= code_d;
       rdy_sync <= {rdy_sync[0], RDY};
@@ -439,13 +364,12 @@ module whisp_seq (
           error      <= 1'b1;
           error_code <= fail_code;
         end else if (finish_ok) begin
-          // The response is valid after an evaluation or an accepted enrolment; the mask after an enrolment.
           resp_valid_q <= (op_q != OP_TEST);
           mask_valid_q <= (op_q == OP_ENROL);
         end
-        if (state_q == S_TRDB && test_err != 4'd0) begin
+        if (state_q == S_TRDB && n_test_wrong != 3'd0) begin
           test_fail <= 1'b1;
-          fail_bits <= fail_bits + 5'(n_test_err);
+          fail_bits <= fail_bits + 6'(n_test_wrong);
         end
         if (state_q == S_FINAL && state_d == S_IDLE) begin
           busy <= 1'b0;
@@ -455,8 +379,7 @@ module whisp_seq (
     end
   end
 
-  // Result storage, written only at the end of a read cycle b of a pass. The kit's flops all have a reset, so it is
-  // reset too; it is never read while its valid flag is low.
+  // result storage, written at the end of each read cycle b of a pass
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       resp_q <= '0;
@@ -471,9 +394,9 @@ module whisp_seq (
     end
   end
 
-  // ---- host read port ----
+  // host read port
   logic [15:0] resp_row, mask_row;
-  logic [15:0] resp_sr_row, mask_sr_row;   // bit 4c+j of a row's slice is column 4j+c: transpose it
+  logic [15:0] resp_sr_row, mask_sr_row;   // bit 4c+j of a row's slice is column 4j+c
   assign resp_sr_row = resp_q[{rd_row, 4'b0} +: 16];
   assign mask_sr_row = mask_q[{rd_row, 4'b0} +: 16];
   always_comb begin

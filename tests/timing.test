@@ -18,10 +18,13 @@ proc inc_param {name} {
     }
     return $v
 }
-foreach {rtl inc} {N_ERASE n_erase N_BIAS n_bias N_HOLD n_hold} {
+foreach {rtl inc} {N_ERASE n_erase N_BIAS n_bias N_REL n_rel N_HOLD n_hold} {
     test timing-$inc "benches/timing.inc $inc equals the RTL's $rtl" -body {
         expr {[inc_param $inc] == [rtl_param $rtl]}
     } -result 1
 }
+test timing-release {benches/timing.inc puts the release n_rel cycles after the ramp} -body {
+    inc_param t_rel
+} -result {{t_ramp+n_rel*tck}}
 test timing-clock {the decks' clock is the sequencer's 20 ns} -body { inc_param tck } -result 20n
 cleanupTests

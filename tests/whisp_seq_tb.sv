@@ -1,24 +1,8 @@
-// Self-checking Icarus bench of the WHISP sequencer (rtl/whisp_seq.sv), a development test.
-//
-// A behavioural stand-in of the macro answers the sequencer: RDY a set number of cycles after RAMP rises (or never,
-// or stuck high), a row decided at RAMP rise from three 256-bit data sets (untilted, tilted toward 1, toward 0)
-// chosen by the TAP/POL seen while TILT_EN was high, DOUT 3 ns after RD rises and held until the next RD, and writes
-// while WE and WLEN are high. A cycle checker follows every operation and checks the phase order and the counts
-// (N_ERASE, N_BIAS, N_HOLD after the synchronised RDY, RDY_TIMEOUT, separate edges for WLEN and PRE_N, the read
-// pairs, the header release, the final erase and the idle state) and the length of each row. A second checker
-// watches every cycle of the whole run for the header release: ERASE never high while RAMP is high nor on the edge
-// where RAMP falls; after every ramp one cycle with RAMP=0 ERASE=0 and the rest as in idle (TAP/POL held), then
-// ERASE; every ERASE N_ERASE cycles long. The results are read through the host port and compared with what the
-// data sets give. Outputs are checked for x and z at every cycle after reset.
-// Last line: 'N passed, M failed'; exit status 1 on a failure (Icarus's $finish_and_return).
-//
-// Run: make -f mk/rtl.mk seq-tb   (from the project root)
-
 `timescale 1ns / 1ps
 
 module whisp_seq_tb;
 
-  localparam int N_ERASE = 8, N_BIAS = 6, N_HOLD = 10, RDY_TIMEOUT = 100;
+  localparam int N_ERASE = 8, N_BIAS = 6, N_REL = 12, N_HOLD = 10, RDY_TIMEOUT = 100;
   localparam logic [1:0] OP_EVAL = 2'd0, OP_ENROL = 2'd1, OP_TEST = 2'd2;
   localparam logic [2:0] ERR_NONE = 3'd0, ERR_RDY_TIMEOUT = 3'd1, ERR_RDY_STUCK = 3'd2, ERR_SELECTED = 3'd3,
                          ERR_ONES = 3'd4, ERR_BAD_OP = 3'd5, ERR_BAD_TAP = 3'd6;
@@ -33,7 +17,7 @@ module whisp_seq_tb;
   logic [2:0]  tap_code = 3'd0;
   logic        busy, done, error, test_fail;
   logic [2:0]  error_code;
-  logic [4:0]  fail_bits;
+  logic [5:0]  fail_bits;
   logic [3:0]  rd_row = 4'd0;
   logic [1:0]  rd_sel = 2'd0;
   logic [15:0] rd_data;
@@ -51,43 +35,67 @@ module whisp_seq_tb;
       .rd_row, .rd_sel, .rd_data, .rd_valid,
       .RAMP, .ERASE, .ROW, .WLEN, .PRE_N, .TILT_EN, .TAP, .POL, .COL, .RD, .WE, .DIN, .RDY, .DOUT);
 
-  // ---------------------------------------------------------------------------------------------------------------
-  // Macro stand-in
+  // macro stand-in
   logic [255:0] d_untilt, d_one, d_zero;  // cell row*16+col: its power-up value in each kind of pass
-  logic [255:0] mem;                       // the array's state
+  logic [255:0] mem;
   logic [255:0] stuck_en = '0, stuck_val = '0;
-  int           rdy_delay = 5;             // RDY rises this many sampled RAMP-high edges after RAMP rose
+  logic [255:0] wrote0 = '0, wrote1 = '0;
+  int           rdy_delay = 20;            // RDY rises this many sampled RAMP-high edges after RAMP rose
   int           rdy_fail_row = -1;         // RDY never comes for a ramp of this row (-2: never, any ramp)
   bit           rdy_stuck = 1'b0;
   logic [2:0]   bias_tap = '0;
   logic         bias_pol = 1'b0;
+  bit           tilted = 1'b0;
   int           ramp_row = 0;
   int           cyc = 0, rdy_seen_cyc = -1, ramp_count = 0;
   logic         rdy_prev = 1'b0;
-  int           powerups = 0;
+  int           powerups = 0, tilted_powerups = 0;
+  int           rd_seen = 0, drop_rd = -1, x_rd = -1;
 
-  always @(negedge clk) if (TILT_EN) begin bias_tap = TAP; bias_pol = POL; end
+  always @(negedge clk) begin
+    if (ERASE) tilted = 1'b0;
+    if (TILT_EN) begin tilted = 1'b1; bias_tap = TAP; bias_pol = POL; end
+  end
 
+  // Only the addressed row's rail follows VDDA; every other row, and every row during ERASE, loses its data.
+  always @(negedge clk)
+    for (int r = 0; r < 16; r++)
+      if (!RAMP || ERASE || ROW != r) mem[r * 16 +: 16] = $urandom;
+
+  // The addressed row powers up with RAMP: from the data set of the tilt still held, or any state untilted.
   always @(posedge RAMP) begin
     #0.1;
-    ramp_row = (WLEN && !ERASE) ? int'(ROW) : -1;
-    if (WLEN && !ERASE) begin
+    ramp_row = ERASE ? -1 : int'(ROW);
+    if (!ERASE) begin
       powerups++;
-      if (bias_tap == 3'd0)  mem[ROW * 16 +: 16] = d_untilt[ROW * 16 +: 16];
-      else if (bias_pol)     mem[ROW * 16 +: 16] = d_one[ROW * 16 +: 16];
-      else                   mem[ROW * 16 +: 16] = d_zero[ROW * 16 +: 16];
-    end else begin
-      for (int k = 0; k < 8; k++) mem[32 * k +: 32] = $urandom;   // whole array up unaddressed: any state
+      if (tilted && TILT_EN && WLEN) begin
+        tilted_powerups++;
+        if (bias_tap == 3'd0)  mem[ROW * 16 +: 16] = d_untilt[ROW * 16 +: 16];
+        else if (bias_pol)     mem[ROW * 16 +: 16] = d_one[ROW * 16 +: 16];
+        else                   mem[ROW * 16 +: 16] = d_zero[ROW * 16 +: 16];
+      end else begin
+        mem[ROW * 16 +: 16] = $urandom;
+      end
     end
   end
 
+  // DOUT 3 ns after RD, held until the next RD; one read can be dropped (DOUT held) or made x
   always @(posedge RD) begin
     #3;
-    for (int j = 0; j < 4; j++)
-      DOUT[j] = stuck_en[ROW * 16 + 4 * j + COL] ? stuck_val[ROW * 16 + 4 * j + COL] : mem[ROW * 16 + 4 * j + COL];
+    rd_seen++;
+    if (rd_seen == x_rd) DOUT = 4'bxxxx;
+    else if (rd_seen != drop_rd)
+      for (int j = 0; j < 4; j++)
+        DOUT[j] = stuck_en[ROW * 16 + 4 * j + COL] ? stuck_val[ROW * 16 + 4 * j + COL] : mem[ROW * 16 + 4 * j + COL];
   end
 
-  always @(negedge clk) if (WE && WLEN) for (int j = 0; j < 4; j++) mem[ROW * 16 + 4 * j + COL] = DIN[j];
+  always @(negedge clk)
+    if (WE && WLEN && RAMP && !ERASE)
+      for (int j = 0; j < 4; j++) begin
+        mem[ROW * 16 + 4 * j + COL] = DIN[j];
+        if (DIN[j]) wrote1[ROW * 16 + 4 * j + COL] = 1'b1;
+        else        wrote0[ROW * 16 + 4 * j + COL] = 1'b1;
+      end
 
   always @(posedge clk) begin
     bit never;
@@ -99,8 +107,7 @@ module whisp_seq_tb;
     RDY <= #1 rdy_stuck || (!never && RAMP && ramp_count >= rdy_delay);
   end
 
-  // ---------------------------------------------------------------------------------------------------------------
-  // Bookkeeping
+  // bookkeeping
   int passed = 0, failed = 0, perr = 0, xz_errs = 0;
   bit xz_watch = 1'b0;
 
@@ -118,9 +125,9 @@ module whisp_seq_tb;
     end
   endtask
 
-  // No output may be x or z from the first cycle of reset on. (All outputs on one wire: Icarus 13's $isunknown
-  // reports a false x for some wide concatenations of mixed widths written in its argument.)
-  wire [69:0] all_outputs = {busy, done, error, error_code, test_fail, fail_bits, rd_data, rd_valid, RAMP, ERASE,
+  // All outputs go on one wire because Icarus 13's $isunknown reports a false x for some wide concatenations of
+  // mixed widths written in its argument.
+  wire [50:0] all_outputs = {busy, done, error, error_code, test_fail, fail_bits, rd_data, rd_valid, RAMP, ERASE,
                              ROW, WLEN, PRE_N, TILT_EN, TAP, POL, COL, RD, WE, DIN};
   always @(negedge clk)
     if (xz_watch && $isunknown(all_outputs)) begin
@@ -128,12 +135,11 @@ module whisp_seq_tb;
       if (xz_errs < 5) $display("  x/z on an output at t=%0t: %b", $time, all_outputs);
     end
 
-  // ---------------------------------------------------------------------------------------------------------------
-  // Header release, over every cycle from reset on (a reset clears it, so an erase cut by reset is not counted).
-  // The cycle after one with RAMP=1 and RAMP now 0 is the release: ERASE=0, PRE_N=1, TILT_EN=0, WLEN=0, RD=WE=0,
-  // TAP/POL as in the cycle before; the cycle after the release has ERASE=1.
+  // header release, every cycle from reset on
+  // The cycle in reset does not count as the quiet cycle before an ERASE, only cycles after an edge out of reset.
   int  rel_errs = 0, ramp_falls = 0, releases = 0, erase_runs = 0, erase_len_errs = 0, erase_run = 0;
-  bit  prev_ramp = 1'b0, prev_rel = 1'b0, prev_pol = 1'b0;
+  int  erase_starts = 0, edges_since_reset = 0;
+  bit  prev_ramp = 1'b0, prev_rel = 1'b0, prev_pol = 1'b0, prev_quiet = 1'b0, prev_erase = 1'b0;
   logic [2:0] prev_tap = '0;
 
   task automatic rel_error(input string what);
@@ -143,14 +149,22 @@ module whisp_seq_tb;
                $time, cyc, what, RAMP, ERASE, ROW, WLEN, PRE_N, TILT_EN, TAP, POL, RD, WE);
   endtask
 
-  // The reset is asynchronous: it clears the history at once, whatever the order of events at a clock edge.
-  always @(negedge rst_n) begin prev_ramp = 1'b0; prev_rel = 1'b0; erase_run = 0; end
+  // the reset is asynchronous, so it clears the history at once
+  always @(negedge rst_n) begin
+    prev_ramp = 1'b0; prev_rel = 1'b0; erase_run = 0; prev_quiet = 1'b0; prev_erase = 1'b0; edges_since_reset = 0;
+  end
+
+  always @(posedge clk) if (rst_n) edges_since_reset++;
 
   always @(negedge clk) begin
-    if (!rst_n) begin
-      prev_ramp = 1'b0; prev_rel = 1'b0; erase_run = 0;
+    if (!rst_n || edges_since_reset == 0) begin
+      prev_ramp = 1'b0; prev_rel = 1'b0; erase_run = 0; prev_quiet = 1'b0; prev_erase = 1'b0;
     end else begin
       if (RAMP && ERASE) rel_error("ERASE high while RAMP is high");
+      if (ERASE && !prev_erase) begin
+        erase_starts++;
+        if (!prev_quiet) rel_error("ERASE without a cycle of RAMP=0 ERASE=0 before it");
+      end
       if (prev_ramp && !RAMP) begin
         ramp_falls++;
         if (ERASE) rel_error("ERASE rose on the edge where RAMP fell");
@@ -167,24 +181,24 @@ module whisp_seq_tb;
         end
         erase_run = 0;
       end
-      prev_rel  = prev_ramp && !RAMP;
-      prev_ramp = RAMP;
+      prev_rel   = prev_ramp && !RAMP;
+      prev_ramp  = RAMP;
+      prev_quiet = !RAMP && !ERASE;
+      prev_erase = ERASE;
       prev_tap  = TAP;
       prev_pol  = POL;
     end
   end
 
-  // ---------------------------------------------------------------------------------------------------------------
-  // Cycle checker. Each task starts at the falling edge in the middle of the first cycle of its phase.
+  // cycle checker, each task entered at the falling edge in the first cycle of its phase
 
-  function automatic logic [3:0] pattern(input int w);
-    case (w) 0: return 4'hA; 1: return 4'h5; 2: return 4'h3; default: return 4'hC; endcase
+  function automatic logic [3:0] pattern(input int c);
+    case (c) 0: return 4'hA; 1: return 4'h5; 2: return 4'h3; default: return 4'hC; endcase
   endfunction
 
   int last_ramp_cycles;
 
-  // The header release, one cycle after RAMP fell: RAMP=0 ERASE=0, the rest as in idle, TAP/POL of the pass held.
-  // Returns at the falling edge of the cycle after it, the first of the ERASE that follows.
+  // the release cycle, then ERASE; returns in the first ERASE cycle
   task automatic watch_release(input logic [2:0] tap, input logic pol, input string what);
     pcheck(!RAMP && !ERASE && PRE_N && !TILT_EN && !WLEN && !RD && !WE && TAP == tap && POL == pol,
            {what, ": release, RAMP low and ERASE not yet high"});
@@ -192,7 +206,13 @@ module whisp_seq_tb;
     pcheck(ERASE && !RAMP, {what, ": ERASE rises one cycle after RAMP fell"});
   endtask
 
-  // One row. ended = 1 if the ramp ended in error (RAMP fell without reads).
+  // the quiet cycle between start and the first ERASE
+  task automatic watch_start(input string what);
+    pcheck(!RAMP && !ERASE && PRE_N && !TILT_EN && !WLEN && !RD && !WE, {what, ": a cycle of RAMP=0 ERASE=0 first"});
+    @(negedge clk);
+  endtask
+
+  // One row. ended = 1 if RAMP fell without reads.
   task automatic watch_row(input int r, input logic [2:0] tap, input logic pol, output bit ended);
     int n, c_erase, c_ramp;
     ended = 1'b0;
@@ -204,14 +224,19 @@ module whisp_seq_tb;
     end
     pcheck(n == N_ERASE, $sformatf("erase lasted %0d cycles", n));
     n = 0;
-    while (TILT_EN) begin
-      pcheck(!ERASE && !RAMP && WLEN && ROW == r && TAP == tap && POL == pol && PRE_N && !RD && !WE, "bias");
+    while (TILT_EN && !RAMP) begin
+      pcheck(!ERASE && WLEN && ROW == r && TAP == tap && POL == pol && PRE_N && !RD && !WE, "bias");
       n++; @(negedge clk);
     end
     pcheck(n == N_BIAS, $sformatf("bias lasted %0d cycles", n));
-    pcheck(RAMP && !TILT_EN, "RAMP rises on the edge where TILT_EN falls");
     c_ramp = cyc;
     n = 0;
+    while (RAMP && TILT_EN) begin
+      pcheck(!ERASE && WLEN && ROW == r && TAP == tap && POL == pol && PRE_N && !RD && !WE, "ramp, tilt held");
+      n++; @(negedge clk);
+    end
+    if (!RAMP) begin last_ramp_cycles = n; ended = 1'b1; return; end
+    pcheck(n == N_REL, $sformatf("TILT_EN fell %0d cycles after RAMP rose", n));
     while (RAMP && WLEN) begin
       pcheck(!ERASE && !TILT_EN && ROW == r && PRE_N && !RD && !WE, "ramp");
       n++; @(negedge clk);
@@ -219,7 +244,7 @@ module whisp_seq_tb;
     last_ramp_cycles = n;
     if (ERASE || !RAMP) begin ended = 1'b1; return; end
     pcheck(cyc - rdy_seen_cyc == N_HOLD + 2, $sformatf("WLEN fell %0d edges after RDY was sampled", cyc - rdy_seen_cyc));
-    pcheck(RAMP && !WLEN && PRE_N && !RD && !WE && !ERASE && ROW == r, "wordline off on its own edge");
+    pcheck(RAMP && !WLEN && PRE_N && !RD && !WE && !ERASE && !TILT_EN && ROW == r, "wordline off on its own edge");
     @(negedge clk);
     for (int c = 0; c < 4; c++) begin
       pcheck(RAMP && !WLEN && !PRE_N && !RD && !WE && !ERASE && ROW == r && COL == c, "read cycle a");
@@ -227,11 +252,9 @@ module whisp_seq_tb;
       pcheck(RAMP && !WLEN && PRE_N && RD && !WE && !ERASE && ROW == r && COL == c, "read cycle b");
       @(negedge clk);
     end
-    // The release cycle: RAMP falls, ERASE does not rise on this edge. ROW already addresses the next erase's row
-    // (row 0 after row 15: the next pass or the final erase).
+    // ROW already addresses the next erase's row (row 0 after row 15)
     pcheck(ROW == 4'((r + 1) % 16), "release: ROW of the next erase");
-    // One row from its first ERASE cycle to the first of the next ERASE, a = edges from RAMP's rise to the first
-    // that samples RDY high.
+    // a = edges from RAMP's rise to the first that samples RDY high
     pcheck(cyc - c_erase + 1 == N_ERASE + N_BIAS + N_HOLD + (rdy_seen_cyc - c_ramp) + 12,
            $sformatf("row %0d lasted %0d cycles with a = %0d", r, cyc - c_erase + 1, rdy_seen_cyc - c_ramp));
     watch_release(tap, pol, "end of a row");
@@ -250,67 +273,88 @@ module whisp_seq_tb;
     pcheck(done && !busy, "done and not busy when idle");
   endtask
 
-  // A pass operation: npass passes with the given TAP/POL. timeout_row >= 0: RDY never comes for that row's ramp of
-  // the first pass.
+  // After a ramp that ended early (end_row >= 0, in the first pass): RAMP high end_ramp cycles, then error end_code.
   task automatic watch_passes(input int npass, input logic [2:0] tap0, input logic pol0, input logic [2:0] tap1,
-                              input logic pol1, input int timeout_row);
+                              input logic pol1, input int end_row, input int end_ramp, input logic [2:0] end_code);
     bit ended;
+    watch_start("start of a pass operation");
     for (int p = 0; p < npass; p++)
       for (int r = 0; r < 16; r++) begin
         watch_row(r, p ? tap1 : tap0, p ? pol1 : pol0, ended);
         if (ended) begin
-          pcheck(p == 0 && r == timeout_row, $sformatf("a ramp of row %0d ended early", r));
-          pcheck(last_ramp_cycles == RDY_TIMEOUT, $sformatf("RAMP high %0d cycles before the timeout", last_ramp_cycles));
-          pcheck(error && error_code == ERR_RDY_TIMEOUT, "error raised with the timeout");
-          watch_release(p ? tap1 : tap0, p ? pol1 : pol0, "RDY timeout");
+          pcheck(p == 0 && r == end_row, $sformatf("a ramp of row %0d ended early", r));
+          pcheck(last_ramp_cycles == end_ramp, $sformatf("RAMP high %0d cycles before the error", last_ramp_cycles));
+          pcheck(error && error_code == end_code, $sformatf("error %0d raised as RAMP fell", end_code));
+          watch_release(p ? tap1 : tap0, p ? pol1 : pol0, "ramp ended in error");
           watch_final();
           return;
         end
       end
-    pcheck(timeout_row < 0, "a timeout was expected");
+    pcheck(end_row < 0, "an early end of a ramp was expected");
     watch_final();
   endtask
 
-  task automatic watch_test(input bit expect_timeout);
-    int n;
+  // A test of row r; end_ramp > 0: RAMP is expected to fall in error after end_ramp cycles.
+  task automatic watch_test(input int r, input int end_ramp);
+    int n, c_start, c_ramp;
+    logic [3:0] want;
+    c_start = cyc;
+    watch_start("start of a test");
     n = 0;
-    while (RAMP && !WLEN && !ERASE) begin
-      pcheck(PRE_N && !WE && !RD && !TILT_EN, "test ramp");
+    while (ERASE) begin
+      pcheck(!RAMP && PRE_N && !TILT_EN && !RD && !WE && !WLEN, "test erase");
       n++; @(negedge clk);
     end
-    if (ERASE || !RAMP) begin
-      pcheck(expect_timeout && n == RDY_TIMEOUT, $sformatf("test ramp ended after %0d cycles", n));
-      watch_release(3'd0, 1'b0, "test RDY timeout");
+    pcheck(n == N_ERASE, $sformatf("test erase lasted %0d cycles", n));
+    n = 0;
+    while (!RAMP && !ERASE && n < 50) begin
+      pcheck(ROW == r && PRE_N && !TILT_EN && !WLEN && !RD && !WE && TAP == 0 && !POL, "test bias, untilted");
+      n++; @(negedge clk);
+    end
+    pcheck(n == N_BIAS, $sformatf("test bias lasted %0d cycles", n));
+    c_ramp = cyc;
+    n = 0;
+    while (RAMP && PRE_N && !WLEN && !WE && !RD) begin
+      pcheck(!ERASE && !TILT_EN && ROW == r && TAP == 0 && !POL, "test ramp and hold, untilted");
+      n++; @(negedge clk);
+    end
+    if (!RAMP) begin
+      pcheck(end_ramp == n, $sformatf("test ramp ended after %0d cycles", n));
+      watch_release(3'd0, 1'b0, "test ended in error");
       watch_final();
       return;
     end
-    pcheck(!expect_timeout, "a timeout was expected");
-    pcheck(n > 0, "test starts with RAMP and no erase");
+    pcheck(end_ramp == 0, "the test ramp was expected to end in error");
     pcheck(cyc - rdy_seen_cyc == N_HOLD + 2, $sformatf("writes began %0d edges after RDY was sampled", cyc - rdy_seen_cyc));
-    for (int w = 0; w < 4; w++) begin
-      for (int k = 0; k < 2; k++) begin
-        pcheck(RAMP && WLEN && WE && PRE_N && !RD && !ERASE && ROW == w && COL == w && DIN == pattern(w), "write");
+    for (int inv = 0; inv < 2; inv++) begin
+      for (int c = 0; c < 4; c++) begin
+        want = pattern(c) ^ {4{inv[0]}};
+        pcheck(RAMP && !WLEN && !WE && !PRE_N && !RD && !ERASE && ROW == r && COL == c, "write: precharge");
+        @(negedge clk);
+        for (int k = 0; k < 2; k++) begin
+          pcheck(RAMP && WLEN && WE && PRE_N && !RD && !ERASE && !TILT_EN && ROW == r && COL == c && DIN == want,
+                 "write");
+          @(negedge clk);
+        end
+        pcheck(RAMP && !WLEN && WE && PRE_N && !RD && ROW == r && COL == c && DIN == want, "write: wordline off");
         @(negedge clk);
       end
-      pcheck(RAMP && !WLEN && WE && PRE_N && !RD && ROW == w && COL == w && DIN == pattern(w), "write: wordline off");
-      @(negedge clk);
-      pcheck(RAMP && !WLEN && !WE && !PRE_N && !RD, "write: precharge");
-      @(negedge clk);
+      for (int c = 0; c < 4; c++) begin
+        pcheck(RAMP && !WLEN && !WE && !PRE_N && !RD && !ERASE && ROW == r && COL == c, "test read a");
+        @(negedge clk);
+        pcheck(RAMP && !WLEN && !WE && PRE_N && RD && !ERASE && ROW == r && COL == c, "test read b");
+        @(negedge clk);
+      end
     end
-    for (int w = 0; w < 4; w++) begin
-      pcheck(RAMP && !WLEN && !WE && !PRE_N && !RD && !ERASE && ROW == w && COL == w, "test read a");
-      @(negedge clk);
-      pcheck(RAMP && !WLEN && !WE && PRE_N && RD && !ERASE && ROW == w && COL == w, "test read b");
-      @(negedge clk);
-    end
+    pcheck(cyc - c_start == 1 + N_ERASE + N_BIAS + (rdy_seen_cyc - c_ramp) + 2 + N_HOLD + 48,
+           $sformatf("test lasted %0d cycles to its release with a = %0d", cyc - c_start, rdy_seen_cyc - c_ramp));
     watch_release(3'd0, 1'b0, "end of the test");
     watch_final();
   endtask
 
-  // ---------------------------------------------------------------------------------------------------------------
-  // Operations
+  // operations
 
-  // Start an operation; returns at the falling edge in its first cycle.
+  // start an operation; returns at the falling edge in its first cycle
   task automatic start_op(input logic [1:0] o, input logic [2:0] code);
     @(negedge clk);
     op = o; tap_code = code; start = 1'b1;
@@ -325,7 +369,7 @@ module whisp_seq_tb;
     chk(done && !busy, "operation ended");
   endtask
 
-  // Read every row through the host port and compare.
+  // every row through the host port
   task automatic check_port(input logic [1:0] sel, input bit valid, input logic [255:0] want, input string what);
     int bad;
     bad = 0;
@@ -348,24 +392,24 @@ module whisp_seq_tb;
     return n;
   endfunction
 
-  // Evaluate, expect success.
+  // evaluate, expect success
   task automatic do_evaluate(input string what);
     perr = 0;
     start_op(OP_EVAL, 3'd5);   // the tap code is ignored by an evaluation
     chk(busy && !done && !error, {what, ": busy after start"});
-    watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, -1);
+    watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, -1, 0, ERR_NONE);
     chk(perr == 0, {what, ": phase order and counts of an untilted pass"});
     chk(!error && error_code == ERR_NONE, {what, ": no error"});
     check_port(2'd0, 1'b1, d_untilt, {what, ": response"});
     check_port(2'd1, 1'b0, '0, {what, ": no mask after an evaluation"});
   endtask
 
-  // Enrol with code; expect accept (want_err = ERR_NONE) or a refusal.
+  // enrol, expect acceptance (ERR_NONE) or a refusal
   task automatic do_enrol(input logic [2:0] code, input logic [2:0] want_err, input string what);
     logic [255:0] mask;
     perr = 0;
     start_op(OP_ENROL, code);
-    watch_passes(2, code, 1'b1, code, 1'b0, -1);
+    watch_passes(2, code, 1'b1, code, 1'b0, -1, 0, ERR_NONE);
     chk(perr == 0, {what, ": phase order and counts of two tilted passes (toward 1, then toward 0)"});
     mask = ~(d_one ^ d_zero);
     if (want_err == ERR_NONE) begin
@@ -382,11 +426,9 @@ module whisp_seq_tb;
     end
   endtask
 
-  // ---------------------------------------------------------------------------------------------------------------
-  // Data sets
+  // data sets
 
-  // A seeded array of cell offsets (arbitrary units, -100..100) against a tilt of 30: toward 1 reads 1 above -30,
-  // toward 0 reads 1 above +30; the selected cells are those beyond +-30.
+  // seeded cell offsets of -100..100 against a tilt of 30
   task automatic make_offsets(input int seed);
     int s, off;
     s = seed;
@@ -399,7 +441,7 @@ module whisp_seq_tb;
     end
   endtask
 
-  // nsel agreeing cells of which nones are ones; the other cells disagree (1 toward 1, 0 toward 0).
+  // nsel agreeing cells, nones of them ones
   task automatic make_counts(input int nsel, input int nones);
     int k;
     for (int i = 0; i < 256; i++) begin
@@ -410,7 +452,7 @@ module whisp_seq_tb;
     end
   endtask
 
-  // S7: no reference, so every read returns the sense amplifier's own offset (SA j: columns 4j..4j+3).
+  // no reference: every read returns its sense amplifier's own offset
   task automatic make_sa_offsets();
     logic [3:0] sa = 4'b1101;
     for (int i = 0; i < 256; i++) begin
@@ -418,13 +460,12 @@ module whisp_seq_tb;
     end
   endtask
 
-  // ---------------------------------------------------------------------------------------------------------------
   initial begin
-    int n;
-    logic [255:0] m;
+    int n, m;
+    bit quiet;
     if ($test$plusargs("vcd")) begin $dumpfile("whisp_seq_tb.vcd"); $dumpvars(0, whisp_seq_tb); end
 
-    // Reset, asserted from time 0; outputs watched from the first edge on.
+    // reset from time 0, outputs watched from the first edge on
     rst_n = 1'b0;
     xz_watch = 1'b1;
     repeat (3) @(negedge clk);
@@ -436,61 +477,72 @@ module whisp_seq_tb;
     chk(!RAMP && !ERASE && PRE_N && !busy && !done, "idle after reset");
     check_port(2'd0, 1'b0, '0, "no response after reset");
 
-    // 1. Evaluation.
+    // 1. evaluation
     make_offsets(11);
     do_evaluate("evaluate");
 
-    // 2. Enrolment, accepted. Check the data set's own figures first.
+    // 2. enrolment, accepted
     n = popcount(~(d_one ^ d_zero));
     chk(n > 26 && n < 231, $sformatf("data set: %0d selected cells", n));
     do_enrol(3'd3, ERR_NONE, "enrol tap 3");
 
-    // 3. An evaluation after an enrolment clears the mask's valid flag.
+    // 3. an evaluation after an enrolment clears the mask's valid flag
     do_evaluate("evaluate after enrol");
 
-    // 4. S7: no reference, both passes agree everywhere: refused (selected above 90 %).
+    // 4. no reference: both passes agree everywhere, refused above 90 % selected
     make_sa_offsets();
-    do_enrol(3'd2, ERR_SELECTED, "enrol, sense-amplifier offsets only (S7)");
+    do_enrol(3'd2, ERR_SELECTED, "enrol, sense-amplifier offsets only");
 
-    // 5. Refusal bounds. 230 selected of 256 (89.8 %) is accepted, 231 (90.2 %) refused.
+    // 5. refusal bounds, 230 of 256 selected accepted, 231 refused
     make_counts(230, 115); do_enrol(3'd1, ERR_NONE,     "enrol, 230 selected");
     make_counts(231, 115); do_enrol(3'd1, ERR_SELECTED, "enrol, 231 selected");
-    // Ones fraction of the agreeing cells: 10 of 100 and 90 of 100 accepted, 9 and 91 refused, none selected refused.
+    // ones among 100 agreeing cells
     make_counts(100, 10); do_enrol(3'd7, ERR_NONE, "enrol, 10 % ones");
     make_counts(100, 9);  do_enrol(3'd7, ERR_ONES, "enrol, 9 % ones");
     make_counts(100, 90); do_enrol(3'd7, ERR_NONE, "enrol, 90 % ones");
     make_counts(100, 91); do_enrol(3'd7, ERR_ONES, "enrol, 91 % ones");
     make_counts(0, 0);    do_enrol(3'd7, ERR_ONES, "enrol, no cell selected");
 
-    // 6. RDY timeout (S7): RDY never comes for row 5 of an evaluation, and for row 0 of an enrolment.
+    // 6. RDY timeout: never for row 5 of an evaluation, nor for row 0 of an enrolment
     make_offsets(23);
     rdy_fail_row = 5;
     perr = 0;
     start_op(OP_EVAL, 3'd0);
-    watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, 5);
+    watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, 5, RDY_TIMEOUT, ERR_RDY_TIMEOUT);
     chk(perr == 0, "RDY timeout in an evaluation: RAMP high RDY_TIMEOUT cycles, then final erase and idle");
     chk(error && error_code == ERR_RDY_TIMEOUT, "RDY timeout raises error");
     check_port(2'd0, 1'b0, '0, "RDY timeout: no response");
     rdy_fail_row = 0;
     perr = 0;
     start_op(OP_ENROL, 3'd3);
-    watch_passes(2, 3'd3, 1'b1, 3'd3, 1'b0, 0);
+    watch_passes(2, 3'd3, 1'b1, 3'd3, 1'b0, 0, RDY_TIMEOUT, ERR_RDY_TIMEOUT);
     chk(perr == 0 && error && error_code == ERR_RDY_TIMEOUT, "RDY timeout in an enrolment");
     check_port(2'd1, 1'b0, '0, "RDY timeout: no mask");
     check_port(2'd2, 1'b0, '0, "RDY timeout: no enrolled values");
     rdy_fail_row = -1;
 
-    // 7. The timeout bound: RDY sampled 98 edges after RAMP rose still passes (2 edges of synchroniser), 99 does not.
+    // 7. timeout bound: RDY sampled 98 edges after RAMP rose passes (2 edges of synchroniser), 99 does not
     rdy_delay = 97;
     do_evaluate("evaluate, RDY after 97 cycles");
     rdy_delay = 98;
     perr = 0;
     start_op(OP_EVAL, 3'd0);
-    watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, 0);
+    watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, 0, RDY_TIMEOUT, ERR_RDY_TIMEOUT);
     chk(perr == 0 && error && error_code == ERR_RDY_TIMEOUT, "RDY after 98 cycles times out");
-    rdy_delay = 5;
 
-    // 8. RDY stuck high: refused before the first ramp.
+    // 7b. RDY before the release: sampled N_REL - 1 edges after RAMP rose passes, one edge earlier is refused as
+    // stuck while the tilt is still held
+    rdy_delay = N_REL - 2;
+    do_evaluate("evaluate, RDY sampled on the edge before TILT_EN falls");
+    rdy_delay = N_REL - 3;
+    perr = 0;
+    start_op(OP_ENROL, 3'd4);
+    watch_passes(2, 3'd4, 1'b1, 3'd4, 1'b0, 0, N_REL, ERR_RDY_STUCK);
+    chk(perr == 0 && error && error_code == ERR_RDY_STUCK, "RDY before the release raises the stuck error");
+    check_port(2'd1, 1'b0, '0, "RDY before the release: no mask");
+    rdy_delay = 20;
+
+    // 8. RDY stuck high: refused at the end of the bias, RAMP never rises
     rdy_stuck = 1'b1;
     repeat (3) @(negedge clk);
     perr = 0;
@@ -502,40 +554,76 @@ module whisp_seq_tb;
     chk(error && error_code == ERR_RDY_STUCK, "RDY stuck high raises error");
     check_port(2'd0, 1'b0, '0, "RDY stuck high: no response");
     start_op(OP_TEST, 3'd0);
+    n = 0;
+    while (!RAMP && !done && n < 100) begin @(negedge clk); n++; end
     wait_idle();
-    chk(!RAMP && error && error_code == ERR_RDY_STUCK, "RDY stuck high: the test does not start");
+    chk(!RAMP && error && error_code == ERR_RDY_STUCK && !test_fail, "RDY stuck high: the test never ramps");
     rdy_stuck = 1'b0;
     repeat (3) @(negedge clk);
 
-    // 9. Bad requests: enrolment with tap code 0, an unknown op.
+    // 9. bad requests
     start_op(OP_ENROL, 3'd0);
     chk(!busy && done && error && error_code == ERR_BAD_TAP && !RAMP && !ERASE, "enrol with tap code 0 refused at once");
     start_op(2'd3, 3'd1);
     chk(!busy && done && error && error_code == ERR_BAD_OP && !RAMP && !ERASE, "unknown op refused at once");
 
-    // 10. Test mode: a good array, then one stuck cell (row 2, column 6, which the pattern writes to 1).
+    // 10. test mode by rows
     perr = 0;
     n = powerups;
+    m = tilted_powerups;
+    wrote0 = '0; wrote1 = '0;
+    rd_row = 4'd9;
     start_op(OP_TEST, 3'd0);
-    watch_test(1'b0);
+    rd_row = 4'd0;   // latched at start
+    watch_test(9, 0);
     chk(perr == 0, "test mode: phase order and counts");
-    chk(!error && !test_fail && fail_bits == 0, "test mode: pattern read back");
-    chk(powerups == n, "test mode: no row power-up, no erase before the writes");
+    chk(!error && !test_fail && fail_bits == 0, $sformatf("test mode: row 9 read back (fail_bits=%0d)", fail_bits));
+    chk(powerups == n + 1 && tilted_powerups == m, "test mode: one untilted row power-up");
+    chk(wrote0 == (256'hffff << (9 * 16)) && wrote1 == (256'hffff << (9 * 16)),
+        "test mode: 0 and 1 written into every cell of row 9 and of no other row");
     check_port(2'd0, 1'b0, '0, "test mode: no response");
-    stuck_en[2 * 16 + 6] = 1'b1; stuck_val[2 * 16 + 6] = 1'b0;
+
+    // one cell stuck at 0 (column 6 gets 1 from the pattern) and one at 1 (column 13 gets 0)
+    stuck_en[9 * 16 + 6] = 1'b1; stuck_val[9 * 16 + 6] = 1'b0;
+    stuck_en[9 * 16 + 13] = 1'b1; stuck_val[9 * 16 + 13] = 1'b1;
+    perr = 0;
+    rd_row = 4'd9;
+    start_op(OP_TEST, 3'd0);
+    watch_test(9, 0);
+    chk(perr == 0 && !error && test_fail && fail_bits == 6'd2, $sformatf("test mode: two stuck bits found (fail_bits=%0d)", fail_bits));
+    stuck_en = '0;
+
+    // a read that returns nothing (DOUT held: word 1 of the pattern reads word 0's A for 5), and an x read
+    drop_rd = rd_seen + 2;
+    rd_row = 4'd0;
     perr = 0;
     start_op(OP_TEST, 3'd0);
-    watch_test(1'b0);
-    chk(perr == 0 && !error && test_fail && fail_bits == 5'd1, $sformatf("test mode: one stuck bit found (fail_bits=%0d)", fail_bits));
-    stuck_en = '0;
+    watch_test(0, 0);
+    chk(perr == 0 && !error && test_fail && fail_bits == 6'd4, $sformatf("test mode: a missing read counted (fail_bits=%0d)", fail_bits));
+    x_rd = rd_seen + 5;
+    perr = 0;
+    start_op(OP_TEST, 3'd0);
+    watch_test(0, 0);
+    chk(perr == 0 && !error && test_fail && fail_bits == 6'd4, $sformatf("test mode: an x read counted (fail_bits=%0d)", fail_bits));
+    chk(!$isunknown(fail_bits) && !$isunknown(test_fail), "test mode: an x read leaves the counts defined");
+    drop_rd = -1; x_rd = -1;
+
+    // the last row, then a timeout
+    rd_row = 4'd15;
+    perr = 0;
+    start_op(OP_TEST, 3'd0);
+    watch_test(15, 0);
+    chk(perr == 0 && !error && !test_fail, "test mode: row 15 read back");
+
     rdy_fail_row = -2;
     perr = 0;
     start_op(OP_TEST, 3'd0);
-    watch_test(1'b1);
+    watch_test(15, RDY_TIMEOUT);
     chk(perr == 0 && error && error_code == ERR_RDY_TIMEOUT && !test_fail, "test mode: RDY timeout");
     rdy_fail_row = -1;
+    rd_row = 4'd0;
 
-    // 11. A start held high runs once; a reset in the middle of an operation returns to gated standby.
+    // 11. a start held high runs once; a reset mid-operation returns to gated standby
     make_offsets(5);
     @(negedge clk); op = OP_EVAL; start = 1'b1;
     @(negedge clk);
@@ -553,17 +641,45 @@ module whisp_seq_tb;
     repeat (3) @(negedge clk);
     check_port(2'd1, 1'b0, '0, "reset mid-operation: no mask");
 
+    // 12. reset mid-ramp with START high, asserted and released between two edges: ERASE must wait for an edge with
+    // RAMP=0 ERASE=0 after RAMP fell
+    @(negedge clk); op = OP_EVAL; start = 1'b1;
+    n = 0;
+    while (!RAMP && n < 100) begin @(negedge clk); n++; end
+    repeat (30) @(negedge clk);
+    chk(RAMP && WLEN && busy, "mid-ramp before the reset");
+    @(posedge clk);
+    #2 rst_n = 1'b0;
+    #1 chk(!RAMP && !ERASE, "reset drops RAMP at once");
+    #4 rst_n = 1'b1;
+    n = 0;
+    m = 0;
+    while (!ERASE && m < 10) begin
+      @(posedge clk);
+      quiet = !RAMP && !ERASE;
+      #1;
+      if (quiet && !ERASE) n++;
+      m++;
+    end
+    chk(ERASE && n >= 1, $sformatf("reset mid-ramp, START high: %0d edges with RAMP=0 ERASE=0 before ERASE rose", n));
+    wait_idle();
+    chk(!error, "the evaluation started from reset ran to its end");
+    check_port(2'd0, 1'b1, d_untilt, "the evaluation started from reset: response");
+    start = 1'b0;
+    repeat (3) @(negedge clk);
+
     chk(xz_errs == 0, $sformatf("no output x or z after reset (%0d cycles with one)", xz_errs));
-    chk(rel_errs == 0, $sformatf("header release over the whole run: ERASE never with RAMP nor on its falling edge, ERASE right after the release (%0d errors)", rel_errs));
+    chk(rel_errs == 0, $sformatf("header release over the whole run: ERASE never with RAMP nor on its falling edge, ERASE right after the release, every ERASE after a cycle of RAMP=0 ERASE=0 (%0d errors)", rel_errs));
     chk(ramp_falls > 0 && releases == ramp_falls, $sformatf("a release cycle after every ramp (%0d ramps ended, %0d releases)", ramp_falls, releases));
     chk(erase_runs > 0 && erase_len_errs == 0, $sformatf("every ERASE lasted N_ERASE cycles (%0d erases, %0d wrong)", erase_runs, erase_len_errs));
+    chk(erase_starts >= erase_runs, $sformatf("every ERASE start seen by the quiet-cycle check (%0d starts)", erase_starts));
 
-    // The summary is the last line; $finish_and_return (Icarus) sets the exit status without a line of its own.
+    // the summary is the last line; $finish_and_return sets the exit status without a line of its own
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
   end
 
-  // A hung bench fails.
+  // a hung bench fails
   initial begin
     #5ms;
     $display("FAIL: the bench ran out of time");
