@@ -1,17 +1,11 @@
 WHISP macro: the whole macro and its sequencer at typical (schematic)
-* The whole job at typical: the 16 x 16 macro (whisp_macro, every block as transistors) driven by the sequencer's RTL
-* in d_cosim through the kit's stdcell buffers (benches/whisp_seq.inc). Reset, then one untilted evaluation (sixteen
-* row ramps, each row read out in four words), then the sequencer's test (a 4-word pattern written and read back).
-* The deck samples every cell's Q and QB when its row's wordline falls (the fall of WLEN in that row's slot) and prints
-* 'whisp_node ROW COL BIT SPREAD'; the sequencer prints its reads (WHISP_PASS) and the test's result. The post script,
-* scripts/macro_figures.tcl, counts wrong_bits: every bit read that differs from its cell, every row not read, and
-* every pattern bit read back wrong. energy_nj is the macro's supply and the reference, current times voltage
-* integrated over the evaluation, from its START to its DONE; the sequencer's buffers have a supply of their own.
+* cells sampled at each row's wordline fall; the sequencer's reads and its row test are in its own log lines
 .include spice/whisp_macro.spice
+.option chgtol=1e-16
 .include benches/whisp_seq.inc
 .include benches/timing.inc
 .include benches/drive.inc
-* The macro's supply (measured), the logic's supply (the sequencer's stdcell buffers), the reference's supply.
+* supplies: macro, sequencer buffers, reference
 VDDM VDDM 0 {vdd}
 VDDL VDDL 0 {vdd}
 VDDI VDDI 0 {vdd}
@@ -23,8 +17,8 @@ XIREF IREF VDDI whisp_bench_iref
 VCLK CLKO 0 sin({vdd/2} {vdd/2} {1/tck} 0 0 -90)
 XCKD CLKO CLKS VDDL 0 whisp_bench_drv
 XRCLK CLKS CLK 0 rppd w=0.5u l=0.96u
-* Host: reset released at 50 ns; START at 115 ns, mid-cycle (evaluate, OP=0) and at t_test (test, OP=2); tap code 4.
-.param t_test=33.5u
+* host: evaluate at 115 ns, row test of row 0 at t_test
+.param t_test=32u
 VRST RST_N 0 pwl(0 0 50n 0 50.1n {vdd})
 VSTART START 0 pwl(0 0 115n 0 115.1n {vdd} 155n {vdd} 155.1n 0 {t_test} 0 {t_test+0.1n} {vdd} {t_test+40n} {vdd} {t_test+40.1n} 0)
 VOP0 OP0 0 0
@@ -40,9 +34,7 @@ XM VDDM 0 IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 T
 .control
 set num_threads=1
 option noinit
-* KLU and ngspice's default reltol (1e-3, the configuration's 1e-4 is for the statistics benches): the whole array
-* with the sequencer's clock edges costs about 40 time points a clock period; in a short trial (first 0.7 us) this got
-* further in less time than the default solver at 1e-4; no full run has finished to compare readouts (design notes).
+* klu and reltol 1e-3 for the whole array
 option klu reltol=1e-3
 save v(vddm) v(vddi) v(wlen) v(done) v(start) v(rdy) i(vddm) i(vddi) v(xm.vdda)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -74,11 +66,16 @@ end
 * Energy of the evaluation: from its START to the sequencer's DONE.
 meas tran t_eval_start when v(start)=$&vhalf rise=1
 meas tran t_eval_done when v(done)=$&vhalf rise=1
-let pmacro = -i(vddm)*v(vddm) - i(vddi)*v(vddi)
-meas tran e_eval integ pmacro from=$&t_eval_start to=$&t_eval_done
-let energy_nj = e_eval*1e9
+let pvdd = -i(vddm)*v(vddm)
+let pref = -i(vddi)*v(vddi)
+meas tran e_vdd integ pvdd from=$&t_eval_start to=$&t_eval_done
+meas tran e_ref integ pref from=$&t_eval_start to=$&t_eval_done
+let energy_nj = (e_vdd + e_ref)*1e9
+let energy_vdd_nj = e_vdd*1e9
+let energy_iref_nj = e_ref*1e9
+let energy_row_pj = energy_nj*1000/16
 let eval_us = (t_eval_done - t_eval_start)*1e6
-print energy_nj eval_us vsup
+print energy_nj energy_vdd_nj energy_iref_nj energy_row_pj eval_us vsup
 echo "netlist: schematic, spice/whisp_macro.spice whisp_macro with rtl/whisp_seq.sv in d_cosim"
 .endc
 .end

@@ -1,51 +1,32 @@
-WHISP ramp bench: whisp_supply ramping the 16 x 16 array, RDY, discharge, energy, and the Miller loop phase margin
-* Bench: the array supply whisp_supply (spice/whisp_supply.spice) loaded by the real array (whisp_array, one
-* wordline high, every bitline on a 25 fF kit cap), at the corner that signoff sets (models, temperature, {vdd}).
-* Run: signoff sim signoff/whisp.toml ramp --corner typical (then slow, fast, sf, fs). Schematic figures.
-* Sequence: ERASE (all wordlines high, bitlines at VSS) with RAMP low; the addressed wordline and a 10 mV tilt;
-* RAMP rises (100 ps edge through a 1 kohm kit rppd) and the bitlines float; the wordline falls at 1.45 us (after
-* RDY + 200 ns at every corner); RAMP falls at 1.6 us and ERASE follows 20 ns later, on the next clock edge.
-* Figures ('name = number'):
-*   ramp_us            RAMP rising (pin at VDD/2) to VDDA >= 0.98 VDD
-*   rdy_share          VDDA / VDD when RDY rises (must be >= 0.97)
-*   vdda_at_wl_fall    VDDA / VDD at RDY + 200 ns, where the sequencer drops the wordline (10 cycles of 20 ns)
-*   discharge_ns       RAMP falling (pin at VDD/2) to VDDA < 20 mV for good
-*   node_discharge_ns  RAMP falling to the last of four storage nodes (rows 0, 5, 15) < 20 mV, with the erase
-*   vdda_overshoot_mv  closed-loop cross-check: highest VDDA during the ramp less VDD (negative: no overshoot)
-*   vdda_kick_mv       highest VDDA within 50 ns of RAMP falling, less VDD (the header gate's rise through C_M)
-*   supply_pj          slope generator energy a ramp, from RAMP rising to 150 ns after it falls: VDD times the
-*                      charge from the supply's VDD less the header's own current, plus the charge of IREF
-*   supply_standby_na  the supply's current from VDD and IREF with RAMP low and VDDA clamped (settled); the
-*                      reference flows into the mirror diode at every time, so this holds the source's 1 uA
-*   supply_standby_vdd_na  the same from VDD alone (the supply's own leakage)
-*   phase_margin_deg   the Miller loop's phase margin mid-ramp (see the AC copy below); crossover_mhz, loop_peak_db
+WHISP ramp: the array supply ramping the addressed row, RDY, discharge and the Miller loop's phase margin (schematic)
+* the addressed row's rail is VDDA and the others VSS by wire here; the rail switches are measured by the rails bench
 .include spice/whisp_supply.spice
 .include spice/whisp_array.spice
-.param tr=200n twlf=1.45u tf=1.6u te=1.62u
-* 1 Tohm from every node to ground: the DC solution of the cold corner (-40 C) otherwise fails on nodes that only
-* capacitors and off devices touch (the divider taps, floating bitlines); it draws 1 pA at most, nothing a figure sees.
+.include benches/timing.inc
+.param tr=200n twlf=1.45u tf=1.6u te=1.62u trl={tr+n_rel*tck}
+.csparam cs_trl={trl}
+* rshunt: the -40 C operating point fails on nodes that only capacitors and off devices touch
 .option rshunt=1e12
-* Supplies: the supply's own VDD (vdds), the IREF source's (vddi), and the bench drivers' (vddb), all at {vdd}.
+* supplies
 VDDS vdds 0 {vdd}
 VDDI vddi 0 {vdd}
 VDDB vddb 0 {vdd}
-* RAMP: 100 ps edges through a 1 kohm kit rppd.
+* ramp pin through 1 kohm
 VRMP rampi 0 PWL(0 0 {tr} 0 {tr+100p} {vdd} {tf} {vdd} {tf+100p} 0)
 XRRMP rampi ramp 0 rppd w=1u l=3.7u
-* IREF: 1 uA from a kit PMOS current source (1:1 mirror, 2u/2u) with a 100 fF kit cmim pin capacitance.
+* reference, 1 uA mirror
 IBIAS pbias 0 1u
 XPBD pbias pbias vddb vddb sg13_lv_pmos w=2u l=2u
 XPBO iref pbias vddi vddi sg13_lv_pmos w=2u l=2u
 XCIREF iref 0 cap_cmim w=8.16u l=8.16u
-* The block under test.
+* block under test
 XSUP vdds 0 vdda ramp iref rdy whisp_supply
-* RDY's next stage: a kit stdcell buffer.
+* rdy next stage
 XBRDY rdyo rdy vddb 0 sg13g2_buf_1
 XCRDY rdyo 0 cap_cmim w=2u l=2u
-* Erase and tilt, as the tilt driver and sequencer do them: ERASE (all wordlines high, bitlines at VSS) while
-* RAMP is low, then the addressed wordline and a 10 mV tilt (BLB above BL) for 40 ns, released as RAMP rises.
-VBLEN blen 0 PWL(0 {vdd} {tr} {vdd} {tr+100p} 0 {te} 0 {te+100p} {vdd})
-VTILT vtilt 0 PWL(0 0 160n 0 160.1n 10m {tr} 10m {tr+100p} 0)
+* erase, then a 10 mV tilt held into the ramp and released n_rel cycles after RAMP
+VBLEN blen 0 PWL(0 {vdd} {trl} {vdd} {trl+100p} 0 {te} 0 {te+100p} {vdd})
+VTILT vtilt 0 PWL(0 0 160n 0 160.1n 10m {trl} 10m {trl+100p} 0)
 VWLA wla 0 PWL(0 {vdd} {twlf} {vdd} {twlf+100p} 0 {te} 0 {te+100p} {vdd})
 VWLU wlu 0 PWL(0 {vdd} 160n {vdd} 160.1n 0 {te} 0 {te+100p} {vdd})
 * ---- Phase margin of the Miller loop, mid-ramp (schematic, small-signal, Tian's method) ----
@@ -160,7 +141,7 @@ XBW12 wl12 wlu vddb 0 sg13g2_buf_2
 XBW13 wl13 wlu vddb 0 sg13g2_buf_2
 XBW14 wl14 wlu vddb 0 sg13g2_buf_2
 XBW15 wl15 wlu vddb 0 sg13g2_buf_2
-XARR bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vdda 0 whisp_array
+XARR bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 whisp_array
 * The AC copy's load: the addressed row (whisp_row, WL0 high through a kit buffer) and the other 15 rows as the
 * project's row load (whisp_rowload: their VDDA and bitline load), with the same 25 fF bitline caps.
 XBWAC0 wlac0 wlac vddb 0 sg13g2_buf_2
@@ -197,7 +178,7 @@ XCBLBAC14 blbac14 0 cap_cmim w=4.08u l=4.08u
 XCBLAC15 blac15 0 cap_cmim w=4.08u l=4.08u
 XCBLBAC15 blbac15 0 cap_cmim w=4.08u l=4.08u
 XROWAC blac0 blac1 blac2 blac3 blac4 blac5 blac6 blac7 blac8 blac9 blac10 blac11 blac12 blac13 blac14 blac15 blbac0 blbac1 blbac2 blbac3 blbac4 blbac5 blbac6 blbac7 blbac8 blbac9 blbac10 blbac11 blbac12 blbac13 blbac14 blbac15 wlac0 vddac vddac 0 whisp_row
-XLDAC blac0 blac1 blac2 blac3 blac4 blac5 blac6 blac7 blac8 blac9 blac10 blac11 blac12 blac13 blac14 blac15 blbac0 blbac1 blbac2 blbac3 blbac4 blbac5 blbac6 blbac7 blbac8 blbac9 blbac10 blbac11 blbac12 blbac13 blbac14 blbac15 vddac vddac 0 whisp_rowload
+XLDAC blac0 blac1 blac2 blac3 blac4 blac5 blac6 blac7 blac8 blac9 blac10 blac11 blac12 blac13 blac14 blac15 blbac0 blbac1 blbac2 blbac3 blbac4 blbac5 blbac6 blbac7 blbac8 blbac9 blbac10 blbac11 blbac12 blbac13 blbac14 blbac15 0 whisp_rowload
 * State keepers for the AC copy's DC solution: a mismatch-free latch solved at DC lands on its symmetric point,
 * where it draws a crowbar current that the ramp's resolved cells do not. Bench resistors from each Q to VSS and
 * each QB to VDDA (100 kohm a cell, 6.67 kohm for the row load's m=15 latches) leave only the state the transient
@@ -234,41 +215,9 @@ RKQ14 xrowac.xc14.q 0 100k
 RKQB14 xrowac.xc14.qb vddac 100k
 RKQ15 xrowac.xc15.q 0 100k
 RKQB15 xrowac.xc15.qb vddac 100k
-RKL0 xldac.ql0 0 6.67k
-RKR0 xldac.qr0 vddac 6.67k
-RKL1 xldac.ql1 0 6.67k
-RKR1 xldac.qr1 vddac 6.67k
-RKL2 xldac.ql2 0 6.67k
-RKR2 xldac.qr2 vddac 6.67k
-RKL3 xldac.ql3 0 6.67k
-RKR3 xldac.qr3 vddac 6.67k
-RKL4 xldac.ql4 0 6.67k
-RKR4 xldac.qr4 vddac 6.67k
-RKL5 xldac.ql5 0 6.67k
-RKR5 xldac.qr5 vddac 6.67k
-RKL6 xldac.ql6 0 6.67k
-RKR6 xldac.qr6 vddac 6.67k
-RKL7 xldac.ql7 0 6.67k
-RKR7 xldac.qr7 vddac 6.67k
-RKL8 xldac.ql8 0 6.67k
-RKR8 xldac.qr8 vddac 6.67k
-RKL9 xldac.ql9 0 6.67k
-RKR9 xldac.qr9 vddac 6.67k
-RKL10 xldac.ql10 0 6.67k
-RKR10 xldac.qr10 vddac 6.67k
-RKL11 xldac.ql11 0 6.67k
-RKR11 xldac.qr11 vddac 6.67k
-RKL12 xldac.ql12 0 6.67k
-RKR12 xldac.qr12 vddac 6.67k
-RKL13 xldac.ql13 0 6.67k
-RKR13 xldac.qr13 vddac 6.67k
-RKL14 xldac.ql14 0 6.67k
-RKR14 xldac.qr14 vddac 6.67k
-RKL15 xldac.ql15 0 6.67k
-RKR15 xldac.qr15 vddac 6.67k
 .control
 set num_threads=1
-save v(xrowac.xc0.qb) v(vdda) v(ramp) v(rdy) v(vdds) i(vdds) i(vddi) @n.xsup.xcore.xmh.nsg13_lv_pmos[ids] v(xarr.xr0.xc0.qb) v(xarr.xr0.xc15.qb) v(xarr.xr5.xc3.qb) v(xarr.xr15.xc15.qb) v(gac) v(gmac) v(vddac) i(vz) @n.xsac.xmh.nsg13_lv_pmos[ids]
+save v(xrowac.xc0.qb) v(vdda) v(ramp) v(rdy) v(vdds) i(vdds) i(vddi) @n.xsup.xcore.xmh.nsg13_lv_pmos[ids] v(xarr.xr0.xc0.q) v(xarr.xr0.xc0.qb) v(xarr.xr0.xc5.q) v(xarr.xr0.xc5.qb) v(xarr.xr0.xc10.q) v(xarr.xr0.xc10.qb) v(xarr.xr0.xc15.q) v(xarr.xr0.xc15.qb) v(gac) v(gmac) v(vddac) i(vz) @n.xsac.xmh.nsg13_lv_pmos[ids]
 tran 1n 1.8u
 set trplot = $curplot
 meas tran vddv find v(vdds) at=10n
@@ -286,13 +235,15 @@ let vdda_at_wl_fall = v_at_wl/vddv
 meas tran t_fall when v(ramp)=$&vh fall=1
 meas tran t_dis when v(vdda)=0.02 fall=last
 let discharge_ns = (t_dis - t_fall)*1e9
-meas tran t_q1 when v(xarr.xr0.xc0.qb)=0.02 fall=last
-meas tran t_q2 when v(xarr.xr0.xc15.qb)=0.02 fall=last
-meas tran t_q3 when v(xarr.xr5.xc3.qb)=0.02 fall=last
-meas tran t_q4 when v(xarr.xr15.xc15.qb)=0.02 fall=last
-let t_q12 = (t_q1 + t_q2 + abs(t_q1 - t_q2))/2
-let t_q34 = (t_q3 + t_q4 + abs(t_q3 - t_q4))/2
-let node_discharge_ns = ((t_q12 + t_q34 + abs(t_q12 - t_q34))/2 - t_fall)*1e9
+* last time any probed storage node is above 20 mV after RAMP falls
+let tlast = t_fall
+foreach c 0 5 10 15
+  let tlast = max(tlast, vecmax((v(xarr.xr0.xc{$c}.q) gt 0.02)*(time gt t_fall)*time))
+  let tlast = max(tlast, vecmax((v(xarr.xr0.xc{$c}.qb) gt 0.02)*(time gt t_fall)*time))
+end
+let node_discharge_ns = (tlast - t_fall)*1e9
+let trel_here = cs_trl
+meas tran vdda_release_v find v(vdda) at=$&trel_here
 meas tran vmax_ramp max v(vdda) from=$&t_rise to=$&t_fall
 let vdda_overshoot_mv = (vmax_ramp - vddv)*1000
 let t_k = t_fall + 50n
@@ -310,7 +261,7 @@ let supply_standby_vdd_na = -i_stbv*1e9
 meas tran t_half when v(vdda)=$&vh rise=1
 meas tran i_mid find @n.xsup.xcore.xmh.nsg13_lv_pmos[ids] at=$&t_half
 let header_mid_ua = i_mid*1e6
-print ramp_us rdy_share vdda_at_wl_fall discharge_ns node_discharge_ns vdda_overshoot_mv vdda_kick_mv supply_pj supply_standby_na supply_standby_vdd_na header_mid_ua
+print ramp_us rdy_share vdda_at_wl_fall vdda_release_v discharge_ns node_discharge_ns vdda_overshoot_mv vdda_kick_mv supply_pj supply_standby_na supply_standby_vdd_na header_mid_ua
 * Mid-ramp operating point of the AC copy: servo on, a first DC solution to see the cells' own draw, then IMID.
 alter lsv = 1e9
 alter @esv[gain] = 30

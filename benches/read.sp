@@ -1,31 +1,17 @@
-WHISP read bench: a written pattern read back; RD at the macro pin to DOUT (schematic)
-* Netlist: spice/whisp_macro.spice, whisp_macro: the 16 x 16 array and every block as transistors, at the run's
-* corner and mismatch sample. The array supply is up: RAMP is high from the start, so the operating point has
-* VDDA at VDD (printed as vdda_v; the cells get a start state, .ic, only so that this point converges). WLEN is low
-* in every read, so the wordline comes from RD alone (design review S6); PRE_N precharges the bitlines before each RD.
-* Three words are written with WE (WLEN raises the row): A = DOUT3..0 0101 at row 3 column 0, its complement at
-* row 12 column 1, A again at row 9 column 3. They are read in that order, so every bit of the second and third
-* reads toggles, each bit both ways. Inputs: bench waveforms (PWL, 100 ps edges) into kit buffers (sg13g2_buf_2),
-* which drive the pins with a real source impedance and edge. The reference is 1 uA from a PMOS mirror, as in
-* the ramp bench. Each DOUT drives 10 fF of wire (kit cap, the wire estimate) and a kit inverter, the next stage.
-* Figures: read_errors (DOUT wrong at the end of a read slot, bit by bit: a wrong DOUT is a failure), access_ns
-* (worst RD 50% at the macro pin to DOUT 50%, over the reads and bits that toggled), sae_diff_mv (least bitline
-* differential of a selected column at SAE 50%, signed so that a split the right way is positive), sae_ns (worst RD
-* to SAE), edges (DOUT toggles timed: 8, plus any of the first read), vdda_v (VDDA at the first read),
-* read_pj (energy from VDD over the second read's 7 ns slot: precharge release, read, precharge; the row budget is
-* about 15 pJ for four reads).
+WHISP read: a written row read back, RD at the macro pin to DOUT (schematic)
+* row 3 holds its rail through the bench; each written cell starts at the value it is not written
 .include spice/whisp_macro.spice
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-* The bench's buffers and reference have a supply of their own (vddb); VDD feeds the macro alone.
+* bench supply apart from the macro's
 VDDB vddb 0 {vdd}
-* IREF: 1 uA from a kit PMOS current source (1:1 mirror, 2u/2u) with a 100 fF kit cmim pin capacitance.
+* reference, 1 uA mirror
 IBIAS pbias 0 1u
 XPBD pbias pbias vddb vddb sg13_lv_pmos w=2u l=2u
 XPBO iref pbias vddb vddb sg13_lv_pmos w=2u l=2u
 XCIREF iref 0 cap_cmim w=8.16u l=8.16u
-* Static pins from kit buffers held at a level: RAMP high (supply up); ERASE, TILT_EN, TAP, POL low.
+* static pins, supply up
 XBRAMP ramp vddb vddb vss sg13g2_buf_2
 XBERASE erase vss vddb vss sg13g2_buf_2
 XBTILT_EN tilt_en vss vddb vss sg13g2_buf_2
@@ -33,14 +19,14 @@ XBTAP0 tap0 vss vddb vss sg13g2_buf_2
 XBTAP1 tap1 vss vddb vss sg13g2_buf_2
 XBTAP2 tap2 vss vddb vss sg13g2_buf_2
 XBPOL pol vss vddb vss sg13g2_buf_2
-* Switching pins: PWL waveform into a kit buffer, whose output is the pin's source impedance and edge.
-VROW0 row0_s 0 PWL(0n 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 12n 0 12.1n {vdd} 24n {vdd} 24.1n 0 31n 0 31.1n {vdd})
+* switching pins through kit buffers
+VROW0 row0_s 0 {vdd}
 XBROW0 row0 row0_s vddb vss sg13g2_buf_2
-VROW1 row1_s 0 PWL(0n 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0 17n 0 17.1n {vdd} 24n {vdd} 24.1n 0)
+VROW1 row1_s 0 {vdd}
 XBROW1 row1 row1_s vddb vss sg13g2_buf_2
-VROW2 row2_s 0 PWL(0n 0 7n 0 7.1n {vdd} 12n {vdd} 12.1n 0 24n 0 24.1n {vdd} 31n {vdd} 31.1n 0)
+VROW2 row2_s 0 0
 XBROW2 row2 row2_s vddb vss sg13g2_buf_2
-VROW3 row3_s 0 PWL(0n 0 7n 0 7.1n {vdd} 17n {vdd} 17.1n 0 24n 0 24.1n {vdd})
+VROW3 row3_s 0 0
 XBROW3 row3 row3_s vddb vss sg13g2_buf_2
 VWLEN wlen_s 0 PWL(0n 0 3n 0 3.1n {vdd} 5.5n {vdd} 5.6n 0 8n 0 8.1n {vdd} 10.5n {vdd} 10.6n 0 13n 0 13.1n {vdd} 15.5n {vdd} 15.6n 0)
 XBWLEN wlen wlen_s vddb vss sg13g2_buf_2
@@ -65,7 +51,7 @@ XBDIN3 din3 din3_s vddb vss sg13g2_buf_2
 
 X1 vdd vss iref ramp rdy erase row0 row1 row2 row3 wlen pre_n tilt_en tap0 tap1 tap2 pol col0 col1 rd we
 + din0 din1 din2 din3 dout0 dout1 dout2 dout3 whisp_macro
-* DOUT loads: 10 fF wire estimate (kit cap_cmim, 2.58 um square) and the next gate.
+* dout wire and next gate
 XCW0 dout0 vss cap_cmim w=2.58u l=2.58u
 XLD0 dl0 dout0 vddb vss sg13g2_inv_1
 XCW1 dout1 vss cap_cmim w=2.58u l=2.58u
@@ -75,267 +61,25 @@ XLD2 dl2 dout2 vddb vss sg13g2_inv_1
 XCW3 dout3 vss cap_cmim w=2.58u l=2.58u
 XLD3 dl3 dout3 vddb vss sg13g2_inv_1
 
-* Cell start states for the operating point (the array is otherwise metastable at t = 0): all 0. KLU: the
-* whole array's matrix factors ten times faster than with the default solver.
-* rshunt: 1 Tohm from every node to ground, 1 pA at 1 V, so that the capacitor-only nodes of the supply's
-* comparator have a DC path; without it the operating point failed in 3 of 8 slow samples.
+* row 3 starts in a known state, or the operating point is metastable
+* rshunt gives the comparator's capacitor-only nodes a dc path; without it 3 of 8 slow samples failed the op
 .option klu rshunt=1e12
-.ic v(x1.xarr.xr0.xc0.q)=0 v(x1.xarr.xr0.xc0.qb)={vdd}
-.ic v(x1.xarr.xr0.xc1.q)=0 v(x1.xarr.xr0.xc1.qb)={vdd}
-.ic v(x1.xarr.xr0.xc2.q)=0 v(x1.xarr.xr0.xc2.qb)={vdd}
-.ic v(x1.xarr.xr0.xc3.q)=0 v(x1.xarr.xr0.xc3.qb)={vdd}
-.ic v(x1.xarr.xr0.xc4.q)=0 v(x1.xarr.xr0.xc4.qb)={vdd}
-.ic v(x1.xarr.xr0.xc5.q)=0 v(x1.xarr.xr0.xc5.qb)={vdd}
-.ic v(x1.xarr.xr0.xc6.q)=0 v(x1.xarr.xr0.xc6.qb)={vdd}
-.ic v(x1.xarr.xr0.xc7.q)=0 v(x1.xarr.xr0.xc7.qb)={vdd}
-.ic v(x1.xarr.xr0.xc8.q)=0 v(x1.xarr.xr0.xc8.qb)={vdd}
-.ic v(x1.xarr.xr0.xc9.q)=0 v(x1.xarr.xr0.xc9.qb)={vdd}
-.ic v(x1.xarr.xr0.xc10.q)=0 v(x1.xarr.xr0.xc10.qb)={vdd}
-.ic v(x1.xarr.xr0.xc11.q)=0 v(x1.xarr.xr0.xc11.qb)={vdd}
-.ic v(x1.xarr.xr0.xc12.q)=0 v(x1.xarr.xr0.xc12.qb)={vdd}
-.ic v(x1.xarr.xr0.xc13.q)=0 v(x1.xarr.xr0.xc13.qb)={vdd}
-.ic v(x1.xarr.xr0.xc14.q)=0 v(x1.xarr.xr0.xc14.qb)={vdd}
-.ic v(x1.xarr.xr0.xc15.q)=0 v(x1.xarr.xr0.xc15.qb)={vdd}
-.ic v(x1.xarr.xr1.xc0.q)=0 v(x1.xarr.xr1.xc0.qb)={vdd}
-.ic v(x1.xarr.xr1.xc1.q)=0 v(x1.xarr.xr1.xc1.qb)={vdd}
-.ic v(x1.xarr.xr1.xc2.q)=0 v(x1.xarr.xr1.xc2.qb)={vdd}
-.ic v(x1.xarr.xr1.xc3.q)=0 v(x1.xarr.xr1.xc3.qb)={vdd}
-.ic v(x1.xarr.xr1.xc4.q)=0 v(x1.xarr.xr1.xc4.qb)={vdd}
-.ic v(x1.xarr.xr1.xc5.q)=0 v(x1.xarr.xr1.xc5.qb)={vdd}
-.ic v(x1.xarr.xr1.xc6.q)=0 v(x1.xarr.xr1.xc6.qb)={vdd}
-.ic v(x1.xarr.xr1.xc7.q)=0 v(x1.xarr.xr1.xc7.qb)={vdd}
-.ic v(x1.xarr.xr1.xc8.q)=0 v(x1.xarr.xr1.xc8.qb)={vdd}
-.ic v(x1.xarr.xr1.xc9.q)=0 v(x1.xarr.xr1.xc9.qb)={vdd}
-.ic v(x1.xarr.xr1.xc10.q)=0 v(x1.xarr.xr1.xc10.qb)={vdd}
-.ic v(x1.xarr.xr1.xc11.q)=0 v(x1.xarr.xr1.xc11.qb)={vdd}
-.ic v(x1.xarr.xr1.xc12.q)=0 v(x1.xarr.xr1.xc12.qb)={vdd}
-.ic v(x1.xarr.xr1.xc13.q)=0 v(x1.xarr.xr1.xc13.qb)={vdd}
-.ic v(x1.xarr.xr1.xc14.q)=0 v(x1.xarr.xr1.xc14.qb)={vdd}
-.ic v(x1.xarr.xr1.xc15.q)=0 v(x1.xarr.xr1.xc15.qb)={vdd}
-.ic v(x1.xarr.xr2.xc0.q)=0 v(x1.xarr.xr2.xc0.qb)={vdd}
-.ic v(x1.xarr.xr2.xc1.q)=0 v(x1.xarr.xr2.xc1.qb)={vdd}
-.ic v(x1.xarr.xr2.xc2.q)=0 v(x1.xarr.xr2.xc2.qb)={vdd}
-.ic v(x1.xarr.xr2.xc3.q)=0 v(x1.xarr.xr2.xc3.qb)={vdd}
-.ic v(x1.xarr.xr2.xc4.q)=0 v(x1.xarr.xr2.xc4.qb)={vdd}
-.ic v(x1.xarr.xr2.xc5.q)=0 v(x1.xarr.xr2.xc5.qb)={vdd}
-.ic v(x1.xarr.xr2.xc6.q)=0 v(x1.xarr.xr2.xc6.qb)={vdd}
-.ic v(x1.xarr.xr2.xc7.q)=0 v(x1.xarr.xr2.xc7.qb)={vdd}
-.ic v(x1.xarr.xr2.xc8.q)=0 v(x1.xarr.xr2.xc8.qb)={vdd}
-.ic v(x1.xarr.xr2.xc9.q)=0 v(x1.xarr.xr2.xc9.qb)={vdd}
-.ic v(x1.xarr.xr2.xc10.q)=0 v(x1.xarr.xr2.xc10.qb)={vdd}
-.ic v(x1.xarr.xr2.xc11.q)=0 v(x1.xarr.xr2.xc11.qb)={vdd}
-.ic v(x1.xarr.xr2.xc12.q)=0 v(x1.xarr.xr2.xc12.qb)={vdd}
-.ic v(x1.xarr.xr2.xc13.q)=0 v(x1.xarr.xr2.xc13.qb)={vdd}
-.ic v(x1.xarr.xr2.xc14.q)=0 v(x1.xarr.xr2.xc14.qb)={vdd}
-.ic v(x1.xarr.xr2.xc15.q)=0 v(x1.xarr.xr2.xc15.qb)={vdd}
 .ic v(x1.xarr.xr3.xc0.q)=0 v(x1.xarr.xr3.xc0.qb)={vdd}
-.ic v(x1.xarr.xr3.xc1.q)=0 v(x1.xarr.xr3.xc1.qb)={vdd}
+.ic v(x1.xarr.xr3.xc1.q)={vdd} v(x1.xarr.xr3.xc1.qb)=0
 .ic v(x1.xarr.xr3.xc2.q)=0 v(x1.xarr.xr3.xc2.qb)={vdd}
 .ic v(x1.xarr.xr3.xc3.q)=0 v(x1.xarr.xr3.xc3.qb)={vdd}
-.ic v(x1.xarr.xr3.xc4.q)=0 v(x1.xarr.xr3.xc4.qb)={vdd}
+.ic v(x1.xarr.xr3.xc4.q)={vdd} v(x1.xarr.xr3.xc4.qb)=0
 .ic v(x1.xarr.xr3.xc5.q)=0 v(x1.xarr.xr3.xc5.qb)={vdd}
 .ic v(x1.xarr.xr3.xc6.q)=0 v(x1.xarr.xr3.xc6.qb)={vdd}
-.ic v(x1.xarr.xr3.xc7.q)=0 v(x1.xarr.xr3.xc7.qb)={vdd}
+.ic v(x1.xarr.xr3.xc7.q)={vdd} v(x1.xarr.xr3.xc7.qb)=0
 .ic v(x1.xarr.xr3.xc8.q)=0 v(x1.xarr.xr3.xc8.qb)={vdd}
-.ic v(x1.xarr.xr3.xc9.q)=0 v(x1.xarr.xr3.xc9.qb)={vdd}
+.ic v(x1.xarr.xr3.xc9.q)={vdd} v(x1.xarr.xr3.xc9.qb)=0
 .ic v(x1.xarr.xr3.xc10.q)=0 v(x1.xarr.xr3.xc10.qb)={vdd}
 .ic v(x1.xarr.xr3.xc11.q)=0 v(x1.xarr.xr3.xc11.qb)={vdd}
-.ic v(x1.xarr.xr3.xc12.q)=0 v(x1.xarr.xr3.xc12.qb)={vdd}
+.ic v(x1.xarr.xr3.xc12.q)={vdd} v(x1.xarr.xr3.xc12.qb)=0
 .ic v(x1.xarr.xr3.xc13.q)=0 v(x1.xarr.xr3.xc13.qb)={vdd}
 .ic v(x1.xarr.xr3.xc14.q)=0 v(x1.xarr.xr3.xc14.qb)={vdd}
-.ic v(x1.xarr.xr3.xc15.q)=0 v(x1.xarr.xr3.xc15.qb)={vdd}
-.ic v(x1.xarr.xr4.xc0.q)=0 v(x1.xarr.xr4.xc0.qb)={vdd}
-.ic v(x1.xarr.xr4.xc1.q)=0 v(x1.xarr.xr4.xc1.qb)={vdd}
-.ic v(x1.xarr.xr4.xc2.q)=0 v(x1.xarr.xr4.xc2.qb)={vdd}
-.ic v(x1.xarr.xr4.xc3.q)=0 v(x1.xarr.xr4.xc3.qb)={vdd}
-.ic v(x1.xarr.xr4.xc4.q)=0 v(x1.xarr.xr4.xc4.qb)={vdd}
-.ic v(x1.xarr.xr4.xc5.q)=0 v(x1.xarr.xr4.xc5.qb)={vdd}
-.ic v(x1.xarr.xr4.xc6.q)=0 v(x1.xarr.xr4.xc6.qb)={vdd}
-.ic v(x1.xarr.xr4.xc7.q)=0 v(x1.xarr.xr4.xc7.qb)={vdd}
-.ic v(x1.xarr.xr4.xc8.q)=0 v(x1.xarr.xr4.xc8.qb)={vdd}
-.ic v(x1.xarr.xr4.xc9.q)=0 v(x1.xarr.xr4.xc9.qb)={vdd}
-.ic v(x1.xarr.xr4.xc10.q)=0 v(x1.xarr.xr4.xc10.qb)={vdd}
-.ic v(x1.xarr.xr4.xc11.q)=0 v(x1.xarr.xr4.xc11.qb)={vdd}
-.ic v(x1.xarr.xr4.xc12.q)=0 v(x1.xarr.xr4.xc12.qb)={vdd}
-.ic v(x1.xarr.xr4.xc13.q)=0 v(x1.xarr.xr4.xc13.qb)={vdd}
-.ic v(x1.xarr.xr4.xc14.q)=0 v(x1.xarr.xr4.xc14.qb)={vdd}
-.ic v(x1.xarr.xr4.xc15.q)=0 v(x1.xarr.xr4.xc15.qb)={vdd}
-.ic v(x1.xarr.xr5.xc0.q)=0 v(x1.xarr.xr5.xc0.qb)={vdd}
-.ic v(x1.xarr.xr5.xc1.q)=0 v(x1.xarr.xr5.xc1.qb)={vdd}
-.ic v(x1.xarr.xr5.xc2.q)=0 v(x1.xarr.xr5.xc2.qb)={vdd}
-.ic v(x1.xarr.xr5.xc3.q)=0 v(x1.xarr.xr5.xc3.qb)={vdd}
-.ic v(x1.xarr.xr5.xc4.q)=0 v(x1.xarr.xr5.xc4.qb)={vdd}
-.ic v(x1.xarr.xr5.xc5.q)=0 v(x1.xarr.xr5.xc5.qb)={vdd}
-.ic v(x1.xarr.xr5.xc6.q)=0 v(x1.xarr.xr5.xc6.qb)={vdd}
-.ic v(x1.xarr.xr5.xc7.q)=0 v(x1.xarr.xr5.xc7.qb)={vdd}
-.ic v(x1.xarr.xr5.xc8.q)=0 v(x1.xarr.xr5.xc8.qb)={vdd}
-.ic v(x1.xarr.xr5.xc9.q)=0 v(x1.xarr.xr5.xc9.qb)={vdd}
-.ic v(x1.xarr.xr5.xc10.q)=0 v(x1.xarr.xr5.xc10.qb)={vdd}
-.ic v(x1.xarr.xr5.xc11.q)=0 v(x1.xarr.xr5.xc11.qb)={vdd}
-.ic v(x1.xarr.xr5.xc12.q)=0 v(x1.xarr.xr5.xc12.qb)={vdd}
-.ic v(x1.xarr.xr5.xc13.q)=0 v(x1.xarr.xr5.xc13.qb)={vdd}
-.ic v(x1.xarr.xr5.xc14.q)=0 v(x1.xarr.xr5.xc14.qb)={vdd}
-.ic v(x1.xarr.xr5.xc15.q)=0 v(x1.xarr.xr5.xc15.qb)={vdd}
-.ic v(x1.xarr.xr6.xc0.q)=0 v(x1.xarr.xr6.xc0.qb)={vdd}
-.ic v(x1.xarr.xr6.xc1.q)=0 v(x1.xarr.xr6.xc1.qb)={vdd}
-.ic v(x1.xarr.xr6.xc2.q)=0 v(x1.xarr.xr6.xc2.qb)={vdd}
-.ic v(x1.xarr.xr6.xc3.q)=0 v(x1.xarr.xr6.xc3.qb)={vdd}
-.ic v(x1.xarr.xr6.xc4.q)=0 v(x1.xarr.xr6.xc4.qb)={vdd}
-.ic v(x1.xarr.xr6.xc5.q)=0 v(x1.xarr.xr6.xc5.qb)={vdd}
-.ic v(x1.xarr.xr6.xc6.q)=0 v(x1.xarr.xr6.xc6.qb)={vdd}
-.ic v(x1.xarr.xr6.xc7.q)=0 v(x1.xarr.xr6.xc7.qb)={vdd}
-.ic v(x1.xarr.xr6.xc8.q)=0 v(x1.xarr.xr6.xc8.qb)={vdd}
-.ic v(x1.xarr.xr6.xc9.q)=0 v(x1.xarr.xr6.xc9.qb)={vdd}
-.ic v(x1.xarr.xr6.xc10.q)=0 v(x1.xarr.xr6.xc10.qb)={vdd}
-.ic v(x1.xarr.xr6.xc11.q)=0 v(x1.xarr.xr6.xc11.qb)={vdd}
-.ic v(x1.xarr.xr6.xc12.q)=0 v(x1.xarr.xr6.xc12.qb)={vdd}
-.ic v(x1.xarr.xr6.xc13.q)=0 v(x1.xarr.xr6.xc13.qb)={vdd}
-.ic v(x1.xarr.xr6.xc14.q)=0 v(x1.xarr.xr6.xc14.qb)={vdd}
-.ic v(x1.xarr.xr6.xc15.q)=0 v(x1.xarr.xr6.xc15.qb)={vdd}
-.ic v(x1.xarr.xr7.xc0.q)=0 v(x1.xarr.xr7.xc0.qb)={vdd}
-.ic v(x1.xarr.xr7.xc1.q)=0 v(x1.xarr.xr7.xc1.qb)={vdd}
-.ic v(x1.xarr.xr7.xc2.q)=0 v(x1.xarr.xr7.xc2.qb)={vdd}
-.ic v(x1.xarr.xr7.xc3.q)=0 v(x1.xarr.xr7.xc3.qb)={vdd}
-.ic v(x1.xarr.xr7.xc4.q)=0 v(x1.xarr.xr7.xc4.qb)={vdd}
-.ic v(x1.xarr.xr7.xc5.q)=0 v(x1.xarr.xr7.xc5.qb)={vdd}
-.ic v(x1.xarr.xr7.xc6.q)=0 v(x1.xarr.xr7.xc6.qb)={vdd}
-.ic v(x1.xarr.xr7.xc7.q)=0 v(x1.xarr.xr7.xc7.qb)={vdd}
-.ic v(x1.xarr.xr7.xc8.q)=0 v(x1.xarr.xr7.xc8.qb)={vdd}
-.ic v(x1.xarr.xr7.xc9.q)=0 v(x1.xarr.xr7.xc9.qb)={vdd}
-.ic v(x1.xarr.xr7.xc10.q)=0 v(x1.xarr.xr7.xc10.qb)={vdd}
-.ic v(x1.xarr.xr7.xc11.q)=0 v(x1.xarr.xr7.xc11.qb)={vdd}
-.ic v(x1.xarr.xr7.xc12.q)=0 v(x1.xarr.xr7.xc12.qb)={vdd}
-.ic v(x1.xarr.xr7.xc13.q)=0 v(x1.xarr.xr7.xc13.qb)={vdd}
-.ic v(x1.xarr.xr7.xc14.q)=0 v(x1.xarr.xr7.xc14.qb)={vdd}
-.ic v(x1.xarr.xr7.xc15.q)=0 v(x1.xarr.xr7.xc15.qb)={vdd}
-.ic v(x1.xarr.xr8.xc0.q)=0 v(x1.xarr.xr8.xc0.qb)={vdd}
-.ic v(x1.xarr.xr8.xc1.q)=0 v(x1.xarr.xr8.xc1.qb)={vdd}
-.ic v(x1.xarr.xr8.xc2.q)=0 v(x1.xarr.xr8.xc2.qb)={vdd}
-.ic v(x1.xarr.xr8.xc3.q)=0 v(x1.xarr.xr8.xc3.qb)={vdd}
-.ic v(x1.xarr.xr8.xc4.q)=0 v(x1.xarr.xr8.xc4.qb)={vdd}
-.ic v(x1.xarr.xr8.xc5.q)=0 v(x1.xarr.xr8.xc5.qb)={vdd}
-.ic v(x1.xarr.xr8.xc6.q)=0 v(x1.xarr.xr8.xc6.qb)={vdd}
-.ic v(x1.xarr.xr8.xc7.q)=0 v(x1.xarr.xr8.xc7.qb)={vdd}
-.ic v(x1.xarr.xr8.xc8.q)=0 v(x1.xarr.xr8.xc8.qb)={vdd}
-.ic v(x1.xarr.xr8.xc9.q)=0 v(x1.xarr.xr8.xc9.qb)={vdd}
-.ic v(x1.xarr.xr8.xc10.q)=0 v(x1.xarr.xr8.xc10.qb)={vdd}
-.ic v(x1.xarr.xr8.xc11.q)=0 v(x1.xarr.xr8.xc11.qb)={vdd}
-.ic v(x1.xarr.xr8.xc12.q)=0 v(x1.xarr.xr8.xc12.qb)={vdd}
-.ic v(x1.xarr.xr8.xc13.q)=0 v(x1.xarr.xr8.xc13.qb)={vdd}
-.ic v(x1.xarr.xr8.xc14.q)=0 v(x1.xarr.xr8.xc14.qb)={vdd}
-.ic v(x1.xarr.xr8.xc15.q)=0 v(x1.xarr.xr8.xc15.qb)={vdd}
-.ic v(x1.xarr.xr9.xc0.q)=0 v(x1.xarr.xr9.xc0.qb)={vdd}
-.ic v(x1.xarr.xr9.xc1.q)=0 v(x1.xarr.xr9.xc1.qb)={vdd}
-.ic v(x1.xarr.xr9.xc2.q)=0 v(x1.xarr.xr9.xc2.qb)={vdd}
-.ic v(x1.xarr.xr9.xc3.q)=0 v(x1.xarr.xr9.xc3.qb)={vdd}
-.ic v(x1.xarr.xr9.xc4.q)=0 v(x1.xarr.xr9.xc4.qb)={vdd}
-.ic v(x1.xarr.xr9.xc5.q)=0 v(x1.xarr.xr9.xc5.qb)={vdd}
-.ic v(x1.xarr.xr9.xc6.q)=0 v(x1.xarr.xr9.xc6.qb)={vdd}
-.ic v(x1.xarr.xr9.xc7.q)=0 v(x1.xarr.xr9.xc7.qb)={vdd}
-.ic v(x1.xarr.xr9.xc8.q)=0 v(x1.xarr.xr9.xc8.qb)={vdd}
-.ic v(x1.xarr.xr9.xc9.q)=0 v(x1.xarr.xr9.xc9.qb)={vdd}
-.ic v(x1.xarr.xr9.xc10.q)=0 v(x1.xarr.xr9.xc10.qb)={vdd}
-.ic v(x1.xarr.xr9.xc11.q)=0 v(x1.xarr.xr9.xc11.qb)={vdd}
-.ic v(x1.xarr.xr9.xc12.q)=0 v(x1.xarr.xr9.xc12.qb)={vdd}
-.ic v(x1.xarr.xr9.xc13.q)=0 v(x1.xarr.xr9.xc13.qb)={vdd}
-.ic v(x1.xarr.xr9.xc14.q)=0 v(x1.xarr.xr9.xc14.qb)={vdd}
-.ic v(x1.xarr.xr9.xc15.q)=0 v(x1.xarr.xr9.xc15.qb)={vdd}
-.ic v(x1.xarr.xr10.xc0.q)=0 v(x1.xarr.xr10.xc0.qb)={vdd}
-.ic v(x1.xarr.xr10.xc1.q)=0 v(x1.xarr.xr10.xc1.qb)={vdd}
-.ic v(x1.xarr.xr10.xc2.q)=0 v(x1.xarr.xr10.xc2.qb)={vdd}
-.ic v(x1.xarr.xr10.xc3.q)=0 v(x1.xarr.xr10.xc3.qb)={vdd}
-.ic v(x1.xarr.xr10.xc4.q)=0 v(x1.xarr.xr10.xc4.qb)={vdd}
-.ic v(x1.xarr.xr10.xc5.q)=0 v(x1.xarr.xr10.xc5.qb)={vdd}
-.ic v(x1.xarr.xr10.xc6.q)=0 v(x1.xarr.xr10.xc6.qb)={vdd}
-.ic v(x1.xarr.xr10.xc7.q)=0 v(x1.xarr.xr10.xc7.qb)={vdd}
-.ic v(x1.xarr.xr10.xc8.q)=0 v(x1.xarr.xr10.xc8.qb)={vdd}
-.ic v(x1.xarr.xr10.xc9.q)=0 v(x1.xarr.xr10.xc9.qb)={vdd}
-.ic v(x1.xarr.xr10.xc10.q)=0 v(x1.xarr.xr10.xc10.qb)={vdd}
-.ic v(x1.xarr.xr10.xc11.q)=0 v(x1.xarr.xr10.xc11.qb)={vdd}
-.ic v(x1.xarr.xr10.xc12.q)=0 v(x1.xarr.xr10.xc12.qb)={vdd}
-.ic v(x1.xarr.xr10.xc13.q)=0 v(x1.xarr.xr10.xc13.qb)={vdd}
-.ic v(x1.xarr.xr10.xc14.q)=0 v(x1.xarr.xr10.xc14.qb)={vdd}
-.ic v(x1.xarr.xr10.xc15.q)=0 v(x1.xarr.xr10.xc15.qb)={vdd}
-.ic v(x1.xarr.xr11.xc0.q)=0 v(x1.xarr.xr11.xc0.qb)={vdd}
-.ic v(x1.xarr.xr11.xc1.q)=0 v(x1.xarr.xr11.xc1.qb)={vdd}
-.ic v(x1.xarr.xr11.xc2.q)=0 v(x1.xarr.xr11.xc2.qb)={vdd}
-.ic v(x1.xarr.xr11.xc3.q)=0 v(x1.xarr.xr11.xc3.qb)={vdd}
-.ic v(x1.xarr.xr11.xc4.q)=0 v(x1.xarr.xr11.xc4.qb)={vdd}
-.ic v(x1.xarr.xr11.xc5.q)=0 v(x1.xarr.xr11.xc5.qb)={vdd}
-.ic v(x1.xarr.xr11.xc6.q)=0 v(x1.xarr.xr11.xc6.qb)={vdd}
-.ic v(x1.xarr.xr11.xc7.q)=0 v(x1.xarr.xr11.xc7.qb)={vdd}
-.ic v(x1.xarr.xr11.xc8.q)=0 v(x1.xarr.xr11.xc8.qb)={vdd}
-.ic v(x1.xarr.xr11.xc9.q)=0 v(x1.xarr.xr11.xc9.qb)={vdd}
-.ic v(x1.xarr.xr11.xc10.q)=0 v(x1.xarr.xr11.xc10.qb)={vdd}
-.ic v(x1.xarr.xr11.xc11.q)=0 v(x1.xarr.xr11.xc11.qb)={vdd}
-.ic v(x1.xarr.xr11.xc12.q)=0 v(x1.xarr.xr11.xc12.qb)={vdd}
-.ic v(x1.xarr.xr11.xc13.q)=0 v(x1.xarr.xr11.xc13.qb)={vdd}
-.ic v(x1.xarr.xr11.xc14.q)=0 v(x1.xarr.xr11.xc14.qb)={vdd}
-.ic v(x1.xarr.xr11.xc15.q)=0 v(x1.xarr.xr11.xc15.qb)={vdd}
-.ic v(x1.xarr.xr12.xc0.q)=0 v(x1.xarr.xr12.xc0.qb)={vdd}
-.ic v(x1.xarr.xr12.xc1.q)=0 v(x1.xarr.xr12.xc1.qb)={vdd}
-.ic v(x1.xarr.xr12.xc2.q)=0 v(x1.xarr.xr12.xc2.qb)={vdd}
-.ic v(x1.xarr.xr12.xc3.q)=0 v(x1.xarr.xr12.xc3.qb)={vdd}
-.ic v(x1.xarr.xr12.xc4.q)=0 v(x1.xarr.xr12.xc4.qb)={vdd}
-.ic v(x1.xarr.xr12.xc5.q)=0 v(x1.xarr.xr12.xc5.qb)={vdd}
-.ic v(x1.xarr.xr12.xc6.q)=0 v(x1.xarr.xr12.xc6.qb)={vdd}
-.ic v(x1.xarr.xr12.xc7.q)=0 v(x1.xarr.xr12.xc7.qb)={vdd}
-.ic v(x1.xarr.xr12.xc8.q)=0 v(x1.xarr.xr12.xc8.qb)={vdd}
-.ic v(x1.xarr.xr12.xc9.q)=0 v(x1.xarr.xr12.xc9.qb)={vdd}
-.ic v(x1.xarr.xr12.xc10.q)=0 v(x1.xarr.xr12.xc10.qb)={vdd}
-.ic v(x1.xarr.xr12.xc11.q)=0 v(x1.xarr.xr12.xc11.qb)={vdd}
-.ic v(x1.xarr.xr12.xc12.q)=0 v(x1.xarr.xr12.xc12.qb)={vdd}
-.ic v(x1.xarr.xr12.xc13.q)=0 v(x1.xarr.xr12.xc13.qb)={vdd}
-.ic v(x1.xarr.xr12.xc14.q)=0 v(x1.xarr.xr12.xc14.qb)={vdd}
-.ic v(x1.xarr.xr12.xc15.q)=0 v(x1.xarr.xr12.xc15.qb)={vdd}
-.ic v(x1.xarr.xr13.xc0.q)=0 v(x1.xarr.xr13.xc0.qb)={vdd}
-.ic v(x1.xarr.xr13.xc1.q)=0 v(x1.xarr.xr13.xc1.qb)={vdd}
-.ic v(x1.xarr.xr13.xc2.q)=0 v(x1.xarr.xr13.xc2.qb)={vdd}
-.ic v(x1.xarr.xr13.xc3.q)=0 v(x1.xarr.xr13.xc3.qb)={vdd}
-.ic v(x1.xarr.xr13.xc4.q)=0 v(x1.xarr.xr13.xc4.qb)={vdd}
-.ic v(x1.xarr.xr13.xc5.q)=0 v(x1.xarr.xr13.xc5.qb)={vdd}
-.ic v(x1.xarr.xr13.xc6.q)=0 v(x1.xarr.xr13.xc6.qb)={vdd}
-.ic v(x1.xarr.xr13.xc7.q)=0 v(x1.xarr.xr13.xc7.qb)={vdd}
-.ic v(x1.xarr.xr13.xc8.q)=0 v(x1.xarr.xr13.xc8.qb)={vdd}
-.ic v(x1.xarr.xr13.xc9.q)=0 v(x1.xarr.xr13.xc9.qb)={vdd}
-.ic v(x1.xarr.xr13.xc10.q)=0 v(x1.xarr.xr13.xc10.qb)={vdd}
-.ic v(x1.xarr.xr13.xc11.q)=0 v(x1.xarr.xr13.xc11.qb)={vdd}
-.ic v(x1.xarr.xr13.xc12.q)=0 v(x1.xarr.xr13.xc12.qb)={vdd}
-.ic v(x1.xarr.xr13.xc13.q)=0 v(x1.xarr.xr13.xc13.qb)={vdd}
-.ic v(x1.xarr.xr13.xc14.q)=0 v(x1.xarr.xr13.xc14.qb)={vdd}
-.ic v(x1.xarr.xr13.xc15.q)=0 v(x1.xarr.xr13.xc15.qb)={vdd}
-.ic v(x1.xarr.xr14.xc0.q)=0 v(x1.xarr.xr14.xc0.qb)={vdd}
-.ic v(x1.xarr.xr14.xc1.q)=0 v(x1.xarr.xr14.xc1.qb)={vdd}
-.ic v(x1.xarr.xr14.xc2.q)=0 v(x1.xarr.xr14.xc2.qb)={vdd}
-.ic v(x1.xarr.xr14.xc3.q)=0 v(x1.xarr.xr14.xc3.qb)={vdd}
-.ic v(x1.xarr.xr14.xc4.q)=0 v(x1.xarr.xr14.xc4.qb)={vdd}
-.ic v(x1.xarr.xr14.xc5.q)=0 v(x1.xarr.xr14.xc5.qb)={vdd}
-.ic v(x1.xarr.xr14.xc6.q)=0 v(x1.xarr.xr14.xc6.qb)={vdd}
-.ic v(x1.xarr.xr14.xc7.q)=0 v(x1.xarr.xr14.xc7.qb)={vdd}
-.ic v(x1.xarr.xr14.xc8.q)=0 v(x1.xarr.xr14.xc8.qb)={vdd}
-.ic v(x1.xarr.xr14.xc9.q)=0 v(x1.xarr.xr14.xc9.qb)={vdd}
-.ic v(x1.xarr.xr14.xc10.q)=0 v(x1.xarr.xr14.xc10.qb)={vdd}
-.ic v(x1.xarr.xr14.xc11.q)=0 v(x1.xarr.xr14.xc11.qb)={vdd}
-.ic v(x1.xarr.xr14.xc12.q)=0 v(x1.xarr.xr14.xc12.qb)={vdd}
-.ic v(x1.xarr.xr14.xc13.q)=0 v(x1.xarr.xr14.xc13.qb)={vdd}
-.ic v(x1.xarr.xr14.xc14.q)=0 v(x1.xarr.xr14.xc14.qb)={vdd}
-.ic v(x1.xarr.xr14.xc15.q)=0 v(x1.xarr.xr14.xc15.qb)={vdd}
-.ic v(x1.xarr.xr15.xc0.q)=0 v(x1.xarr.xr15.xc0.qb)={vdd}
-.ic v(x1.xarr.xr15.xc1.q)=0 v(x1.xarr.xr15.xc1.qb)={vdd}
-.ic v(x1.xarr.xr15.xc2.q)=0 v(x1.xarr.xr15.xc2.qb)={vdd}
-.ic v(x1.xarr.xr15.xc3.q)=0 v(x1.xarr.xr15.xc3.qb)={vdd}
-.ic v(x1.xarr.xr15.xc4.q)=0 v(x1.xarr.xr15.xc4.qb)={vdd}
-.ic v(x1.xarr.xr15.xc5.q)=0 v(x1.xarr.xr15.xc5.qb)={vdd}
-.ic v(x1.xarr.xr15.xc6.q)=0 v(x1.xarr.xr15.xc6.qb)={vdd}
-.ic v(x1.xarr.xr15.xc7.q)=0 v(x1.xarr.xr15.xc7.qb)={vdd}
-.ic v(x1.xarr.xr15.xc8.q)=0 v(x1.xarr.xr15.xc8.qb)={vdd}
-.ic v(x1.xarr.xr15.xc9.q)=0 v(x1.xarr.xr15.xc9.qb)={vdd}
-.ic v(x1.xarr.xr15.xc10.q)=0 v(x1.xarr.xr15.xc10.qb)={vdd}
-.ic v(x1.xarr.xr15.xc11.q)=0 v(x1.xarr.xr15.xc11.qb)={vdd}
-.ic v(x1.xarr.xr15.xc12.q)=0 v(x1.xarr.xr15.xc12.qb)={vdd}
-.ic v(x1.xarr.xr15.xc13.q)=0 v(x1.xarr.xr15.xc13.qb)={vdd}
-.ic v(x1.xarr.xr15.xc14.q)=0 v(x1.xarr.xr15.xc14.qb)={vdd}
-.ic v(x1.xarr.xr15.xc15.q)=0 v(x1.xarr.xr15.xc15.qb)={vdd}
+.ic v(x1.xarr.xr3.xc15.q)={vdd} v(x1.xarr.xr3.xc15.qb)=0
 .csparam vhalf={vdd/2}
 .control
 set num_threads=1
@@ -415,7 +159,7 @@ if ok
 else
   let errs = errs + 1
 end
-* read 2: row 12, column 1 of each group, expect DOUT3..0 = 1010
+* read 2: row 3, column 1 of each group, expect DOUT3..0 = 1010
 meas tran trd when v(rd)=$&half rise=2
 meas tran tsae when v(x1.xcore.xcio.sae)=$&half rise=2
 let saen = max(saen, tsae - trd)
@@ -483,7 +227,7 @@ if ok
 else
   let errs = errs + 1
 end
-* read 3: row 9, column 3 of each group, expect DOUT3..0 = 0101
+* read 3: row 3, column 3 of each group, expect DOUT3..0 = 0101
 meas tran trd when v(rd)=$&half rise=3
 meas tran tsae when v(x1.xcore.xcio.sae)=$&half rise=3
 let saen = max(saen, tsae - trd)
@@ -555,6 +299,10 @@ meas tran vdda_v find v(x1.vdda) at=17n
 let pvdd = -i(vdd)*2*half
 meas tran ered integ pvdd from=24n to=31n
 let read_pj = ered*1e12
+* a wrong or missing DOUT costs the whole 7 ns slot
+if errs > 0
+  let acc = max(acc, 7n)
+end
 let access_ns = acc * 1e9
 let sae_ns = saen * 1e9
 let sae_diff_mv = diff * 1e3

@@ -15,12 +15,14 @@ proc macro_figures {path {pass untilted} {rows {}}} {
     if {$rows eq ""} { for {set r 0} {$r < 16} {incr r} { lappend rows $r } }
     set text [whisp::read_log $path]
     array set node {}
+    array set spread {}
     set spread_min Inf
     foreach row [whisp::tagged $text whisp_node 4] {
         lassign $row r c b s
         set key [expr {int($r)}],[expr {int($c)}]
         if {$r < 0 || $r > 15 || $c < 0 || $c > 15} { error "whisp_node out of range: $row" }
         set node($key) [whisp::bit $b "node $key"]
+        set spread($key) $s
         if {$s < $spread_min} { set spread_min $s }
     }
     foreach r $rows {
@@ -38,6 +40,7 @@ proc macro_figures {path {pass untilted} {rows {}}} {
         if {[info exists read($r)]} { error "row $r of pass $pass read twice" }
         set read($r) $hex
     }
+    set vsup [whisp::figure $text vsup]
     set wrong 0
     set nread 0
     foreach r $rows {
@@ -47,7 +50,10 @@ proc macro_figures {path {pass untilted} {rows {}}} {
         if {![string is xdigit -strict $hex]} { incr wrong 16; continue }
         scan $hex %x v
         for {set c 0} {$c < 16} {incr c} {
-            if {(($v >> $c) & 1) != $node($r,$c)} {
+            if {$spread($r,$c) < $vsup / 2} {
+                incr wrong
+                puts "whisp_wrong row $r column $c unresolved at the read, $spread($r,$c) V apart"
+            } elseif {(($v >> $c) & 1) != $node($r,$c)} {
                 incr wrong
                 puts "whisp_wrong row $r column $c read [expr {($v >> $c) & 1}] cell $node($r,$c)"
             }

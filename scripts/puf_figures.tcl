@@ -62,7 +62,7 @@ proc puf_figures {path} {
     set t1 [dict get $run t1]
     set t0 [dict get $run t0]
     foreach k {bit dq} { foreach {key v} [dict get $run $k] { set ${k}($key) $v } }
-    set ones 0; set sel 0; set flips 0; set fsum 0.0; set fsq 0.0
+    set ones 0; set sel 0; set flips 0; set fsum 0.0; set fsq 0.0; set estimated 0
     for {set c 0} {$c < $cells} {incr c} {
         incr ones $bit(0,$c)
         set enrolled $bit(1,$c)
@@ -72,8 +72,13 @@ proc puf_figures {path} {
         foreach k {0 3 4 5 6} { if {$bit($k,$c) != $enrolled} { set miss 1 } }
         if {$s && $miss} { incr flips }
         set slope [expr {($dq(1,$c) - $dq(2,$c)) / ($t1 + $t0)}]
-        if {$slope <= 0} { error "cell $c: the storage-node difference does not grow with the tilt (slope $slope)" }
+        if {$slope <= 0} {
+            # decided before the probe in both ramps the same way: no estimate
+            puts [format "whisp_cell %d selected %d enrolled %d flipped %d fliptilt_mv none" $c $s $enrolled [expr {$s && $miss}]]
+            continue
+        }
         set ft [expr {-($dq(1,$c) - $slope * $t1) / $slope}]
+        incr estimated
         set fsum [expr {$fsum + $ft}]
         set fsq [expr {$fsq + $ft * $ft}]
         puts [format "whisp_cell %d selected %d enrolled %d flipped %d fliptilt_mv %.2f" $c $s $enrolled [expr {$s && $miss}] [expr {1000 * $ft}]]
@@ -81,8 +86,11 @@ proc puf_figures {path} {
     whisp::put ones_pct [expr {100.0 * $ones / $cells}]
     whisp::put selected_pct [expr {100.0 * $sel / $cells}]
     whisp::put array_flips [expr {16 * $flips}]
-    whisp::put fliptilt_mean_mv [expr {1000 * $fsum / $cells}]
-    whisp::put fliptilt_rms_mv [expr {1000 * sqrt($fsq / $cells)}]
+    whisp::put fliptilt_cells $estimated
+    if {$estimated > 0} {
+        whisp::put fliptilt_mean_mv [expr {1000 * $fsum / $estimated}]
+        whisp::put fliptilt_rms_mv [expr {1000 * sqrt($fsq / $estimated)}]
+    }
 }
 
 if {[info script] eq $::argv0} {

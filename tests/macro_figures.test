@@ -35,4 +35,8 @@ test macro-figures-5 {a malformed read line is refused} -body {
 test macro-figures-6 {a missing cell node is refused} -body {
     lindex [run_on macro_run_no_node.log] 0
 } -result 1
+test macro-figures-7 {a cell unresolved at the read counts wrong} -body {
+    lassign [run_on macro_run_unresolved.log] rc out
+    list $rc [figure $out wrong_bits]
+} -result {0 2}
 cleanupTests

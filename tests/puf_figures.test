@@ -45,4 +45,11 @@ test puf-figures-7 {a missing log is refused} -body {
     lindex [run_on no_such.log] 0
 } -result 1
 
+test puf-figures-8 {unequal tilts: signed mean, rms and two cells} -body {
+    lassign [run_on puf_row_skew.log] rc out
+    regexp -line {^whisp_cell 0 .* fliptilt_mv (\S+)} $out -> c0
+    regexp -line {^whisp_cell 3 .* fliptilt_mv (\S+)} $out -> c3
+    list $rc [format %.3f [figure $out fliptilt_mean_mv]] [format %.3f [figure $out fliptilt_rms_mv]] $c0 $c3
+} -result {0 2.469 6.017 12.00 -8.00}
+
 cleanupTests

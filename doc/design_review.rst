@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed three times before the work it covers: the whole plan, the first landing, and the change to
+row rails with a late tilt release. The table holds every serious finding with its failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. Severity is high where a locked row fails, medium
+where a figure loses margin or a check can pass a fault, and low otherwise. Figures are from the schematic, and each
+names its run. Rows whose test is not built or not met stand in signoff/pending as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 6 28 32
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - S1
+     - Bitlines held through the ramp carry 20 to 40 uA a decided column, about 5 nJ an evaluation, and the cell
+       current moves a 15 kOhm ladder tap by steps.
+     - high
+     - Each pair is set to VSS plus the skew and released before any cell decides, so no cell current reaches the
+       ladder after release.
+     - Bench ``macro`` (energy_nj) and bench ``tilt`` (tilt at release). Pending while the macro run is not met.
+   * - S2
+     - Leakage of precharge devices and unaddressed access devices moves a floating pair by tens of mV at 125 C.
+     - high
+     - Unaddressed rows on clamped rails, precharge on a switched rail, release late in the ramp (L1).
+     - Bench ``tilt`` at fast: drift within the release-to-decision window. Pending (tilt_bench).
+   * - S3
+     - The ramp outlasts the row window, so reads meet cells at 0.5 to 0.8 V.
+     - high
+     - Header gate pre-bias, RDY at 0.97 VDD, hold counted from RDY.
+     - Bench ``ramp`` prints ramp time and VDDA at wordline fall at every corner (met, 0.97 / 1.09 / 1.07 us at
+       typical / slow / fast). Bench ``macro`` compares DOUT with Q/QB at wordline fall.
+   * - S4
+     - A storage node holds 0.15 to 0.3 V after a 200 ns clamp at 27 and -40 C, so remanence looks like margin.
+     - high
+     - Every discharge is an erase: all wordlines high, all bitlines and rails at VSS.
+     - Bench ``ramp``: storage-node discharge. The forced-previous-state run at -40 C is pending (remanence_test).
+   * - S5
+     - A column group stayed tied to the sense amplifiers through each ramp, with 30 to 60 % more load.
+     - medium
+     - The column mux connects only while RD or WE.
+     - Bench ``tilt``: the column spread of the tilt at release and at the decision. Pending (tilt_bench).
+   * - S6
+     - With WL raised by WLEN and SAE started by RD, read access omits the wordline and bitline.
+     - high
+     - WL = decoded ROW and (WLEN or RD); SAE from a replica.
+     - Bench ``read`` with WLEN low, precharge before each RD, both values written. Met on the schematic at slow.
+   * - S7
+     - With IREF off the sense amplifiers read their own offsets, both passes agree and nearly every cell is
+       selected, with no error.
+     - high
+     - RDY timeout of 100 cycles raises ERROR with no mask; an enrolment above 90 % selected or with ones outside
+       10 to 90 % is refused.
+     - Icarus bench (met). The IREF-off run on the transistor macro is pending (iref_off_run).
+   * - S8
+     - Only the tilted line passed the tap mux, so zero tilt had a BL/BLB offset whose sign follows POL.
+     - medium
+     - Identical devices on both lines at every code: dummy tap mux and a swap stage.
+     - Ones fraction at TAP=0 with POL=0 and POL=1 within 0.1 sigma. Pending (tilt_bench).
+   * - S9
+     - The model's short benches ran at the evaluation corner instead of enrolment conditions.
+     - medium
+     - Short benches at the corner's process and 1.2 V, 27 C; offsets from delvto, factuo, w and l.
+     - Model bench prints each parameter's conditions. Pending (model).
+   * - S10
+     - Drift and noise shared one margin, and the runs priced at the plan's unit did not fit CI.
+     - medium
+     - One margin line, d_max + 4.75 sigma_noise <= T; a run-time table with a cap a run.
+     - README results table with each bench's run time; noise bench pending (noise_bench).
+   * - Bias time
+     - With two bias cycles a 24 mV tilt had reached only 20 mV at release.
+     - medium
+     - Bias of N_BIAS = 6 cycles; benches/timing.inc carries the sequencer's counts to the decks.
+     - tests/timing.test checks the counts against the RTL (met).
+   * - L1
+     - At ff, 1.32 V, 125 C the other rows' stored data decided every addressed cell for any tilt within 300 mV.
+     - high
+     - A supply rail per row, joined to VDDA only while addressed; precharge on a switched rail; the tilt held into
+       the ramp and released near a quarter of VDD.
+     - Bench ``rails``: unaddressed rails 0.16 mV, but their cells' nodes 53 mV at fast, coupled from the n-well
+       (design notes, 13; pending, rails_bench). puf at fast in CI.
+   * - L2
+     - 'timestep too small' mid-ramp in one to three of seven puf ramps and in the macro's first ramp.
+     - high
+     - The row rails remove the snapping unaddressed cores; chgtol=1e-16 only where a deck still stalls.
+     - puf runs all seven ramps at typical, slow and fast in CI. The macro run does not finish within its cap
+       (pending).
+   * - R1
+     - A read whose SAE never fires leaves DOUT at its old value and access_ns at 0, under the limit.
+     - medium
+     - A wrong or missing DOUT sets access_ns to the slot length.
+     - Bench ``read``: a wrong DOUT sets access_ns to 7 ns. The planted late-SAE fault is not built yet.
+   * - R2
+     - Zero tilt and column spread were taken while the lines were still driven.
+     - medium
+     - Both taken at release and at the decision; ones fraction at TAP=0 compared for both POL.
+     - Bench ``tilt`` at every corner. Pending (tilt_bench).
+   * - R3
+     - A reset mid-ramp with START high raised ERASE under 20 ns after RAMP fell, a 330 uA crowbar.
+     - high
+     - A release cycle between idle or reset and every ERASE.
+     - Icarus bench case: reset mid-ramp with START high (met).
+   * - R4
+     - The flip-tilt fixture's cells were +10 and -10 mV with equal tilts, so a negated estimate passed.
+     - low
+     - Unequal tilts, a nonzero mean, one cell's signed value checked.
+     - tests/puf_figures.test, case puf-figures-8 (met).
+   * - R5
+     - Only QB of four cells was probed, with the last fall anywhere in the run, so a held node passed.
+     - medium
+     - Q and QB probed, the last crossing after RAMP falls.
+     - Bench ``ramp``: Q and QB of four cells of the ramped row (20.6 ns at typical).
+   * - A1
+     - Correlation 0.86 between fast and typical flip tilts gives sigma_d = 0.53 sigma_ft, about one expected flip.
+     - high
+     - sigma_d <= 0.35 sigma_ft as the budget, measured by a make target; release level, ratios and tap set by it.
+     - ``make sigma-d`` (outside CI), selected_flips in CI. Pending (sigma_d).
+   * - A2
+     - The shared tap-mux and swap gates (about 1 kOhm each) turn the row's BL/BLB current imbalance into 3.8 mV on
+       every column, hot only.
+     - high
+     - Tap about 60 ohm or less, the shared gates 0.5 kOhm or less in total.
+     - Tilt driver's block bench: tap 4 within 9.8 % with 2 uA into each line at fast, one-sided load out of
+       budget (design notes, 12). Bench ``tilt`` on the macro pending (tilt_bench).
+   * - A3
+     - The run caps summed to 382 CPU-minutes, over CI's budget.
+     - medium
+     - Every bench re-priced at its measured time; chgtol=1e-16 only where needed; never fewer samples.
+     - CI's wall time and each bench's time in the README.
+   * - A4
+     - The off column mux leaks up to 1.8 nA between the lines of a pair at ff, 125 C, using S2's budget in 30 ns.
+     - high
+     - The mux in the leakage budget; the release-to-decision window and its drift printed at fast.
+     - Bench ``tilt`` at fast. Pending (tilt_bench).

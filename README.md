@@ -18,7 +18,8 @@ zero tilt, with the same erase, bias, loading and ramp.
 ROW[3:0] WLEN RD ERASE                                   v
       +-----------+  WL[15:0]  +---------------------------------------+
       | wordline  |----------->|  16 x 16 6T array (16 rows of 16)      |
-      | drivers   |            +---------------------------------------+
+      | and row   |  VDDR[15:0]|  each row on its own rail VDDR<r>      |
+      | rails     |----------->+---------------------------------------+
       +-----------+             BL[15:0], BLB[15:0] |          ^
 PRE_N TILT_EN ERASE TAP[2:0] POL +------------------+          |
       +------------------------v----+      +-------------------+----------+
@@ -32,31 +33,20 @@ PRE_N TILT_EN ERASE TAP[2:0] POL +------------------+          |
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), from `signoff sim` runs of the named bench on this
-machine, one ngspice thread a run; "pending" rows stand in signoff/pending with their reasons, and CI prints them.
+Figures are from the schematic (no block is drawn yet), each from the `signoff sim signoff/whisp.toml BENCH` run
+named beside it, one ngspice thread a run, on a machine shared with other runs (times are wall times a run). Rows
+not met stand in signoff/pending, which CI prints.
 
-| row (the specification's or the project's) | limit | bench, corner, samples | result | run time a run |
+| row | limit | run | result | time a run |
 |---|---|---|---|---|
-| ones_fraction | 38-62 % | puf, typical/slow/fast, 16 | not measured: ngspice stalls mid-ramp in one to three of the seven ramps (design notes, 6) | about 5 min |
-| selected_fraction | >= 30 % | puf, typical, 16 | not measured (same stall) | about 5 min |
-| selected_flips | <= 1 cell | puf, typical/slow/fast, 16 | not measured (same stall) | about 5 min |
-| read_access | <= 4 ns (extracted) | read, slow, 8 | met on the schematic: 1.58 to 1.64 ns, no read error (the extracted array is not drawn yet) | about 8 min with the other runs beside it |
-| evaluation_energy | <= 4 nJ | macro, typical, 2 | not measured: the whole-array run stalls at 0.78 to 0.80 us, in the first row's ramp | stalls after about 3 min |
-| macro_typical | 0 bits | macro, typical, 2 | not measured (same stall) | as above |
-| ramp_stability | >= 45 deg | ramp, all five corners | met: 92.7 (typical), 106.2 (slow), 91.6 (fast) deg; the supply's ramp 0.97 / 1.09 / 1.07 us, discharge 20 / 27 / 20 ns | about 2.5 min |
-| standby_current (stretch) | <= 100 nA | standby, fast | 2870 nA, not met (the blocks' logic on VDD leaks at ff, 125 C; the supply's own share is 48 nA); the reference gated by the host | under 1 min |
-| noise_error (stretch) | <= 1e-6 | noise | not built yet | - |
-| tilt settled at release (project, not yet in CI) | >= 99 % | tilt, fast, by hand | 98.9 % (the unaddressed rows' leakage through the column switches) | about 7 min |
-| tilt polarity, column spread, zero tilt (project, not yet in CI) | 10 %, 2 %, 2 mV | tilt, fast, by hand | 0.0006 %, 0.0001 %, 0.004 mV | as above |
-| leak drift (project, not yet in CI) | <= 10 % of the tilt | tilt, fast, by hand | 1349 %: a floating pair moves by up to 272 mV between release and VDDA = 0.45 V at ff, 125 C | as above |
-| model, logic, flow, function rows | see the specification | - | not built yet | - |
-
-Runs that made the figures: ramp, `signoff sim signoff/whisp.toml ramp --corner C` (typical, slow, fast); read,
-`signoff sim ... read --corner slow --samples 8`; tilt, `signoff sim ... tilt --corner fast` (benches/tilt.sp, run while it was a bench of signoff/whisp.toml; at slow and fs its first ramp did not end in 15 minutes, so it was taken out of the configuration); standby, `signoff sim
-... standby --corner fast`; puf and macro, `signoff sim ... puf --corner typical --samples 2` and `... macro --corner
-typical --samples 2`. CI's `signoff run` repeats all of them (47 minutes wall on 8 cores for the whole of .ci/run, once, on a clean clone;
-verdict SIGNOFF OPEN, not signed off); its report is build/signoff/whisp/report.json.
-
+| read_access | <= 4 ns (extracted) | read, slow, 2 samples | 1.59 to 1.60 ns, no read error, both values written into row 3 (schematic; the array is not drawn yet) | about 2 min |
+| ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.9 deg; ramp 0.96 and 0.94 us; VDDA at release 0.35 and 0.25 V; discharge 20 ns | about 2 min |
+| ones_fraction, selected_fraction, selected_flips | 38-62 %, >= 30 %, <= 1 | puf, typical, slow, fast, 2 samples | see the closing figures below; judged at 16 samples in CI | about 9 min |
+| macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples | not measured: the whole-macro run with d_cosim is far too slow to finish (0.67 us of 36 us after 9 CPU-minutes) | over its 25-minute cap |
+| standby_current (stretch) | <= 100 nA | standby, fast | 2870 nA in the last landing's CI run; not rerun with the row rails | under 1 min |
+| iref_off_error (project) | ERROR raised | iref_off, typical | not in the configuration: the run is as slow as the macro's | - |
+| rails (project, not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
+| tilt path (block bench, not in CI) | tap within 10 % | whisp_tilt alone, tap 4, 2 uA into each line | 21.6 mV against a 19.7 mV tap at fast (+9.8 %), 0 mV at TAP=0; one-sided load fails (design notes, 12) | about 10 s |
 
 ## Commands
 
@@ -85,5 +75,5 @@ not built yet, stands in signoff/pending, which CI prints.
 | benches/ | plain ngspice decks, one per bench of signoff/whisp.toml; timing.inc carries the sequencer's row timing into the decks that run without it |
 | scripts/ | Tcl: the benches' post scripts that turn printed bits into figures, the demo, the array generator |
 | tests/ | tcltest tests of the scripts on logs written for them (tests/cases/), the sequencer's Icarus bench |
-| docs/ | review.md (the design review's findings and what answers each), design-notes.md (each design failure, cause and fix) |
+| doc/ | design_review.rst (the review table), design-notes.md (each design failure, cause and fix) |
 | signoff/ | whisp.toml, the locked limits, pending |

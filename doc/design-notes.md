@@ -54,7 +54,7 @@ of kit rppd into the sequencer's clock pin: real edges, no corners; in a short t
 that deck alone (in the same short trial it got further in less time than the default solver at 1e-4; no full run
 has finished, so the readouts were never compared).
 
-## 6. Open: ngspice stalls mid-ramp once the real supply drives the array
+## 6. ngspice stalled mid-ramp once the real supply drove the array
 **Seen:** 'Timestep too small' with the whole macro (benches/macro.sp, first ramp, at 0.77 us, VDDA 0.46 V, every
 sample) and in one to three of the seven ramps of each puf run (0.59 to 0.86 us), reported at the reference pin or
 'cause unrecorded'. A dump of every node at the stall (scratch run of the macro deck at typical, sample 1) shows the
@@ -66,7 +66,12 @@ tighter chgtol and abstol; looser abstol and vntol with itl4 = 100; first-order 
 integration; a 1 ns or 2 ns step limit; KLU; 0.2 fF wire estimates on each storage node; small capacitors on the
 supply's floating latch and pull-down nodes; the supply holding its reference pin at the diode voltage (which did
 clear the stall at RAMP's rise and made the slope independent of the pin's capacitance).
-**Status:** not fixed. The rows of benches puf and macro stand in signoff/pending with this cause.
+**Cause:** the unaddressed rows' cells powered up with the addressed one and snapped on storage charges below
+ngspice's default charge floor (chgtol 1e-14 C); with every row on one supply the other rows' data also decided the
+addressed cell at 125 C (note 10).
+**Fix:** a supply rail per row (note 10) removes the snapping cores, and chgtol=1e-16 in the puf and macro decks.
+With the rails alone, one puf sample at typical still stalled in its third ramp at 0.72 us ('trouble with node
+iref', `signoff sim ... puf --corner typical --samples 2`), so both decks keep chgtol=1e-16.
 
 ## 7. The array supply's first cut (from its own bench, benches/ramp.sp, schematic)
 - VDDA driven to -0.47 V at RAMP's rise: the pre-bias pulled the header gate down while VDDA floated and C_M coupled
@@ -115,3 +120,41 @@ clear the stall at RAMP's rise and made the slope independent of the pin's capac
   equaliser 1.0 um.
 - The read bench's operating point failed at slow with 500 ohm source resistors, and in 3 of 8 samples at the
   supply comparator's capacitor-only nodes. Fix: the stdcell buffers alone are the source impedance, and rshunt.
+
+## 10. The other rows decided the addressed cell at 125 C
+**Seen:** at ff, 1.32 V, 125 C, with all 16 rows on VDDA and the pair floating from RAMP's rise, every addressed
+cell followed the stored data of the other rows for any tilt within 300 mV (scratch runs of the first landing).
+**Cause:** an off access device leaks about 1 nA and a precharge PMOS with VDD across it about 7 nA into a line near
+VSS at that corner, against a few pA at 27 C.
+**Fix:** each row has its own rail VDDR0 to VDDR15, joined to VDDA by a transmission gate only while the row is
+addressed and ERASE is low, and clamped to VSS otherwise, so the unaddressed cells stay erased. The precharge
+devices sit on a rail that a header joins to VDD only while PRE_N is low (one line at 0.1 V now leaks 1.5 nA at
+fast, of which the precharge PMOS is 54 pA against 6.6 nA before; the tilt driver's block bench). The tilt is held
+into the ramp and released N_REL = 12 cycles after RAMP, at VDDA 0.35 V at typical and 0.25 V at fast (ramp
+bench, `signoff sim signoff/whisp.toml ramp --corner typical|fast`).
+
+## 11. Row rails broke the read bench's order
+**Seen:** the read bench wrote rows 3, 12 and 9 and then read them; with row rails a row loses its data as soon as
+another row is addressed.
+**Fix:** the bench writes and reads three words of one row (3), and each written cell starts at the opposite value,
+so a written 0 is checked as well as a written 1. A wrong or missing DOUT now sets access_ns to the 7 ns slot.
+
+## 12. The tilt missed its tap on a one-sided load
+**Seen:** on the tilt driver's block bench (32 lines of 30 fF, 2 uA into every BL and nothing into BLB, tap 4),
+BL - BLB was 37.2 mV at POL=1 and 4.1 mV at POL=0 at fast against a 19.7 mV tap, and 15.6 mV at TAP=0. With 2 uA
+into both lines of every pair both polarities gave 21.6 mV, 9.8 % over the tap, and zero tilt at TAP=0.
+**Cause:** 32 uA of one-sided current crosses the shared tap-mux and swap gates (about 250 ohm, 8 mV) and each
+column gate (about 3 kOhm, 6 mV).
+**Status:** a real row splits each cell's current between BL and BLB, so only the row's imbalance crosses the shared
+gates. The tilt bench on the macro with a row of skewed data, which judges this, is not rebuilt yet (tilt_bench in
+signoff/pending).
+
+## 13. Unaddressed cells follow the n-well up the ramp
+**Seen:** with every unaddressed rail held at 0.14 to 0.16 mV, the storage nodes of the unaddressed cells of rows 4
+and 6 still reached 53 mV at fast and 65 to 82 mV at typical late in the ramp, against 20 mV (rails bench,
+`signoff sim` on a copy of the configuration with the rails bench, fast and typical).
+**Cause:** the unpowered cells' PMOS gate and drain capacitance to the n-well, which sits on VDDA and ramps with it.
+With the well on VDD instead the figure fell to 0.12 mV (scratch copy of the typical deck, seed 2).
+**Status:** open. The well stays on VDDA, so the addressed row's PMOS see no body bias during the race; the choices
+are a well per row on its own rail, or the well on VDD with its effect on the statistics measured (rails_bench in
+signoff/pending).
