@@ -64,8 +64,8 @@ let vsv[5] = 1.32
 let tsv[5] = -40
 let vsv[6] = 1.32
 let tsv[6] = 125
-* enrolment tap
-let tap_enrol = 4
+* enrolment tap, about 0.8 of the flip-tilt spread at typical
+let tap_enrol = 3
 compose tapv values 0 1 1 0 0 0 0
 compose polv values 0 1 0 0 0 0 0
 let unres = 0

@@ -41,7 +41,10 @@ not met stand in signoff/pending, which CI prints.
 |---|---|---|---|---|
 | read_access | <= 4 ns (extracted) | read, slow, 2 samples | 1.59 to 1.60 ns, no read error, both values written into row 3 (schematic; the array is not drawn yet) | about 2 min |
 | ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.9 deg; ramp 0.96 and 0.94 us; VDDA at release 0.35 and 0.25 V; discharge 20 ns | about 2 min |
-| ones_fraction, selected_fraction, selected_flips | 38-62 %, >= 30 %, <= 1 | puf, typical, slow, fast, 2 samples | see the closing figures below; judged at 16 samples in CI | about 9 min |
+| ones_fraction | 38-62 % | puf, typical / slow / fast, 2 samples | 50 / 46.9 / 46.9 % (judged at 16 samples in CI) | about 6.5 min |
+| selected_fraction | >= 30 % | puf, typical, 2 samples, tap 3 | 43.8 % (slow 43.8, fast 40.6); at tap 4 it was 34.4 % | as above |
+| selected_flips | <= 1 cell | puf, typical / slow / fast, 2 samples | 0 / 0 / 0 | as above |
+| flip-tilt spread (not a row) | - | puf, typical, 2 samples | 16.6 and 17.0 mV rms, mean -1.6 and -3.0 mV; tilt at release 13.5 mV toward 1 and 13.4 mV toward 0 at tap 3. The estimate holds at tt only: at ff the cells have decided 30 ns after release, and at ss they have hardly moved | as above |
 | macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples | not measured: the whole-macro run with d_cosim is far too slow to finish (0.67 us of 36 us after 9 CPU-minutes) | over its 25-minute cap |
 | standby_current (stretch) | <= 100 nA | standby, fast | 2870 nA in the last landing's CI run; not rerun with the row rails | under 1 min |
 | iref_off_error (project) | ERROR raised | iref_off, typical | not in the configuration: the run is as slow as the macro's | - |

@@ -158,3 +158,13 @@ With the well on VDD instead the figure fell to 0.12 mV (scratch copy of the typ
 **Status:** open. The well stays on VDDA, so the addressed row's PMOS see no body bias during the race; the choices
 are a well per row on its own rail, or the well on VDD with its effect on the statistics measured (rails_bench in
 signoff/pending).
+
+## 14. The flip-tilt probe saw decided cells, and tap 4 left little yield margin
+**Seen:** with the late release the puf bench's flip-tilt estimate, taken as VDDA passed 0.45 V, failed at fast:
+every cell had decided by then (|Q - QB| near 0.45 V), so the two enrolment ramps gave no slope. At tap 4 the
+selected fraction was 34.4 % at typical over 2 samples (25 and 43.8 %), for a spread of 16.3 to 16.7 mV rms.
+**Fix:** the probe is 30 ns after release, and a cell decided the same way in both ramps gets no estimate. The
+enrolment tap is 3 (13.5 mV at release), about 0.8 of the spread: 43.8 % selected at typical, 0 flips at typical,
+slow and fast over 2 samples (`signoff sim signoff/whisp.toml puf --corner C --samples 2`). The estimate holds at tt
+only; at ff the cells decide within 30 ns of release and at ss they hardly move, so the spread at those processes
+is not measured yet (sigma_d in signoff/pending).
