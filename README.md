@@ -46,7 +46,7 @@ not met stand in signoff/pending, which CI prints.
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 2 samples | 0 / 0 / 0 | as above |
 | flip-tilt spread (not a row) | - | puf, typical, 2 samples | 16.6 and 17.0 mV rms, mean -1.6 and -3.0 mV; tilt at release 13.5 mV toward 1 and 13.4 mV toward 0 at tap 3. The estimate holds at tt only: at ff the cells have decided 30 ns after release, and at ss they have hardly moved | as above |
 | macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples | not measured: the whole-macro run with d_cosim is far too slow to finish (0.67 us of 36 us after 9 CPU-minutes) | over its 25-minute cap |
-| standby_current (stretch) | <= 100 nA | standby, fast | 2870 nA in the last landing's CI run; not rerun with the row rails | under 1 min |
+| standby_current (stretch) | <= 100 nA | standby, fast | 3263 nA, not met (2870 nA before the row rails; the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error (project) | ERROR raised | iref_off, typical | not in the configuration: the run is as slow as the macro's | - |
 | rails (project, not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 | tilt path (block bench, not in CI) | tap within 10 % | whisp_tilt alone, tap 4, 2 uA into each line | 21.6 mV against a 19.7 mV tap at fast (+9.8 %), 0 mV at TAP=0; one-sided load fails (design notes, 12) | about 10 s |
