@@ -1,10 +1,4 @@
 WHISP rails: the row rails through one ramp of row 5 on the whole macro (schematic)
-* Row 5 is erased, biased and ramped once, untilted (TAP=0), in the sequencer's phase timing (benches/timing.inc),
-* with TILT_EN falling 12 cycles after RAMP rises, at the release level. Figures:
-*   rail_track_mv    largest |VDDA - VDDR5| from RAMP's rise to RDY plus the hold (the wordline's fall)
-*   rail_off_mv      largest voltage, over the same window, on every other row's rail and on every cell's Q and QB
-*                    of rows 4 and 6
-*   vdda_release_v   VDDA when TILT_EN falls
 .include spice/whisp_macro.spice
 .include benches/drive.inc
 .include benches/timing.inc

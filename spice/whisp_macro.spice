@@ -1,11 +1,4 @@
-* whisp_macro: the WHISP SRAM PUF macro, and its one-row variant for the statistics benches.
-* The only file that benches include. It reads the five blocks' files and wires them:
-*   whisp_supply (PMOS header, NMOS clamp, slope generator, RDY) makes VDDA, the array supply;
-*   whisp_wl drives the 16 wordlines from VDD and switches each row's rail VDDR<r> onto VDDA;
-*   whisp_tilt precharges, erases and tilts the 32 bitlines;
-*   whisp_colio muxes 4 of the 16 columns into 4 sense amplifiers and write drivers;
-*   whisp_array holds the 16 x 16 cells, a rail a row; its n-well (VNW) is tied to VDDA (see whisp_array.spice).
-* whisp_core is everything but the cells, so that the whole macro and the one-row variant share one wiring.
+* n-well on VDDA, so no rail forward-biases a junction
 .include whisp_array.spice
 .include whisp_supply.spice
 .include whisp_wl.spice

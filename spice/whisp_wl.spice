@@ -1,15 +1,4 @@
-* whisp_wl: wordline decoder and drivers of the WHISP array.
-* WL<r> = (ROW = r) and (WLEN or RD), or ERASE (every row, for the erase between ramps).
-* VDDR<r> = VDDA through a transmission gate while ROW = r and ERASE is low, else clamped to VSS.
-* Supplied from VDD, not VDDA: the addressed wordline stays at VDD through the whole array-supply ramp, so each
-* access device joins its storage node to its own floating bitline from the first millivolt of VDDA.
-* Structure: ROW bits buffered to true and complement; two 2-to-4 predecoders (NAND2 + inverter) for ROW[1:0] and
-* ROW[3:2]; EN = WLEN or RD (NOR2 + inverter); per row a NAND3 of the two predecoded lines and EN, then a NAND2 with
-* ERASE_N that is the wordline driver itself (WL = not(n_r and not ERASE)).
-* Path from RD: NOR2, INV, NAND3, NAND2 driver: four gates (budget: RD to WL at 90% <= 1.0 ns at slow).
-* Rail switches: per row a NAND3 of the two predecoded lines and ERASE_N, its inverter, the TG and a clamp. They do
-* not see WLEN or RD, so the rail stays on through the row's reads; they add no load to the RD path.
-* Unit sizes: L = 0.13 um everywhere (speed, no matching role); P about twice N for equal edges.
+* wordlines on VDD, so each access device joins its node to its bitline from the first millivolt of VDDA
 .subckt whisp_wl ROW0 ROW1 ROW2 ROW3 WLEN RD ERASE VDDA WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDR0 VDDR1 VDDR2 VDDR3 VDDR4 VDDR5 VDDR6 VDDR7 VDDR8 VDDR9 VDDR10 VDDR11 VDDR12 VDDR13 VDDR14 VDDR15 VDD VSS
 * Input inverters: each ROW pin sees one inverter and two predecoder gates; 0.5/1.0 um is ample for 4 gate loads.
 XPI0 RB0 ROW0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
