@@ -39,7 +39,7 @@ not met stand in signoff/pending, which CI prints.
 
 | row | limit | run | result | time a run |
 |---|---|---|---|---|
-| read_access | <= 4 ns (extracted) | read, slow, 2 samples | 1.59 to 1.60 ns, no read error, both values written into row 3 (schematic; the array is not drawn yet) | about 2 min |
+| read_access | <= 4 ns (extracted) | read, slow, 2 samples | 1.61 to 1.63 ns, no read error, both values written into row 3 (schematic; the array is not drawn yet) | about 2 min |
 | ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.9 deg; ramp 0.96 and 0.94 us; VDDA at release 0.35 and 0.25 V; discharge 20 ns | about 2 min |
 | ones_fraction | 38-62 % | puf, typical / slow / fast, 2 samples | 50 / 46.9 / 46.9 % (judged at 16 samples in CI) | about 6.5 min |
 | selected_fraction | >= 30 % | puf, typical, 2 samples, tap 3 | 43.8 % (slow 43.8, fast 40.6); at tap 4 it was 34.4 % | as above |
