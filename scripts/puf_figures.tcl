@@ -1,16 +1,5 @@
 #!/usr/bin/env tclsh
-# The puf bench's figures, from one run's log (one row of 16 cells): the post script of bench puf.
-# Usage: tclsh scripts/puf_figures.tcl [LOG]   (default: $SIGNOFF_DIR/run.log)
-# Reads 'whisp_bit RAMP CELL BIT' for the seven ramps (0: untilted at the corner's own supply and temperature;
-# 1, 2: enrolment toward 1 and toward 0 at 1.2 V and 27 C; 3-6: untilted at 1.08/1.32 V by -40/125 C), the
-# 'whisp_dq RAMP CELL VOLTS' lines of ramps 1 and 2, and the figures tilt_mv and tilt0_mv. Prints:
-#   ones_pct      ones of ramp 0, percent of the row
-#   selected_pct  cells whose two enrolment ramps agree, percent
-#   array_flips   16 times the selected cells that differ from their enrolled value in ramp 0 or 3-6 (counted once)
-#   fliptilt_mean_mv, fliptilt_rms_mv  the flip-tilt estimate, the row's mean and rms (mV; an estimate, see below)
-# The flip-tilt estimate: the storage-node difference dq, taken as VDDA passes 0.45 V, is linear in the tilt there,
-# so the line through (tilt toward 1, dq of ramp 1) and (minus the tilt toward 0, dq of ramp 2) crosses zero at the
-# tilt that would flip the cell.
+# flip tilt: dq is linear in the tilt 30 ns after release, so the line through (t1, dq1) and (-t0, dq2) crosses zero there
 source [file join [file dirname [info script]] whisp_log.tcl]
 
 # One run's raw results: a dict with bit(RAMP,CELL), dq(RAMP,CELL) and the two tilts in volts; an error for anything

@@ -52,4 +52,10 @@ test puf-figures-8 {unequal tilts: signed mean, rms and two cells} -body {
     list $rc [format %.3f [figure $out fliptilt_mean_mv]] [format %.3f [figure $out fliptilt_rms_mv]] $c0 $c3
 } -result {0 2.469 6.017 12.00 -8.00}
 
+test puf-figures-9 {a cell decided alike in both enrolment ramps gets no estimate} -body {
+    lassign [run_on puf_row_decided.log] rc out
+    regexp -line {^whisp_cell 0 .* fliptilt_mv (\S+)} $out -> c0
+    list $rc [figure $out fliptilt_cells] $c0 [figure $out selected_pct]
+} -result {0 15 none 75}
+
 cleanupTests
