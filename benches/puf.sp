@@ -66,6 +66,8 @@ let vsv[6] = 1.32
 let tsv[6] = 125
 * enrolment tap, about 0.8 of the flip-tilt spread at typical
 let tap_enrol = 3
+* flip-tilt probe, 30 ns after release
+let tprobe = cs_t_rel + 30n
 compose tapv values 0 1 1 0 0 0 0
 compose polv values 0 1 0 0 0 0 0
 let unres = 0
@@ -104,11 +106,6 @@ repeat 7
   if k eq 2
     let dbl = v(xm.blb0) - v(xm.bl0)
     meas tran tilt0 find dbl at=$&trel
-  end
-  if k ge 1
-    if k le 2
-      let tprobe = cs_t_rel + 30n
-    end
   end
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set nd = "xm.xrow.xc$c"
