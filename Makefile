@@ -8,6 +8,7 @@ SHELL := /bin/bash
 TCLSH ?= tclsh
 
 include mk/rtl.mk
+include mk/sigma_d.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

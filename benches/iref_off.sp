@@ -1,18 +1,14 @@
 WHISP iref_off: an enrolment with the reference off must end in error (schematic)
 .include spice/whisp_macro.spice
-.option chgtol=1e-16
 .include benches/whisp_seq.inc
 .include benches/drive.inc
+.include benches/timing.inc
 VDDM VDDM 0 {vdd}
 VDDL VDDL 0 {vdd}
-* reference source unpowered
-VDDI VDDI 0 0
-XIREF IREF VDDI whisp_bench_iref
-* clock as in the macro bench
-.param tck=20n
-VCLK CLKO 0 sin({vdd/2} {vdd/2} {1/tck} 0 0 -90)
-XCKD CLKO CLKS VDDL 0 whisp_bench_drv
-XRCLK CLKS CLK 0 rppd w=0.5u l=0.96u
+* reference off: the source's output resistance and pin capacitance, no current
+* (the bench source with its supply at 0 still pushed 1 uA through its ideal source)
+RIREF IREF 0 20meg
+XCIREF IREF 0 cap_cmim w=8.16u l=8.16u
 * host: enrol at 115 ns, tap code 4
 VRST RST_N 0 pwl(0 0 50n 0 50.1n {vdd})
 VSTART START 0 pwl(0 0 115n 0 115.1n {vdd} 155n {vdd} 155.1n 0)
@@ -21,7 +17,7 @@ VOP1 OP1 0 0
 VEC0 EC0 0 0
 VEC1 EC1 0 0
 VEC2 EC2 0 {vdd}
-XS VDDL 0 CLK RST_N START OP0 OP1 EC0 EC1 EC2 RDY DOUT0 DOUT1 DOUT2 DOUT3
+XS VDDL 0 RST_N START OP0 OP1 EC0 EC1 EC2 RDY DOUT0 DOUT1 DOUT2 DOUT3
 + RAMP ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3
 + BUSY DONE ERROR TEST_FAIL whisp_seq_io
 XM VDDM 0 IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE
@@ -30,7 +26,7 @@ XM VDDM 0 IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 T
 set num_threads=1
 option noinit
 option klu reltol=1e-3
-save v(done) v(error) v(busy) v(rdy) v(xm.vdda)
+save v(vddl) v(done) v(error) v(busy) v(rdy) v(xm.vdda)
 set xtrtol=7
 tran 1n 3.2u 0 2n
 let vhalf = v(vddl)[0]/2

@@ -1,7 +1,6 @@
 WHISP macro: the whole macro and its sequencer at typical (schematic)
 * cells sampled at each row's wordline fall; the sequencer's reads and its row test are in its own log lines
 .include spice/whisp_macro.spice
-.option chgtol=1e-16
 .include benches/whisp_seq.inc
 .include benches/timing.inc
 .include benches/drive.inc
@@ -10,13 +9,6 @@ VDDM VDDM 0 {vdd}
 VDDL VDDL 0 {vdd}
 VDDI VDDI 0 {vdd}
 XIREF IREF VDDI whisp_bench_iref
-* Clock: 20 ns, a sine squared up by the bench's two-inverter driver (real edges of about 60 ps from kit devices),
-* through 500 ohm of kit rppd (the clock net's source impedance). A PULSE source's corners cost ngspice about 20 time
-* points an edge for the whole array; the squared sine has no corners and took about a third of the time points in a
-* short trial (design notes, 5).
-VCLK CLKO 0 sin({vdd/2} {vdd/2} {1/tck} 0 0 -90)
-XCKD CLKO CLKS VDDL 0 whisp_bench_drv
-XRCLK CLKS CLK 0 rppd w=0.5u l=0.96u
 * host: evaluate at 115 ns, row test of row 0 at t_test
 .param t_test=32u
 VRST RST_N 0 pwl(0 0 50n 0 50.1n {vdd})
@@ -26,7 +18,7 @@ VOP1 OP1 0 pwl(0 0 {t_test-100n} 0 {t_test-99.9n} {vdd})
 VEC0 EC0 0 0
 VEC1 EC1 0 0
 VEC2 EC2 0 {vdd}
-XS VDDL 0 CLK RST_N START OP0 OP1 EC0 EC1 EC2 RDY DOUT0 DOUT1 DOUT2 DOUT3
+XS VDDL 0 RST_N START OP0 OP1 EC0 EC1 EC2 RDY DOUT0 DOUT1 DOUT2 DOUT3
 + RAMP ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3
 + BUSY DONE ERROR TEST_FAIL whisp_seq_io
 XM VDDM 0 IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE

@@ -4,8 +4,8 @@ WHISP puf: one row's enrolment and field evaluations (schematic)
 .include benches/drive.inc
 .include benches/timing.inc
 .param tap=0 pol=0
-* storage charges sit below the default charge floor; ramps stall at 1e-14, and an option set in .control is lost at reset
-.option chgtol=1e-16
+* mid-ramp 'timestep too small' at the default charge floor, and with 5 ns steps (design notes, 18)
+.option chgtol=1e-16 reltol=1e-3
 * supply and reference
 VDD VDD 0 {vdd}
 VDDI VDDI 0 {vdd}
@@ -87,8 +87,8 @@ repeat 7
     reset
     option temp = $&tnow
   end
-* tstep caps the internal step, so keep it coarse
-  tran 5n 1.7u
+* tstep caps the internal step; RDY plus the hold ends by 1.7 us at typical, so 0.3 us to spare
+  tran 2n 2u
   let vsup = v(vdd)[0]
   if k eq 0
     let vown = vsup

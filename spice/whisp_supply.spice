@@ -50,10 +50,9 @@ XCD3 RB3 VSS cap_cmim w=2.58u l=2.58u
 XI4P RD2 RB3 VDD VDD sg13_lv_pmos w=0.6u l=0.3u
 XI4N RD2 RB3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* --- Header: L=1u (off-state leakage at ff 125 C about 0.9 nA/um, against 1.6 at L=0.5), W=3u so that with its
-* gate near 0 it holds VDDA within a few mV of VDD against the array's hot leakage, and carries the ramp's 2 to
-* 4 uA at a gate about 0.5 V below VDD.
-XMH VDDA G VDD VDD sg13_lv_pmos w=3u l=1u
+* --- Header: L=1u (off-state leakage at ff 125 C about 0.9 nA/um, against 1.6 at L=0.5). W=12u: past the knee it
+* still carries IREF through C_M, and at W=3u that tail held VDDA 5 mV short of VDD for 0.4 us (design notes, 15).
+XMH VDDA G VDD VDD sg13_lv_pmos w=12u l=1u
 * --- Unstarved pull-up: turns the header off within a few ns of RAMP falling, against the Miller capacitor.
 XMPU G RD VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * --- Clamp: on only when RAMP=0 and G is high. W=2u pulls the array (about 2 pF) below 20 mV in tens of ns.
@@ -95,13 +94,13 @@ XCM GM VDDA cap_cmim w=24.5u l=24.5u
 * their off-state paths (about 50 nA at ff 125 C) sit behind this one off PMOS (L=0.3u: about 3 nA). About 10 mV
 * drop at the few uA they draw, so the replica still matches the header.
 XMCV CVDD RB VDD VDD sg13_lv_pmos w=1u l=0.3u
-* --- Switched replica pre-bias. XMR: a copy of the header (same W and L), gate on G. Its detector sink, a long
-* NMOS (0.15u/8u, about 1 uA) switched in only while FE is high (XMDW, minimum size, so FE's edge does not couple
-* into DR), sets the turn-on point: DR rises when the header carries about the ramp's starting current. The sink's
-* gate is tied high and only the small switch sees FE. DR is reset low while RAMP=0.
-XMR DR G CVDD VDD sg13_lv_pmos w=3u l=1u
+* --- Switched replica pre-bias. XMR: a copy of the header (same W and L), gate on G. Its detector sink, switched in
+* only while FE is high (XMDW, minimum size, so FE's edge does not couple into DR), sets the turn-on point: DR rises
+* when the header carries about IREF. DR is reset low while RAMP=0.
+* detector sink from IREF, not VDD: with no reference DR rises at once, G stays high and RDY times out (design notes, 16)
+XMR DR G CVDD VDD sg13_lv_pmos w=12u l=1u
 XMDW DR FE DS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMDET DS VDD VSS VSS sg13_lv_nmos w=0.15u l=8u
+XMDET DS IREF VSS VSS sg13_lv_nmos w=1u l=2u
 XMDRD DR RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * Pre-bias enable, latched: A = NOR(DR, B), B = NOR(RB, A), FE = NOR(B, RB). FE is high from RAMP rising until
 * DR first rises, and stays low for the rest of the ramp even when the replica's current dips below its sink.
@@ -134,13 +133,13 @@ XC3 TB RD2 cap_cmim w=13.96u l=13.96u
 XC4 TB VSS cap_cmim w=8.466u l=8.466u
 XMRA TA RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMRB TB RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* NMOS pair 1u/0.5u: its gate capacitance (about 5 fF) is small against the 400 fF taps, so the tail's swing
-* does not pull the taps' ratio; delvto sigma 5.5 mV at TA is 0.6% of VDDA. Mirror load, tail 1 uA from the IREF
+* NMOS pair 4u/2u: delvto sigma 1.4 mV at TA, 0.15% of VDDA; at 1u/0.5u the trip spread 0.981 to 0.995 over
+* three samples, past where VDDA's tail reaches in time (design notes, 15). Mirror load, tail 1 uA from the IREF
 * mirror (biased at every time; while RAMP=0 its pair's gates are reset to VSS and its load sits on the switched-off
 * CVDD, so it draws nothing). OUT is high once TA > TB.
 XMT TAIL IREF VSS VSS sg13_lv_nmos w=1u l=2u
-XM1 X TA TAIL VSS sg13_lv_nmos w=1u l=0.5u
-XM2 OUT TB TAIL VSS sg13_lv_nmos w=1u l=0.5u
+XM1 X TA TAIL VSS sg13_lv_nmos w=4u l=2u
+XM2 OUT TB TAIL VSS sg13_lv_nmos w=4u l=2u
 XMP1 X X CVDD VDD sg13_lv_pmos w=1u l=1u
 XMP2 OUT X CVDD VDD sg13_lv_pmos w=1u l=1u
 XMOD OUT RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u

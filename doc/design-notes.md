@@ -168,3 +168,55 @@ enrolment tap is 3 (13.5 mV at release), about 0.8 of the spread: 43.8 % selecte
 slow and fast over 2 samples (`signoff sim signoff/whisp.toml puf --corner C --samples 2`). The estimate holds at tt
 only; at ff the cells decide within 30 ns of release and at ss they hardly move, so the spread at those processes
 is not measured yet (sigma_d in signoff/pending).
+
+## 15. RDY came late or never: the trip sat on VDDA's tail
+**Seen:** in CI's puf runs, 18 of 48 gave no figure: the decision read at RDY plus the hold fell past the end of the
+transient. At typical, sample 8, RDY rose 1.22 us after RAMP with VDDA at 0.993 VDD; VDDA was at 0.97 VDD by 0.93
+us and crept toward VDD for the rest (scratch copy of the puf deck, ramp 0 only). Over samples 3, 5 and 8 the trip
+lay at 0.981, 0.988 and 0.995 of VDD, and VDDA ended near 0.995 VDD, so a 3-sigma comparator never trips.
+**Cause:** past the knee the header still carries IREF through C_M while its gate falls at IREF / C_M, so a 3 um
+header held VDDA a few mV short of VDD for 0.4 us; a 1u/0.5u pair gave the comparator about 0.6 % of VDDA of offset
+sigma, and the trip sat on that tail.
+**Fix:** header and replica 12 um (VDDA at 0.99 VDD about 0.13 us sooner, 0.9995 VDD by 2 us), comparator pair
+4u/2u: trip at 0.9825 to 0.986 of VDD over the same three samples, RDY 0.94 to 1.01 us after RAMP. The ramp bench
+after the change: ramp 0.905 / 0.847 us, phase margin 94.6 / 90.2 deg, rdy_share 0.981 / 0.980, VDDA at release
+0.363 / 0.283 V (typical / fast, `signoff sim signoff/whisp.toml ramp --corner typical,fast`). The puf deck runs to
+2 us, 0.3 us past the typical RDY plus hold.
+
+## 16. The reference-off run enrolled
+**Seen:** the IREF-off deck ramped VDDA to VDD in about 1.9 us, RDY came before the 100-cycle timeout and the first
+pass read ffff (`signoff sim` of a copy of the configuration with the iref_off bench, typical).
+**Cause:** the bench, not the macro: its reference was the bench source with its supply at 0 V, whose ideal current
+source still pushed 1 uA into the pin. Separately, the replica pre-bias's detector sink was a long NMOS with its gate
+on VDD, so with no reference the pre-bias would still have pulled the header gate down to about 1 uA of header
+current; this case was reasoned, not run.
+**Fix:** the deck's reference is now the pin's 20 Mohm and 100 fF with no current, and the detector sink is an IREF
+mirror unit (1u/2u), so with no reference DR rises at once and the header stays off. The run ends in ERROR with
+cause rdy_timeout at 2.44 us, WHISP_DONE error=1, no mask and no enrolled row, VDDA at most 188 mV (iref_off,
+typical, schematic, d_cosim). The ramp bench after the change: ramp 0.920 / 0.855 us, phase margin 94.6 / 90.2 deg,
+VDDA at release 0.350 / 0.278 V (typical / fast).
+
+## 17. The whole-macro run: the clock, and a stall at the sequencer's output events
+**Seen:** with the analog clock (a squared sine through a driver and a buf_1) the macro took 446 s for its first 4 us
+(4540 time points, 50156 iterations); its last run in CI never finished in 25 minutes. With the clock as digital
+events (an XSPICE d_osc into d_cosim) the same deck ran about 2.3 times as fast on the same loaded machine (1.77 us in 303 s against 2.4 us in 953 s), but every variant tried stopped with
+'timestep too small' during row 0, either mid-ramp with a 10 ns step limit (a deciding cell crossing 0.15 V a step)
+or, with 2 ns and chgtol=1e-16, at 1.69 to 1.77 us, 100 ps after a clock edge, during the reads (the d_cosim output
+delay). The analog-clock deck passed the same reads. A clock inside the Icarus model stalled the same way and is not
+used (d_cosim expects the co-simulator's outputs at input times).
+**Cause:** not found. The DOUT latches of the column I/O come out of the operating point metastable (0.53 to 0.83 V),
+but holding them with .ic did not move the stall.
+**Status:** open; macro_typical and evaluation_energy stay in signoff/pending. At the analog clock's rate the whole
+36 us would take an hour or more a run on one thread.
+
+## 18. The puf deck still stalled with the row rails
+**Seen:** with the row rails and the default charge floor, 4 of 12 puf runs (3 corners, 4 samples) stopped
+mid-ramp with 'timestep too small' at VDDA near 0.5 V; at chgtol=1e-15 slow sample 3 still stopped, and at
+chgtol=1e-16 with reltol=1e-3 and 5 ns steps it stopped too (1 of 12). method=trap stopped slow sample 2 (1 of 12),
+and itl4=50 stopped slow samples 6 and 7 (2 of 8). The case of slow sample 3 could be rerun alone in 100 s, and
+every variant passed it, so one case decides nothing; the stall moves with small changes of the step history.
+**Cause:** the step cut to 6e-21 s while the addressed cells regenerate; which step fails shifts with the history.
+The row-load cores of the first landing are gone, so the stall lives in the addressed row or its drivers.
+**Fix:** steps of at most 2 ns (tstep 2n), chgtol=1e-16 and reltol=1e-3: 8 of 8 slow runs ended, at 5 to 6 minutes a
+run on a loaded machine (`signoff sim` of a copy of the configuration with that deck, slow, 8 samples). reltol=1e-3
+gave the same 16 bits as 1e-4 on four settings of one ramp, in 0.6 of the time.
