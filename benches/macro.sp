@@ -4,6 +4,8 @@ WHISP macro: the whole macro and its sequencer at typical (schematic)
 .include benches/whisp_seq.inc
 .include benches/timing.inc
 .include benches/drive.inc
+* mid-ramp stalls at the default charge floor (design notes, 18)
+.option chgtol=1e-16
 * supplies: macro, sequencer buffers, reference
 VDDM VDDM 0 {vdd}
 VDDL VDDL 0 {vdd}

@@ -4,7 +4,7 @@ WHISP sigma_d: flip-tilt drift from enrolment to the field conditions, one row (
 .include benches/timing.inc
 .param tap=0 pol=0
 * storage charges sit below the default charge floor; ramps stall at 1e-14, and an option set in .control is lost at reset
-.option chgtol=1e-16
+.option chgtol=1e-16 reltol=1e-3
 
 * supply and reference
 VDD VDD 0 {vdd}
@@ -87,7 +87,7 @@ repeat 5
     alterparam pol = $&pside
     reset
     option temp = $&tnow
-    tran 5n $&tstop
+    tran 2n $&tstop
     let vsup = v(vdd)[0]
     meas tran vddap find v(xm.vdda) at=$&tprobe
     if pside eq 1

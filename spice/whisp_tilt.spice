@@ -108,48 +108,49 @@ XRS2 T2 T1 VSS rppd w=30u l=1.4u
 XRS1 T1 VSS VSS rppd w=30u l=1.4u
 
 * tap mux to TT, dummy mux to TBS
-* n 5 um: about 140 ohm near vss, under 0.3 kohm a path with the swap
-XNM0 VSS S0 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+* n 10 um: about 70 ohm near vss, about 0.15 kohm a path with the swap; at 5 um a row leaning
+* one way put 1.7 mV on every column at fast, 15 % between the polarities (design notes, 19)
+XNM0 VSS S0 TT VSS sg13_lv_nmos w=10.0u l=0.13u
 XPM0 VSS SN0 TT VDD sg13_lv_pmos w=2.0u l=0.13u
-XNMD0 VSS S0 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XNMD0 VSS S0 TBS VSS sg13_lv_nmos w=10.0u l=0.13u
 XPMD0 VSS SN0 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
-XNM1 T1 S1 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XNM1 T1 S1 TT VSS sg13_lv_nmos w=10.0u l=0.13u
 XPM1 T1 SN1 TT VDD sg13_lv_pmos w=2.0u l=0.13u
-XNMD1 VSS S1 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XNMD1 VSS S1 TBS VSS sg13_lv_nmos w=10.0u l=0.13u
 XPMD1 VSS SN1 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
-XNM2 T2 S2 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XNM2 T2 S2 TT VSS sg13_lv_nmos w=10.0u l=0.13u
 XPM2 T2 SN2 TT VDD sg13_lv_pmos w=2.0u l=0.13u
-XNMD2 VSS S2 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XNMD2 VSS S2 TBS VSS sg13_lv_nmos w=10.0u l=0.13u
 XPMD2 VSS SN2 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
-XNM3 T3 S3 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XNM3 T3 S3 TT VSS sg13_lv_nmos w=10.0u l=0.13u
 XPM3 T3 SN3 TT VDD sg13_lv_pmos w=2.0u l=0.13u
-XNMD3 VSS S3 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XNMD3 VSS S3 TBS VSS sg13_lv_nmos w=10.0u l=0.13u
 XPMD3 VSS SN3 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
-XNM4 T4 S4 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XNM4 T4 S4 TT VSS sg13_lv_nmos w=10.0u l=0.13u
 XPM4 T4 SN4 TT VDD sg13_lv_pmos w=2.0u l=0.13u
-XNMD4 VSS S4 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XNMD4 VSS S4 TBS VSS sg13_lv_nmos w=10.0u l=0.13u
 XPMD4 VSS SN4 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
-XNM5 T5 S5 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XNM5 T5 S5 TT VSS sg13_lv_nmos w=10.0u l=0.13u
 XPM5 T5 SN5 TT VDD sg13_lv_pmos w=2.0u l=0.13u
-XNMD5 VSS S5 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XNMD5 VSS S5 TBS VSS sg13_lv_nmos w=10.0u l=0.13u
 XPMD5 VSS SN5 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
-XNM6 T6 S6 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XNM6 T6 S6 TT VSS sg13_lv_nmos w=10.0u l=0.13u
 XPM6 T6 SN6 TT VDD sg13_lv_pmos w=2.0u l=0.13u
-XNMD6 VSS S6 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XNMD6 VSS S6 TBS VSS sg13_lv_nmos w=10.0u l=0.13u
 XPMD6 VSS SN6 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
-XNM7 T7 S7 TT VSS sg13_lv_nmos w=5.0u l=0.13u
+XNM7 T7 S7 TT VSS sg13_lv_nmos w=10.0u l=0.13u
 XPM7 T7 SN7 TT VDD sg13_lv_pmos w=2.0u l=0.13u
-XNMD7 VSS S7 TBS VSS sg13_lv_nmos w=5.0u l=0.13u
+XNMD7 VSS S7 TBS VSS sg13_lv_nmos w=10.0u l=0.13u
 XPMD7 VSS SN7 TBS VDD sg13_lv_pmos w=2.0u l=0.13u
 
 * swap by pol, same gates as the mux
-XNW_TT_LBL TT POL LBL VSS sg13_lv_nmos w=5.0u l=0.13u
+XNW_TT_LBL TT POL LBL VSS sg13_lv_nmos w=10.0u l=0.13u
 XPW_TT_LBL TT POLN LBL VDD sg13_lv_pmos w=2.0u l=0.13u
-XNW_TBS_LBLB TBS POL LBLB VSS sg13_lv_nmos w=5.0u l=0.13u
+XNW_TBS_LBLB TBS POL LBLB VSS sg13_lv_nmos w=10.0u l=0.13u
 XPW_TBS_LBLB TBS POLN LBLB VDD sg13_lv_pmos w=2.0u l=0.13u
-XNW_TBS_LBL TBS POLN LBL VSS sg13_lv_nmos w=5.0u l=0.13u
+XNW_TBS_LBL TBS POLN LBL VSS sg13_lv_nmos w=10.0u l=0.13u
 XPW_TBS_LBL TBS POL LBL VDD sg13_lv_pmos w=2.0u l=0.13u
-XNW_TT_LBLB TT POLN LBLB VSS sg13_lv_nmos w=5.0u l=0.13u
+XNW_TT_LBLB TT POLN LBLB VSS sg13_lv_nmos w=10.0u l=0.13u
 XPW_TT_LBLB TT POL LBLB VDD sg13_lv_pmos w=2.0u l=0.13u
 
 * tilt line wire, 35 um of metal2

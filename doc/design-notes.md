@@ -220,3 +220,14 @@ The row-load cores of the first landing are gone, so the stall lives in the addr
 **Fix:** steps of at most 2 ns (tstep 2n), chgtol=1e-16 and reltol=1e-3: 8 of 8 slow runs ended, at 5 to 6 minutes a
 run on a loaded machine (`signoff sim` of a copy of the configuration with that deck, slow, 8 samples). reltol=1e-3
 gave the same 16 bits as 1e-4 on four settings of one ramp, in 0.6 of the time.
+
+## 19. A row leaning one way pulled both polarities off their tap
+**Seen:** on the rebuilt tilt bench (row 0 and a bench copy of the row whose cells all lean to 1, tap 4, fast,
+2 samples), the leaning row's tilt at release was 22.2 mV toward 1 and 18.8 mV toward 0 against a 19.8 mV tap: 15.1
+to 15.5 % between the polarities and 110.7 % of the tap, against 10 %. The plain row was within 1.6 to 3.7 %.
+**Cause:** the row's one-sided pull-up current crosses the shared tap-mux and swap gates (N 5 um, about 0.3 kOhm a
+path) on its way to the ladder, the drop adding to one polarity and taking from the other (design review, A2).
+**Fix (attempt 1):** those NMOS at 10 um: 11.4 to 12.6 % and 107.6 to 108.4 % at fast, the plain row 1.5 to 2.8 %
+and 102.4 to 103.5 % (`signoff sim signoff/whisp.toml tilt --corner fast --samples 2`). At typical and slow before
+the change every tilt figure was within budget (typical: 0.4 %, skewed row 2.3 %). The rest is likely the column
+gates (3 kOhm, each carrying its own cell's current); tilt_polarity_skew stays pending at fast.
