@@ -27,7 +27,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - Leakage of precharge devices and unaddressed access devices moves a floating pair by tens of mV at 125 C.
      - high
      - Unaddressed rows on clamped rails, precharge on a switched rail, release late in the ramp (L1).
-     - Bench ``tilt`` at fast: drift within the release-to-decision window. Pending (tilt_bench).
+     - Bench ``tilt`` at fast: release-to-decision window 5 to 9 ns. A drift figure for leakage alone is pending
+       (tilt_drift).
    * - S3
      - The ramp outlasts the row window, so reads meet cells at 0.5 to 0.8 V.
      - high
@@ -43,7 +44,7 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - A column group stayed tied to the sense amplifiers through each ramp, with 30 to 60 % more load.
      - medium
      - The column mux connects only while RD or WE.
-     - Bench ``tilt``: the column spread of the tilt at release and at the decision. Pending (tilt_bench).
+     - Bench ``tilt``: column spread at release 4.7 to 4.8 % at fast (project row tilt_column_spread, 10 %).
    * - S6
      - With WL raised by WLEN and SAE started by RD, read access omits the wordline and bitline.
      - high
@@ -54,13 +55,16 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
        selected, with no error.
      - high
      - RDY timeout of 100 cycles raises ERROR with no mask; an enrolment above 90 % selected or with ones outside
-       10 to 90 % is refused.
-     - Icarus bench (met). The IREF-off run on the transistor macro is pending (iref_off_run).
+       10 to 90 % is refused. The replica pre-bias's detector sink is an IREF mirror unit, so with no reference the
+       header stays off (design notes, 16).
+     - Icarus bench (met). Bench ``iref_off`` (project rows iref_off_error and iref_off_mask): ERROR cause
+       rdy_timeout at 2.44 us, no mask, VDDA at most 188 mV (typical, schematic, d_cosim).
    * - S8
      - Only the tilted line passed the tap mux, so zero tilt had a BL/BLB offset whose sign follows POL.
      - medium
      - Identical devices on both lines at every code: dummy tap mux and a swap stage.
-     - Ones fraction at TAP=0 with POL=0 and POL=1 within 0.1 sigma. Pending (tilt_bench).
+     - Bench ``tilt``: zero tilt at release 0.7 to 0.8 mV on the plain row and 1.6 mV on the leaning row at
+       fast (project rows tilt_zero, 3 mV); ones fraction at TAP=0 printed for both POL.
    * - S9
      - The model's short benches ran at the evaluation corner instead of enrolment conditions.
      - medium
@@ -86,9 +90,10 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
    * - L2
      - 'timestep too small' mid-ramp in one to three of seven puf ramps and in the macro's first ramp.
      - high
-     - The row rails remove the snapping unaddressed cores; chgtol=1e-16 only where a deck still stalls.
-     - puf runs all seven ramps at typical, slow and fast in CI. The macro run does not finish within its cap
-       (pending).
+     - The row rails remove the snapping unaddressed cores. The puf, tilt and sigma_d decks keep chgtol=1e-16 and
+       take steps of at most 2 ns (design notes, 18).
+     - puf at typical, slow and fast in CI (8 of 8 slow runs and 16 of 16 typical and fast runs ended before CI).
+       The macro run still stops during the first row's reads (design notes, 17; pending).
    * - R1
      - A read whose SAE never fires leaves DOUT at its old value and access_ns at 0, under the limit.
      - medium
@@ -97,8 +102,10 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
    * - R2
      - Zero tilt and column spread were taken while the lines were still driven.
      - medium
-     - Both taken at release and at the decision; ones fraction at TAP=0 compared for both POL.
-     - Bench ``tilt`` at every corner. Pending (tilt_bench).
+     - Zero tilt and column spread taken at release, after TILT_EN falls, on a plain row and on a row whose cells
+       all lean to 1; ones fraction at TAP=0 printed for both POL.
+     - Bench ``tilt`` at typical, slow and fast (project rows tilt_zero, tilt_zero_skew, tilt_column_spread). The
+       figure at the decision holds the deciding cell's own swing and is printed only.
    * - R3
      - A reset mid-ramp with START high raised ERASE under 20 ns after RAMP fell, a 330 uA crowbar.
      - high
@@ -123,16 +130,19 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - The shared tap-mux and swap gates (about 1 kOhm each) turn the row's BL/BLB current imbalance into 3.8 mV on
        every column, hot only.
      - high
-     - Tap about 60 ohm or less, the shared gates 0.5 kOhm or less in total.
-     - Tilt driver's block bench: tap 4 within 9.8 % with 2 uA into each line at fast, one-sided load out of
-       budget (design notes, 12). Bench ``tilt`` on the macro pending (tilt_bench).
+     - Tap about 60 ohm; the shared tap-mux and swap NMOS at 10 um, about 0.15 kOhm a path (design notes, 19).
+     - Bench ``tilt`` (project rows tilt_settle, tilt_polarity and their _skew twins). At fast the leaning row is
+       at 11.4 to 12.6 % between polarities against 10 % (pending, tilt_polarity_skew); the plain row 1.5 to 2.8 %.
    * - A3
      - The run caps summed to 382 CPU-minutes, over CI's budget.
      - medium
-     - Every bench re-priced at its measured time; chgtol=1e-16 only where needed; never fewer samples.
+     - Every bench re-priced at its measured time; chgtol=1e-16 with 2 ns steps where a deck stalls, reltol 1e-3 in
+       the puf deck; never fewer samples.
      - CI's wall time and each bench's time in the README.
    * - A4
      - The off column mux leaks up to 1.8 nA between the lines of a pair at ff, 125 C, using S2's budget in 30 ns.
      - high
      - The mux in the leakage budget; the release-to-decision window and its drift printed at fast.
-     - Bench ``tilt`` at fast. Pending (tilt_bench).
+     - Bench ``tilt`` prints window_ns at fast: 5 to 9 ns from release to the first cell past 0.2 V, in which the
+       mux's 1.8 nA moves a 30 fF line about 0.4 mV (by hand). Its drift_mv holds the deciding cell's swing, so a
+       drift figure for leakage alone is pending (tilt_drift).

@@ -1,33 +1,3 @@
-* WHISP array supply: PMOS header, NMOS clamp, current-starved Miller slope generator with replica gate pre-bias,
-* and the ready flag. Ports: VDD VSS VDDA RAMP IREF RDY.
-*
-* IREF: 1 uA nominal, sourced into the IREF pin by the host (the benches: a 1 uA source with its own compliance).
-* The pin is the gate of the mirror diode XMN0 at every time, so it sits at its operating voltage (0.33 V at
-* typical, benches/puf.sp) whether RAMP is high or low: no charge of the pin (a reference pin may carry a picofarad)
-* dumps into the mirror when the ramp starts, and the sinks carry IREF from their first ns. The mirrors' output
-* branches (sink, comparator tail, second-stage sink) are switched off outside RAMP and draw nothing from VDD; the
-* reference itself flows into the diode while RAMP=0 (1 uA from the host's reference, not from VDD), so gated
-* standby counts it unless the host gates its reference.
-*
-* RAMP=0: the unstarved pull-up XMPU holds the header gate G at VDD (header off); the clamp XMCL comes on only once
-* G is within about |Vtp| of VDD (NAND of RAMPB and G, its G input skewed high), so header and clamp never conduct
-* together. The mirror outputs, replica and comparator are off (the diode keeps the reference); the ready flag is low.
-* RAMP=1: the mirrors come on. While the replica XMR (a copy of the header, gate on G) still carries less than its
-* detector current, the fast pull-down XMF1/XMF2 drops G toward the header's turn-on (design review S3: the gate
-* does not slew by |Vtp| at the starved rate) and the clamp stays on, so G's fall does not couple through C_M into
-* VDDA; the replica then stops the pull-down (latched for the rest of the ramp) and releases the clamp. From there
-* the starved sink XMS pulls IREF out of G, the Miller capacitor XCM from VDDA to G holds G still, and VDDA ramps at
-* about IREF / C_M. RDY rises once VDDA >= 0.97 VDD: a comparator of two kit cmim dividers, VDDA by 3/4 against
-* the delayed RAMP (a VDD level) by 0.975 x 3/4, with no static current.
-* Known: when RAMP falls, G's last rise after the header is off couples through C_M into VDDA before the clamp
-* comes on: VDDA overshoots VDD by about 0.2 V for a few ns (printed by benches/ramp.sp as vdda_kick_mv).
-*
-* whisp_supply_core is the same circuit with the Miller capacitor's gate-side plate (GM) brought out apart from
-* the header gate (G), so that a bench can break the Miller loop there; whisp_supply joins them. It is defined
-* inside whisp_supply, so that a deck that replaces whisp_supply with its schematic does not define it twice.
-*
-* Junction areas: computed by the kit models (as=0). Wire estimates: kit cap_cmim, commented as such.
-
 .subckt whisp_supply VDD VSS VDDA RAMP IREF RDY
 
 .subckt whisp_supply_core VDD VSS VDDA RAMP IREF RDY G GM
@@ -131,8 +101,11 @@ XC1 TA VDDA cap_cmim w=14.14u l=14.14u
 XC2 TA VSS cap_cmim w=8.165u l=8.165u
 XC3 TB RD2 cap_cmim w=13.96u l=13.96u
 XC4 TB VSS cap_cmim w=8.466u l=8.466u
-XMRA TA RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMRB TB RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+* tap resets stacked: one minimum device leaked 10.6 nA off a tap at ff 125 C, so RDY never came (design notes, 20)
+XMRA TA RB MRA VSS sg13_lv_nmos w=0.15u l=0.13u
+XMRA2 MRA RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XMRB TB RB MRB VSS sg13_lv_nmos w=0.15u l=0.13u
+XMRB2 MRB RB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * NMOS pair 4u/2u: delvto sigma 1.4 mV at TA, 0.15% of VDDA; at 1u/0.5u the trip spread 0.981 to 0.995 over
 * three samples, past where VDDA's tail reaches in time (design notes, 15). Mirror load, tail 1 uA from the IREF
 * mirror (biased at every time; while RAMP=0 its pair's gates are reset to VSS and its load sits on the switched-off

@@ -231,3 +231,13 @@ path) on its way to the ladder, the drop adding to one polarity and taking from 
 and 102.4 to 103.5 % (`signoff sim signoff/whisp.toml tilt --corner fast --samples 2`). At typical and slow before
 the change every tilt figure was within budget (typical: 0.4 %, skewed row 2.3 %). The rest is likely the column
 gates (3 kOhm, each carrying its own cell's current); tilt_polarity_skew stays pending at fast.
+
+## 20. RDY never came at ff, 1.08 V, 125 C
+**Seen:** fast sample 8 of the puf bench gave no figure: in its ramp at 1.08 V and 125 C, VDDA settled at 0.995 VDD
+and RDY never rose. At the end of the ramp the comparator's taps read TA 0.736 V and TB 0.755 V, against 0.806 and
+0.790 V from the dividers' ratios (scratch copy of that run, one ramp).
+**Cause:** the taps' reset switches, one minimum NMOS each, leak while RAMP is high. The draw gave TA's switch a
+threshold of 0.22 V against 0.35 V for TB's, so it leaked 10.6 nA against 0.9 nA and TA fell 47 mV in the ramp. The
+1u/0.5u pair did no better. Gate currents were near 0.1 pA.
+**Fix:** each reset is two minimum NMOS in series. In the same ramp RDY rose 0.87 us after RAMP, with TA 0.775 V
+above TB 0.761 V at the end. The added devices change the draw, so this is not the identical sample.
