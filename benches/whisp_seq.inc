@@ -28,12 +28,12 @@ aseq [dclk drst dstr dop0 dop1 dec0 dec1 dec2 drdy ddo0 ddo1 ddo2 ddo3]
 + qdin0 qdin1 qdin2 qdin3 qbusy qdone qerror qtest_fail] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/whisp_seq_cosim.vvp"] delay=100p
 
-* 80 ps edges, about a flop output's slew
+* 200 ps edges: at 80 ps the whole-macro run stopped at the first reads (design notes, 17)
 adac [qramp qerase qrow0 qrow1 qrow2 qrow3 qwlen qpre_n qtilt_en qtap0 qtap1 qtap2 qpol qcol0 qcol1 qrd qwe
 + qdin0 qdin1 qdin2 qdin3 qbusy qdone qerror qtest_fail]
 + [oramp oerase orow0 orow1 orow2 orow3 owlen opre_n otilt_en otap0 otap1 otap2 opol ocol0 ocol1 ord owe
 + odin0 odin1 odin2 odin3 BUSY DONE ERROR TEST_FAIL] seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=80p t_fall=80p input_load=1f
+.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p input_load=1f
 
 * buf_2 on every macro input; status outputs straight from the bridge
 xdramp  RAMP    oramp    VDD VSS sg13g2_buf_2

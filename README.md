@@ -39,17 +39,20 @@ not met stand in signoff/pending, which CI prints.
 
 | row | limit | run | result | time a run |
 |---|---|---|---|---|
-| read_access | <= 4 ns (extracted) | read, slow, 2 samples | 1.61 to 1.63 ns, no read error, both values written into row 3 (schematic; the array is not drawn yet) | about 2 min |
-| ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.9 deg; ramp 0.96 and 0.94 us; VDDA at release 0.35 and 0.25 V; discharge 20 ns | about 2 min |
-| ones_fraction | 38-62 % | puf, typical / slow / fast, 2 samples | 50 / 46.9 / 46.9 % (judged at 16 samples in CI) | about 6.5 min |
-| selected_fraction | >= 30 % | puf, typical, 2 samples, tap 3 | 43.8 % (slow 43.8, fast 40.6); at tap 4 it was 34.4 % | as above |
-| selected_flips | <= 1 cell | puf, typical / slow / fast, 2 samples | 0 / 0 / 0 | as above |
-| flip-tilt spread (not a row) | - | puf, typical, 2 samples | 16.6 and 17.0 mV rms, mean -1.6 and -3.0 mV; tilt at release 13.5 mV toward 1 and 13.4 mV toward 0 at tap 3. The estimate holds at tt only: at ff the cells have decided 30 ns after release, and at ss they have hardly moved | as above |
-| macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples | not measured: the whole-macro run with d_cosim is far too slow to finish (0.67 us of 36 us after 9 CPU-minutes) | over its 25-minute cap |
-| standby_current (stretch) | <= 100 nA | standby, fast | 3263 nA, not met (2870 nA before the row rails; the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
-| iref_off_error (project) | ERROR raised | iref_off, typical | not in the configuration: the run is as slow as the macro's | - |
-| rails (project, not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
-| tilt path (block bench, not in CI) | tap within 10 % | whisp_tilt alone, tap 4, 2 uA into each line | 21.6 mV against a 19.7 mV tap at fast (+9.8 %), 0 mV at TAP=0; one-sided load fails (design notes, 12) | about 10 s |
+| read_access | <= 4 ns (extracted) | read, slow, 2 samples | 1.61 to 1.63 ns, no read error, both values written into row 3; run before the supply and tilt changes of design notes 15 to 20 | about 2 min |
+| ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.3 deg; ramp 0.92 and 0.85 us; RDY at 0.981 and 0.980 VDD; VDDA at release 0.350 and 0.278 V; discharge 20 ns | about 2 min |
+| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples | PUF_ONES | PUF_TIME |
+| selected_fraction | >= 30 % | puf, typical, 16 samples, tap 3 | PUF_SEL | as above |
+| selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | PUF_FLIPS | as above |
+| macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples | not measured: with 200 ps bridge edges the run passes row 0 but would need over an hour for its 36 us (design notes, 17) | over its 25-minute cap |
+| standby_current (stretch) | <= 100 nA | standby, fast | 3263 nA before this session's changes, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
+| iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout at 2.44 us, no mask, VDDA at most 188 mV | about 2 min |
+| tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples (shared gates at 10 um) | 102.4 to 103.5 %, 1.5 to 2.8 %; tap 4 at 19.8 to 20.0 mV, 16-column mean 20.0 / 20.3 to 20.7 mV toward 1 / 0 | about 4.5 min |
+| tilt rows, leaning row (project) | as above | as above | 107.6 to 108.4 %; polarity 11.4 to 12.6 %, not met (design notes, 19) | as above |
+| tilt_zero, tilt_column_spread (project) | <= 3 mV, <= 10 % | as above | 0.7 to 0.8 mV (leaning row 1.6 mV), 4.7 to 4.8 %; release to first decision 7.1 to 8.5 ns | as above |
+| tilt rows at typical and slow | as above | tilt, typical and slow, 2 samples (shared gates at 5 um) | settle 100.0 to 100.5 %, polarity under 0.5 % (leaning row 2.3 %), zero tilt under 0.12 mV; release to first decision 29 to 57 ns (typical), 206 to 302 ns (slow) | as above |
+| sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | sigma_d bench, typical, 2 samples, before design notes 15 to 20 | 0.54 at 1.08 V -40 C, 0.12 and 0.12 at 1.08 V 125 C and 1.32 V -40 C, 0.99 at 1.32 V 125 C (a bound: cells at the rail by the probe); sigma_ft 19.0 and 19.7 mV | about 8 min |
+| rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
 ## Commands
 
@@ -58,6 +61,7 @@ not met stand in signoff/pending, which CI prints.
     make test     # what CI runs (.ci/run): build from source, the script and logic tests, `signoff run` on each
                   # configuration in signoff/, then the pending list
 
+`make sigd-run` measures sigma_d at typical and fast, 4 samples each, outside CI (about 8 minutes a run).
 `make` alone builds everything from source: the array netlist from its generator (scripts/gen_array.tcl) and the
 sequencer for ngspice's d_cosim (Icarus).
 

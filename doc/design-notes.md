@@ -204,10 +204,12 @@ events (an XSPICE d_osc into d_cosim) the same deck ran about 2.3 times as fast 
 or, with 2 ns and chgtol=1e-16, at 1.69 to 1.77 us, 100 ps after a clock edge, during the reads (the d_cosim output
 delay). The analog-clock deck passed the same reads. A clock inside the Icarus model stalled the same way and is not
 used (d_cosim expects the co-simulator's outputs at input times).
-**Cause:** not found. The DOUT latches of the column I/O come out of the operating point metastable (0.53 to 0.83 V),
-but holding them with .ic did not move the stall.
-**Status:** open; macro_typical and evaluation_energy stay in signoff/pending. At the analog clock's rate the whole
-36 us would take an hour or more a run on one thread.
+**Cause:** the bridges' 80 ps output edges into the buf_2 drivers. With 200 ps edges the same deck passed row 0's
+reads (2.4 us in 343 s on a loaded machine, 4324 time points, 3.1 iterations a point), while a 1 ns d_cosim delay
+still stopped at 1.73 us. The buf_2 outputs keep the stdcell's own edges. The DOUT latches of the column I/O come out
+of the operating point metastable (0.53 to 0.83 V); holding them with .ic did not move the stall.
+**Status:** open for run time: at that rate the whole 36 us takes over an hour a run on a loaded machine, against
+the 25-minute cap, so macro_typical and evaluation_energy stay in signoff/pending.
 
 ## 18. The puf deck still stalled with the row rails
 **Seen:** with the row rails and the default charge floor, 4 of 12 puf runs (3 corners, 4 samples) stopped
