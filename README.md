@@ -41,9 +41,9 @@ not met stand in signoff/pending, which CI prints.
 |---|---|---|---|---|
 | read_access | <= 4 ns (extracted) | read, slow, 2 samples | 1.61 to 1.63 ns, no read error, both values written into row 3; run before the supply and tilt changes of design notes 15 to 20 | about 2 min |
 | ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.3 deg; ramp 0.92 and 0.85 us; RDY at 0.981 and 0.980 VDD; VDDA at release 0.350 and 0.278 V; discharge 20 ns | about 2 min |
-| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples | PUF_ONES | PUF_TIME |
-| selected_fraction | >= 30 % | puf, typical, 16 samples, tap 3 | PUF_SEL | as above |
-| selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | PUF_FLIPS | as above |
+| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples | 49.6 / 50.0 / 51.6 %; at slow 14 of 16 samples, as samples 3 and 8 stop with 'timestep too small' (pending) | about 5 min on a loaded machine |
+| selected_fraction | >= 30 % | puf, typical, 16 samples, tap 3 | 59.8 %; flip-tilt spread 11.8 mV rms pooled, mean -0.4 mV; tilt at release 13.3 to 13.5 mV at tap 3 | as above |
+| selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | 0 / 0 (14 samples) / 0 | as above |
 | macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples | not measured: with 200 ps bridge edges the run passes row 0 but would need over an hour for its 36 us (design notes, 17) | over its 25-minute cap |
 | standby_current (stretch) | <= 100 nA | standby, fast | 3263 nA before this session's changes, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout at 2.44 us, no mask, VDDA at most 188 mV | about 2 min |

@@ -243,3 +243,6 @@ threshold of 0.22 V against 0.35 V for TB's, so it leaked 10.6 nA against 0.9 nA
 1u/0.5u pair did no better. Gate currents were near 0.1 pA.
 **Fix:** each reset is two minimum NMOS in series. In the same ramp RDY rose 0.87 us after RAMP, with TA 0.775 V
 above TB 0.761 V at the end. The added devices change the draw, so this is not the identical sample.
+**Afterwards:** with the supply changes of notes 16 and 20 the same settings stopped slow samples 3 and 8 of 16 (at
+0.957 us of the first ramp, and at 0.283 us as RAMP rises); typical and fast ended 16 of 16 (`signoff sim
+signoff/whisp.toml puf --corner typical,slow,fast --samples 16`). The stall is still open (signoff/pending).
