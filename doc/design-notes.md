@@ -222,6 +222,9 @@ The row-load cores of the first landing are gone, so the stall lives in the addr
 **Fix:** steps of at most 2 ns (tstep 2n), chgtol=1e-16 and reltol=1e-3: 8 of 8 slow runs ended, at 5 to 6 minutes a
 run on a loaded machine (`signoff sim` of a copy of the configuration with that deck, slow, 8 samples). reltol=1e-3
 gave the same 16 bits as 1e-4 on four settings of one ramp, in 0.6 of the time.
+**Afterwards:** with the supply changes of notes 16 and 20 the same settings stopped slow samples 3 and 8 of 16 (at
+0.957 us of the first ramp, and at 0.283 us as RAMP rises); typical and fast ended 16 of 16 (`signoff sim
+signoff/whisp.toml puf --corner typical,slow,fast --samples 16`). The stall is still open (signoff/pending).
 
 ## 19. A row leaning one way pulled both polarities off their tap
 **Seen:** on the rebuilt tilt bench (row 0 and a bench copy of the row whose cells all lean to 1, tap 4, fast,
@@ -243,6 +246,3 @@ threshold of 0.22 V against 0.35 V for TB's, so it leaked 10.6 nA against 0.9 nA
 1u/0.5u pair did no better. Gate currents were near 0.1 pA.
 **Fix:** each reset is two minimum NMOS in series. In the same ramp RDY rose 0.87 us after RAMP, with TA 0.775 V
 above TB 0.761 V at the end. The added devices change the draw, so this is not the identical sample.
-**Afterwards:** with the supply changes of notes 16 and 20 the same settings stopped slow samples 3 and 8 of 16 (at
-0.957 us of the first ramp, and at 0.283 us as RAMP rises); typical and fast ended 16 of 16 (`signoff sim
-signoff/whisp.toml puf --corner typical,slow,fast --samples 16`). The stall is still open (signoff/pending).
