@@ -39,7 +39,7 @@ not met stand in signoff/pending, which CI prints.
 
 | row | limit | run | result | time a run |
 |---|---|---|---|---|
-| read_access | <= 4 ns (extracted) | read, slow, 2 samples | 1.61 to 1.63 ns, no read error, both values written into row 3; run before the supply and tilt changes of design notes 15 to 20 | about 2 min |
+| read_access | <= 4 ns (extracted) | read, slow, 8 samples | 1.61 to 1.66 ns, no read error, both values written into row 3 | about 2.5 min |
 | ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.3 deg; ramp 0.92 and 0.85 us; RDY at 0.981 and 0.980 VDD; VDDA at release 0.350 and 0.278 V; discharge 20 ns | about 2 min |
 | ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples | 49.6 / 50.0 / 51.6 %; at slow 14 of 16 samples, as samples 3 and 8 stop with 'timestep too small' (pending) | about 5 min on a loaded machine |
 | selected_fraction | >= 30 % | puf, typical, 16 samples, tap 3 | 59.8 %; flip-tilt spread 11.8 mV rms pooled, mean -0.4 mV; tilt at release 13.3 to 13.5 mV at tap 3 | as above |
@@ -48,7 +48,7 @@ not met stand in signoff/pending, which CI prints.
 | standby_current (stretch) | <= 100 nA | standby, fast | 3263 nA before this session's changes, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout at 2.44 us, no mask, VDDA at most 188 mV | about 2 min |
 | tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples (shared gates at 10 um) | 102.4 to 103.5 %, 1.5 to 2.8 %; tap 4 at 19.8 to 20.0 mV, 16-column mean 20.0 / 20.3 to 20.7 mV toward 1 / 0 | about 4.5 min |
-| tilt rows, leaning row (project) | as above | as above | 107.6 to 108.4 %; polarity 11.4 to 12.6 %, not met (design notes, 19) | as above |
+| tilt rows, leaning row (project) | as above | as above; and a rerun of all three corners after design note 20 | 107.6 to 108.4 %; polarity 11.4 to 12.6 %, not met (design notes, 19); rerun: 9.6 and 11.6 % at fast, column spread 6.3 and 9.2 % | as above |
 | tilt_zero, tilt_column_spread (project) | <= 3 mV, <= 10 % | as above | 0.7 to 0.8 mV (leaning row 1.6 mV), 4.7 to 4.8 %; release to first decision 7.1 to 8.5 ns | as above |
 | tilt rows at typical and slow | as above | tilt, typical and slow, 2 samples (shared gates at 5 um) | settle 100.0 to 100.5 %, polarity under 0.5 % (leaning row 2.3 %), zero tilt under 0.12 mV; release to first decision 29 to 57 ns (typical), 206 to 302 ns (slow) | as above |
 | sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | sigma_d bench, typical, 2 samples, before design notes 15 to 20 | 0.54 at 1.08 V -40 C, 0.12 and 0.12 at 1.08 V 125 C and 1.32 V -40 C, 0.99 at 1.32 V 125 C (a bound: cells at the rail by the probe); sigma_ft 19.0 and 19.7 mV | about 8 min |
