@@ -44,7 +44,7 @@ not met stand in signoff/pending, which CI prints.
 | ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples | 49.6 / 50.0 / 51.6 %; at slow 14 of 16 samples, as samples 3 and 8 stop with 'timestep too small' (pending) | about 5 min on a loaded machine |
 | selected_fraction | >= 30 % | puf, typical, 16 samples, tap 3 | 59.8 %; flip-tilt spread 11.8 mV rms pooled, mean -0.4 mV; tilt at release 13.3 to 13.5 mV at tap 3 | as above |
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | 0 / 0 (14 samples) / 0 | as above |
-| macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples | not measured: with 200 ps bridge edges the run passes row 0 but would need over an hour for its 36 us (design notes, 17) | over its 25-minute cap |
+| macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples (CI) | not measured: sample 1 read rows 0 to 2 (5.35 of 36 us) within its 25-minute cap; sample 2 stopped with 'timestep too small' at 4.13 us (design notes, 17) | over its 25-minute cap |
 | standby_current (stretch) | <= 100 nA | standby, fast | 3263 nA before this session's changes, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout at 2.44 us, no mask, VDDA at most 188 mV | about 2 min |
 | tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples (shared gates at 10 um) | 102.4 to 103.5 %, 1.5 to 2.8 %; tap 4 at 19.8 to 20.0 mV, 16-column mean 20.0 / 20.3 to 20.7 mV toward 1 / 0 | about 4.5 min |
@@ -53,6 +53,9 @@ not met stand in signoff/pending, which CI prints.
 | tilt rows at typical and slow | as above | tilt, typical and slow, 2 samples (shared gates at 5 um) | settle 100.0 to 100.5 %, polarity under 0.5 % (leaning row 2.3 %), zero tilt under 0.12 mV; release to first decision 29 to 57 ns (typical), 206 to 302 ns (slow) | as above |
 | sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | sigma_d bench, typical, 2 samples, before design notes 15 to 20 | 0.54 at 1.08 V -40 C, 0.12 and 0.12 at 1.08 V 125 C and 1.32 V -40 C, 0.99 at 1.32 V 125 C (a bound: cells at the rail by the probe); sigma_ft 19.0 and 19.7 mV | about 8 min |
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
+
+CI (.ci/run on a clean clone, 8 cores, this machine) ended SIGNOFF OPEN with every open item in signoff/pending and
+exit 0, in 59 minutes wall time (the spec item 3409 s); the puf runs went first and the macro's two capped runs last.
 
 ## Commands
 
