@@ -60,13 +60,11 @@ proc puf_figures {path} {
         set miss 0
         foreach k {0 3 4 5 6} { if {$bit($k,$c) != $enrolled} { set miss 1 } }
         if {$s && $miss} { incr flips }
-        set slope [expr {($dq(1,$c) - $dq(2,$c)) / ($t1 + $t0)}]
-        if {$slope <= 0} {
-            # decided before the probe in both ramps the same way: no estimate
+        set ft [whisp::fliptilt $dq(1,$c) $dq(2,$c) $t1 $t0]
+        if {$ft eq "none"} {
             puts [format "whisp_cell %d selected %d enrolled %d flipped %d fliptilt_mv none" $c $s $enrolled [expr {$s && $miss}]]
             continue
         }
-        set ft [expr {-($dq(1,$c) - $slope * $t1) / $slope}]
         incr estimated
         set fsum [expr {$fsum + $ft}]
         set fsq [expr {$fsq + $ft * $ft}]

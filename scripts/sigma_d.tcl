@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# flip tilt per condition as in puf_figures: dq is linear in the tilt at the probe, zero where the line through
-# (t1, dq1) and (-t0, dq0) crosses
 source [file join [file dirname [info script]] whisp_log.tcl]
 
 namespace eval sigd {
@@ -76,16 +74,12 @@ proc sigd::fliptilts {run} {
         for {set c 0} {$c < $cells} {incr c} {
             set dq1 [dict get $dq $n,1,$c]
             set dq0 [dict get $dq $n,0,$c]
-            set slope [expr {($dq1 - $dq0) / ($t1 + $t0)}]
             set at1 [expr {abs($dq1) >= 0.95 * $rail1}]
             set at0 [expr {abs($dq0) >= 0.95 * $rail0}]
             # at the rail the same way in both ramps leaves a slope of noise, with flip tilts of volts
-            if {$slope <= 0 || ($at1 && $at0 && $dq1 * $dq0 > 0)} {
-                dict set ft $n,$c none
-                continue
-            }
-            if {$at1 || $at0} { dict incr clipped $n }
-            dict set ft $n,$c [expr {-($dq1 - $slope * $t1) / $slope}]
+            set f [expr {$at1 && $at0 && $dq1 * $dq0 > 0 ? "none" : [whisp::fliptilt $dq1 $dq0 $t1 $t0]}]
+            dict set ft $n,$c $f
+            if {$f ne "none" && ($at1 || $at0)} { dict incr clipped $n }
         }
     }
     return [dict create ft $ft clipped $clipped]

@@ -48,6 +48,15 @@ proc whisp::bit {v where} {
     return [expr {int($v)}]
 }
 
+# A cell's flip tilt from its Q - QB at the probe in the two enrolment ramps (tilts t1 toward 1 and t0 toward 0): dq
+# is linear in the tilt there, zero where the line through (t1, dq1) and (-t0, dq0) crosses; none where the slope is
+# not positive, as for a cell decided the same way in both ramps.
+proc whisp::fliptilt {dq1 dq0 t1 t0} {
+    set slope [expr {($dq1 - $dq0) / ($t1 + $t0)}]
+    if {$slope <= 0} { return none }
+    return [expr {-($dq1 - $slope * $t1) / $slope}]
+}
+
 # Print a figure as 'name = value' for signoff.
 proc whisp::put {name value} {
     puts [format "%s = %.6g" $name $value]
