@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# flip tilt: dq is linear in the tilt 30 ns after release, so the line through (t1, dq1) and (-t0, dq2) crosses zero there
 source [file join [file dirname [info script]] whisp_log.tcl]
 
 # One run's raw results: a dict with bit(RAMP,CELL), dq(RAMP,CELL) and the two tilts in volts; an error for anything

@@ -1,7 +1,4 @@
-# WHISP log reading: the procedures that the measurement scripts share.
-# A bench prints its raw results as tagged lines ('whisp_bit RAMP CELL BIT', 'whisp_dq RAMP CELL VOLTS', ...) and its
-# scalar figures as 'name = number'. Anything that a script expects and does not find, or cannot read, is an error:
-# a measurement that can't be made never becomes a zero.
+# a line a script expects and cannot find or read is an error, never a zero
 
 namespace eval whisp {}
 
