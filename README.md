@@ -45,7 +45,7 @@ not met stand in signoff/pending, which CI prints.
 | selected_fraction | >= 30 % | puf, typical, 16 samples, tap 3 | 59.8 %; flip-tilt spread 11.8 mV rms pooled, mean -0.4 mV; tilt at release 13.3 to 13.5 mV at tap 3 | as above |
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | 0 / 0 (14 samples) / 0 | as above |
 | macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples (CI) | not measured: sample 1 read rows 0 to 6 (12.3 of 36 us) within its 25-minute cap; sample 2 stopped with 'timestep too small' at 4.13 us (design notes, 17) | over its 25-minute cap |
-| standby_current (stretch) | <= 100 nA | standby, fast | 3263 nA before this session's changes, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
+| standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3269 nA, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout at 2.44 us, no mask, VDDA at most 188 mV | about 2 min |
 | tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples (shared gates at 10 um) | 102.4 to 103.5 %, 1.5 to 2.8 %; tap 4 at 19.8 to 20.0 mV, 16-column mean 20.0 / 20.3 to 20.7 mV toward 1 / 0 | about 4.5 min |
 | tilt rows, leaning row (project) | as above | as above; and a rerun of all three corners after design note 20 | 107.6 to 108.4 %; polarity 11.4 to 12.6 %, not met (design notes, 19); rerun: 9.6 and 11.6 % at fast, column spread 6.3 and 9.2 % | as above |
