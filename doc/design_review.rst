@@ -130,9 +130,10 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - The shared tap-mux and swap gates (about 1 kOhm each) turn the row's BL/BLB current imbalance into 3.8 mV on
        every column, hot only.
      - high
-     - Tap about 60 ohm; the shared tap-mux and swap NMOS at 10 um, about 0.15 kOhm a path (design notes, 19).
+     - Tap about 60 ohm; the shared tap-mux and swap NMOS at 10 um, about 0.15 kOhm a path; the column-gate NMOS
+       at 1.0 um, which carried most of the rest (design notes, 19).
      - Bench ``tilt`` (project rows tilt_settle, tilt_polarity and their _skew twins). At fast the leaning row is
-       at 11.4 to 12.6 % between polarities against 10 % (pending, tilt_polarity_skew); the plain row 1.5 to 2.8 %.
+       5.6 to 6.7 % apart between polarities against 10 %; the plain row 0.16 to 0.98 %.
    * - A3
      - The run caps summed to 382 CPU-minutes, over CI's budget.
      - medium

@@ -231,10 +231,11 @@ XDL DBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u m=14
 XCWDBL DBL VSS cap_cmim w=1.64u l=1.64u
 XDTN DBL VSS VDD VSS sg13_lv_nmos w=0.3u l=0.13u
 XDTP DBL VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* The precharge and tilt devices on each real bitline (whisp_tilt), copied off: column TG of 0.15/0.13 um each side
-* and erase NMOS 0.3/0.13 um; their far side at VDD, so the idle (precharged) dummy line leaks through none of them.
+* The precharge and tilt devices on each real bitline (whisp_tilt), copied off: column TG of n 1.0/0.13 and p
+* 0.15/0.13 um and erase NMOS 0.3/0.13 um; their far side at VDD, so the idle (precharged) dummy line leaks through
+* none of them.
 * The dummy line's own precharge below stands for whisp_tilt's precharge PMOS and equaliser (0.4 + 0.4 um).
-XDCN DBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XDCN DBL VSS VDD VSS sg13_lv_nmos w=1.0u l=0.13u
 XDCP DBL VDD VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XDE DBL VSS VDD VSS sg13_lv_nmos w=0.3u l=0.13u
 * Dummy-bitline precharge while RD is low: 0.8/0.13 um, the junction of the real line's precharge and equaliser, and

@@ -168,150 +168,153 @@ XPPR2 PRAIL PRE_N PRM VDD sg13_lv_pmos w=16u l=0.13u
 XNPR PRAIL PRE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * per column
-* column gates 0.15 um, about 3 kohm: each carries only its own cell's hold current, about 1 uA
-* a side. Keep them equal to the copies on the column i/o's dummy line.
+* column gates n 1.0 um, about 0.45 kohm near vss
+* At 0.15 um each gate dropped its own cell's one-sided pull-up current, about 0.4 uA, to about 1 mV
+* more on one line than the other, 12 % between the polarities at fast on a row leaning one way.
+* The p side passes nothing this near vss, so it stays at 0.15 um. Keep both equal to the copies on
+* the column i/o's dummy line.
 * erase legs 0.3 um, 0.7 nA at ff, 125 C
 * precharge and equaliser 0.4 um
-XNC_BL0 BL0 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL0 BL0 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL0 BL0 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL0 BL0 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL0 BL0 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB0 BLB0 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB0 BLB0 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB0 BLB0 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB0 BLB0 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB0 BLB0 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_0 BL0 PRE_N BLB0 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL1 BL1 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL1 BL1 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL1 BL1 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL1 BL1 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL1 BL1 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB1 BLB1 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB1 BLB1 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB1 BLB1 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB1 BLB1 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB1 BLB1 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_1 BL1 PRE_N BLB1 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL2 BL2 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL2 BL2 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL2 BL2 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL2 BL2 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL2 BL2 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB2 BLB2 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB2 BLB2 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB2 BLB2 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB2 BLB2 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB2 BLB2 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_2 BL2 PRE_N BLB2 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL3 BL3 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL3 BL3 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL3 BL3 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL3 BL3 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL3 BL3 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB3 BLB3 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB3 BLB3 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB3 BLB3 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB3 BLB3 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB3 BLB3 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_3 BL3 PRE_N BLB3 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL4 BL4 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL4 BL4 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL4 BL4 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL4 BL4 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL4 BL4 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB4 BLB4 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB4 BLB4 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB4 BLB4 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB4 BLB4 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB4 BLB4 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_4 BL4 PRE_N BLB4 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL5 BL5 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL5 BL5 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL5 BL5 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL5 BL5 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL5 BL5 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB5 BLB5 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB5 BLB5 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB5 BLB5 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB5 BLB5 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB5 BLB5 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_5 BL5 PRE_N BLB5 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL6 BL6 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL6 BL6 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL6 BL6 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL6 BL6 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL6 BL6 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB6 BLB6 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB6 BLB6 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB6 BLB6 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB6 BLB6 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB6 BLB6 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_6 BL6 PRE_N BLB6 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL7 BL7 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL7 BL7 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL7 BL7 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL7 BL7 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL7 BL7 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB7 BLB7 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB7 BLB7 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB7 BLB7 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB7 BLB7 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB7 BLB7 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_7 BL7 PRE_N BLB7 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL8 BL8 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL8 BL8 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL8 BL8 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL8 BL8 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL8 BL8 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB8 BLB8 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB8 BLB8 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB8 BLB8 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB8 BLB8 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB8 BLB8 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_8 BL8 PRE_N BLB8 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL9 BL9 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL9 BL9 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL9 BL9 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL9 BL9 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL9 BL9 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB9 BLB9 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB9 BLB9 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB9 BLB9 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB9 BLB9 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB9 BLB9 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_9 BL9 PRE_N BLB9 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL10 BL10 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL10 BL10 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL10 BL10 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL10 BL10 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL10 BL10 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB10 BLB10 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB10 BLB10 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB10 BLB10 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB10 BLB10 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB10 BLB10 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_10 BL10 PRE_N BLB10 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL11 BL11 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL11 BL11 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL11 BL11 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL11 BL11 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL11 BL11 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB11 BLB11 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB11 BLB11 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB11 BLB11 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB11 BLB11 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB11 BLB11 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_11 BL11 PRE_N BLB11 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL12 BL12 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL12 BL12 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL12 BL12 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL12 BL12 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL12 BL12 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB12 BLB12 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB12 BLB12 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB12 BLB12 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB12 BLB12 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB12 BLB12 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_12 BL12 PRE_N BLB12 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL13 BL13 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL13 BL13 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL13 BL13 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL13 BL13 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL13 BL13 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB13 BLB13 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB13 BLB13 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB13 BLB13 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB13 BLB13 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB13 BLB13 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_13 BL13 PRE_N BLB13 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL14 BL14 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL14 BL14 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL14 BL14 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL14 BL14 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL14 BL14 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB14 BLB14 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB14 BLB14 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB14 BLB14 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB14 BLB14 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB14 BLB14 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
 XPQ_14 BL14 PRE_N BLB14 VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BL15 BL15 TEN LBL VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BL15 BL15 TEN LBL VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BL15 BL15 TENB LBL VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BL15 BL15 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BL15 BL15 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
-XNC_BLB15 BLB15 TEN LBLB VSS sg13_lv_nmos w=0.15u l=0.13u
+XNC_BLB15 BLB15 TEN LBLB VSS sg13_lv_nmos w=1.0u l=0.13u
 XPC_BLB15 BLB15 TENB LBLB VDD sg13_lv_pmos w=0.15u l=0.13u
 XNE_BLB15 BLB15 ERASE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPP_BLB15 BLB15 PRE_N PRAIL VDD sg13_lv_pmos w=0.4u l=0.13u
