@@ -4,8 +4,8 @@ WHISP macro: the whole macro and its sequencer at typical (schematic)
 .include benches/whisp_seq.inc
 .include benches/timing.inc
 .include benches/drive.inc
-* mid-ramp stalls at the default charge floor (design notes, 18)
-.option chgtol=1e-16
+* stalls at RAMP's fall at the default charge floor (design notes, 22)
+.option chgtol=1e-15
 * supplies: macro, sequencer buffers, reference
 VDDM VDDM 0 {vdd}
 VDDL VDDL 0 {vdd}
@@ -28,8 +28,8 @@ XM VDDM 0 IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 T
 .control
 set num_threads=1
 option noinit
-* klu and reltol 1e-3 for the whole array
-option klu reltol=1e-3
+* klu, reltol 1e-3 and vntol 0.1 mV for the whole array
+option klu reltol=1e-3 vntol=1e-4
 save v(vddm) v(vddi) v(wlen) v(done) v(start) v(rdy) i(vddm) i(vddi) v(xm.vdda)
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

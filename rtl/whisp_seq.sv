@@ -88,6 +88,7 @@ module whisp_seq (
   macro_t       out_q;
   macro_t       out_d;
   wire          ramp_now = out_q.ramp;
+  wire [3:0]    row_now  = out_q.row;
   wire [2:0]    tap_now  = out_q.tap;
   wire          pol_now  = out_q.pol;
 
@@ -299,8 +300,9 @@ module whisp_seq (
       S_WLOFF: out_d.ramp = 1'b1;
       S_RDA, S_TRDA, S_TPRE: begin out_d.ramp = 1'b1; out_d.pre_n = 1'b0; out_d.col = col_d; end
       S_RDB, S_TRDB: begin out_d.ramp = 1'b1; out_d.rd = 1'b1; out_d.col = col_d; end
-      // TAP/POL held from the pass that ran; the next pass sets them with its first ERASE
-      S_REL, S_FREL: begin out_d.tap = tap_now; out_d.pol = pol_now; end
+      // ROW, TAP and POL held from the row that ran; the next row is addressed with its first ERASE, so its rail
+      // never joins VDDA while the clamp is still pulling VDDA down
+      S_REL, S_FREL: begin out_d.row = row_now; out_d.tap = tap_now; out_d.pol = pol_now; end
       S_TWR:   begin out_d.ramp = 1'b1; out_d.col = col_d; out_d.wlen = 1'b1; out_d.we = 1'b1;
                      out_d.din = pattern(col_d) ^ {4{inv_d}}; end
       S_TWREL: begin out_d.ramp = 1'b1; out_d.col = col_d; out_d.we = 1'b1;

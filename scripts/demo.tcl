@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
-# The main job's result: one array's enrolment and field evaluation at typical, from the 16 sample runs of the puf
-# bench (one row each: sample N is row N-1). Prints the 256-bit response (untilted, at typical), the mask (cells whose
-# two tilted enrolment ramps agree), the enrolled values, and the selected and ones fractions.
-# Usage: tclsh scripts/demo.tcl FOLDER   (FOLDER holds typical_sample_1 ... typical_sample_16, each with run.log)
+# usage: tclsh scripts/demo.tcl FOLDER   (typical_sample_1 to _16 of the puf bench)
 source [file join [file dirname [info script]] puf_figures.tcl]
 
 proc hex16 {bits} {

@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes spice/whisp_array.spice: the 6T cell, a row of 16, the 16 x 16 array, and the row load that the
-# statistics benches put in place of the 15 unaddressed rows. The cell is written out below with its reasons; the
-# row and array are regular and are generated, one instance a cell, so that each has its own mismatch draw.
-# Usage: tclsh scripts/gen_array.tcl > spice/whisp_array.spice
+# usage: tclsh scripts/gen_array.tcl > spice/whisp_array.spice
 
 set N 16
 

@@ -1,14 +1,5 @@
 #!/usr/bin/env tclsh
-# The macro and function benches' figure wrong_bits, from one run's log: their post script.
-# Usage: tclsh scripts/macro_figures.tcl [LOG]   (default: $SIGNOFF_DIR/run.log)
-# Reads the deck's 'whisp_node ROW COL BIT SPREAD' lines (each cell's Q > QB at its row's wordline fall, and |Q - QB|
-# in volts) and the sequencer's lines: 'WHISP_PASS pass=P row=R bits=XXXX' (bit k = column k), 'WHISP_DONE op=O
-# error=E', and 'WHISP_TEST_PASS' or 'WHISP_TEST_FAIL n=N'. Prints:
-#   wrong_bits        bits read that differ from their cell, plus 16 for each row of the pass that was never read,
-#                     plus the pattern bits read back wrong (16 if the test never ended)
-#   rows_read         rows of the pass that the sequencer read
-#   node_spread_min_v the smallest |Q - QB| at wordline fall: how far from undecided the least decided cell was
-# Option -pass P picks the pass compared (default untilted); -rows LIST the rows that the bench ramps (default 0-15).
+# usage: tclsh scripts/macro_figures.tcl [-pass P] [-rows LIST] [-log LOG]   (default log: $SIGNOFF_DIR/run.log)
 source [file join [file dirname [info script]] whisp_log.tcl]
 
 proc macro_figures {path {pass untilted} {rows {}}} {

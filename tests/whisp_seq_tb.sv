@@ -141,6 +141,7 @@ module whisp_seq_tb;
   int  erase_starts = 0, edges_since_reset = 0;
   bit  prev_ramp = 1'b0, prev_rel = 1'b0, prev_pol = 1'b0, prev_quiet = 1'b0, prev_erase = 1'b0;
   logic [2:0] prev_tap = '0;
+  logic [3:0] prev_row = '0;
 
   task automatic rel_error(input string what);
     rel_errs++;
@@ -158,9 +159,10 @@ module whisp_seq_tb;
 
   always @(negedge clk) begin
     if (!rst_n || edges_since_reset == 0) begin
-      prev_ramp = 1'b0; prev_rel = 1'b0; erase_run = 0; prev_quiet = 1'b0; prev_erase = 1'b0;
+      prev_ramp = 1'b0; prev_rel = 1'b0; erase_run = 0; prev_quiet = 1'b0; prev_erase = 1'b0; prev_row = ROW;
     end else begin
       if (RAMP && ERASE) rel_error("ERASE high while RAMP is high");
+      if (ROW != prev_row && !ERASE) rel_error("ROW changed outside an erase");
       if (ERASE && !prev_erase) begin
         erase_starts++;
         if (!prev_quiet) rel_error("ERASE without a cycle of RAMP=0 ERASE=0 before it");
@@ -187,6 +189,7 @@ module whisp_seq_tb;
       prev_erase = ERASE;
       prev_tap  = TAP;
       prev_pol  = POL;
+      prev_row  = ROW;
     end
   end
 
@@ -252,8 +255,7 @@ module whisp_seq_tb;
       pcheck(RAMP && !WLEN && PRE_N && RD && !WE && !ERASE && ROW == r && COL == c, "read cycle b");
       @(negedge clk);
     end
-    // ROW already addresses the next erase's row (row 0 after row 15)
-    pcheck(ROW == 4'((r + 1) % 16), "release: ROW of the next erase");
+    pcheck(ROW == r, "release: ROW held until the erase");
     // a = edges from RAMP's rise to the first that samples RDY high
     pcheck(cyc - c_erase + 1 == N_ERASE + N_BIAS + N_HOLD + (rdy_seen_cyc - c_ramp) + 12,
            $sformatf("row %0d lasted %0d cycles with a = %0d", r, cyc - c_erase + 1, rdy_seen_cyc - c_ramp));
@@ -669,7 +671,7 @@ module whisp_seq_tb;
     repeat (3) @(negedge clk);
 
     chk(xz_errs == 0, $sformatf("no output x or z after reset (%0d cycles with one)", xz_errs));
-    chk(rel_errs == 0, $sformatf("header release over the whole run: ERASE never with RAMP nor on its falling edge, ERASE right after the release, every ERASE after a cycle of RAMP=0 ERASE=0 (%0d errors)", rel_errs));
+    chk(rel_errs == 0, $sformatf("header release over the whole run: ERASE never with RAMP nor on its falling edge, ERASE right after the release, every ERASE after a cycle of RAMP=0 ERASE=0, ROW moving only under ERASE (%0d errors)", rel_errs));
     chk(ramp_falls > 0 && releases == ramp_falls, $sformatf("a release cycle after every ramp (%0d ramps ended, %0d releases)", ramp_falls, releases));
     chk(erase_runs > 0 && erase_len_errs == 0, $sformatf("every ERASE lasted N_ERASE cycles (%0d erases, %0d wrong)", erase_runs, erase_len_errs));
     chk(erase_starts >= erase_runs, $sformatf("every ERASE start seen by the quiet-cycle check (%0d starts)", erase_starts));

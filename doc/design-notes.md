@@ -236,6 +236,15 @@ path) on its way to the ladder, the drop adding to one polarity and taking from 
 and 102.4 to 103.5 % (`signoff sim signoff/whisp.toml tilt --corner fast --samples 2`). At typical and slow before
 the change every tilt figure was within budget (typical: 0.4 %, skewed row 2.3 %). The rest is likely the column
 gates (3 kOhm, each carrying its own cell's current); tilt_polarity_skew stays pending at fast.
+**Fix (attempt 2):** the drops at release were measured first (scratch deck, fast, seed 1, leaning row, tap 4, the
+0.15 um column gates): of 2.2 mV between the polarities, the column gates gave 1.36 mV, the swap gates 0.36 mV, the
+tap mux 0.35 mV and the ladder tap 0.15 mV. Near VSS only a gate's NMOS conducts, so the column-gate NMOS went from
+0.15 to 1.0 um (the PMOS stays at 0.15 um, and the column I/O's dummy copy follows). At fast the leaning row is now
+5.6 to 6.7 % apart and 103.5 to 104.1 % of its tap, the plain row 0.16 to 0.98 % and 101.0 to 101.6 %, zero tilt
+0.16 to 0.77 mV (`signoff sim signoff/whisp.toml tilt --corner fast --samples 2`); typical and slow stay within
+0.7 % (same bench, 2 samples each), and read_access at slow is 1.658 to 1.675 ns (read, 2 samples; 1.61 to 1.66 ns
+before). The release-to-decision window at fast shortened to 3.5 to 7.4 ns (7.1 to 8.5 ns before); its cause was
+not traced, and the wider gates' charge at turn-off is one suspect.
 
 ## 20. RDY never came at ff, 1.08 V, 125 C
 **Seen:** fast sample 8 of the puf bench gave no figure: in its ramp at 1.08 V and 125 C, VDDA settled at 0.995 VDD
@@ -246,3 +255,28 @@ threshold of 0.22 V against 0.35 V for TB's, so it leaked 10.6 nA against 0.9 nA
 1u/0.5u pair did no better. Gate currents were near 0.1 pA.
 **Fix:** each reset is two minimum NMOS in series. In the same ramp RDY rose 0.87 us after RAMP, with TA 0.775 V
 above TB 0.761 V at the end. The added devices change the draw, so this is not the identical sample.
+
+## 21. The sequencer addressed the next row while VDDA was still falling
+**Seen:** a scratch copy of the macro deck (typical, sample 1, default charge floor, 2 ns steps) stopped with
+'timestep too small' at 1.854 us, 4 ns after row 0's last read. A dump of every node there showed row 1's storage
+nodes near 1 V, with row 1 not yet ramped.
+**Cause:** the last read of a row set the next row address in the same edge that dropped RAMP, so the decoder joined
+the next row's rail to VDDA for the whole release cycle while the clamp was still pulling VDDA down from VDD. The
+next row half powered up before its erase.
+**Fix:** ROW is held through the release cycle with TAP and POL, and the next row is addressed with its first ERASE.
+The Icarus bench now fails if ROW moves outside an erase; on the old RTL it failed at every row's end. The same deck
+then passed 1.854 us.
+
+## 22. The whole-macro run: where its time goes
+**Seen:** with the row held through the release (note 21) the macro deck at the default charge floor still stopped
+at RAMP's fall after row 0 (1.850 to 1.856 us, scratch copies at typical, sample 1), with vntol 0.1 mV, with abstol
+0.1 nA and with trapezoidal integration; with 1 ns bridge edges it stopped in the reads at 1.77 us, and with 4 ns
+steps mid-ramp at 0.87 us. chgtol 1e-15 and 1e-16 passed it, and bypass changed nothing. Counted in iterations
+(chgtol 1e-15, vntol 0.1 mV, 2 ns steps): 4,600 for row 0 up to its second read, 2,200 for the next 90 ns of reads,
+1,900 for RAMP's fall and the start of the erase. A read costs about 1,000 iterations, so the 64 reads and the
+pattern's 16 accesses cost about as much as the 16 ramps. On this machine an iteration of the whole array takes
+0.011 s on an idle core and about 0.02 s with every core busy.
+**Cause:** run time is set by the 2,450 PSP devices evaluated at every iteration and by the reads' fast edges, not by
+a solver setting; the setting only decides whether RAMP's fall passes.
+**Status:** chgtol 1e-15 and vntol 0.1 mV in the deck. The 36 us run needs about 45 minutes on a core, against the
+architecture's 25, so macro_typical stays pending.

@@ -1,0 +1,49 @@
+# Benches
+
+Every bench is a plain ngspice deck in benches/ that includes spice/whisp_macro.spice. The decks without the
+sequencer drive the pins from PWL sources through the bench's own two-inverter drivers (benches/drive.inc) and take
+the row timing from benches/timing.inc. macro and iref_off run the sequencer itself in d_cosim
+(benches/whisp_seq.inc, build/whisp_seq_cosim.vvp). A post script in scripts/ turns the printed lines into figures.
+
+| bench | circuit | what it runs | post script | figures |
+|---|---|---|---|---|
+| ramp | whisp_rowmacro | one untilted ramp, loop opened for the margin | none | phase margin, ramp time, VDDA at release, RDY level |
+| read | whisp_macro | both values written into a row and read back | none | read_access, read errors |
+| puf | whisp_rowmacro | the seven ramps of one row (below) | puf_figures.tcl | ones_pct, selected_pct, array_flips, flip-tilt spread |
+| macro | whisp_macro and the sequencer | an evaluation of all 16 rows, then a write and read of a pattern in row 0 | macro_figures.tcl | wrong_bits, rows_read, node_spread_min_v, energy |
+| standby | whisp_macro | gated standby | none | standby current |
+| iref_off | whisp_macro and the sequencer | an enrolment with the reference off | iref_off_figures.tcl | error_code, mask_rows |
+| tilt | whisp_rowmacro and a row leaning to 1 | tap 4 both ways and tap 0 both ways on each row | none | tilt at release, polarity mismatch, zero tilt, column spread, release-to-decision window |
+| sigma_d | whisp_rowmacro | tilted ramps at the four evaluation conditions (`make sigd-run`, outside CI) | sigma_d.tcl | sigma_d per condition |
+
+## The puf ramps
+
+| ramp | tilt | supply and temperature |
+|---|---|---|
+| 0 | none | the corner's own |
+| 1 | tap 3 toward 1 | 1.2 V, 27 C |
+| 2 | tap 3 toward 0 | 1.2 V, 27 C |
+| 3 to 6 | none | 1.08 V and 1.32 V, each at -40 C and 125 C |
+
+A cell is selected when ramps 1 and 2 agree; it flips when a selected cell's untilted decision in any of ramps 0 and
+3 to 6 differs from its enrolled value. The 16 samples of a corner make one array, a row each.
+
+## The macro figures
+
+macro_figures.tcl reads the deck's `whisp_node ROW COL BIT SPREAD` lines (Q > QB at the row's wordline fall, and
+|Q - QB|) and the sequencer's `WHISP_PASS`, `WHISP_DONE` and `WHISP_TEST_PASS` or `WHISP_TEST_FAIL` lines.
+
+| figure | meaning |
+|---|---|
+| wrong_bits | bits read that differ from their cell, a cell under VDD/2 apart at the read, 16 for each row never read, and the pattern bits read back wrong (16 if the test never ended) |
+| rows_read | rows of the untilted pass that the sequencer read |
+| node_spread_min_v | the smallest \|Q - QB\| at wordline fall over the array |
+
+`-pass P` picks the pass compared, `-rows LIST` the rows ramped and `-log` the log (default $SIGNOFF_DIR/run.log).
+
+## Scripts outside the benches
+
+| script | use |
+|---|---|
+| gen_array.tcl | writes spice/whisp_array.spice (cell, row, array and the row load), one instance a cell so each has its own mismatch draw; `make` checks the committed file against it |
+| demo.tcl | the main job's output (`make demo`): response, mask and enrolled values of the 16 typical puf samples, sample N as row N-1 |
