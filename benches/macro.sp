@@ -4,15 +4,16 @@ WHISP macro: the whole macro and its sequencer at typical (schematic)
 .include benches/whisp_seq.inc
 .include benches/timing.inc
 .include benches/drive.inc
-* stalls at RAMP's fall at the default charge floor (design notes, 22)
-.option chgtol=1e-15
+* stalls at RAMP's fall at the default charge floor, and in the pattern test at 1e-15 (design notes, 22)
+.option chgtol=1e-16
 * supplies: macro, sequencer buffers, reference
 VDDM VDDM 0 {vdd}
 VDDL VDDL 0 {vdd}
 VDDI VDDI 0 {vdd}
 XIREF IREF VDDI whisp_bench_iref
 * host: evaluate at 115 ns, row test of row 0 at t_test
-.param t_test=32u
+* the evaluation ended at 28.1 us and the test took 2.7 us in scratch runs at typical (design notes, 22)
+.param t_test=29u
 VRST RST_N 0 pwl(0 0 50n 0 50.1n {vdd})
 VSTART START 0 pwl(0 0 115n 0 115.1n {vdd} 155n {vdd} 155.1n 0 {t_test} 0 {t_test+0.1n} {vdd} {t_test+40n} {vdd} {t_test+40.1n} 0)
 VOP0 OP0 0 0
@@ -39,7 +40,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 * One analysis only (d_cosim runs Icarus once). xtrtol: XSPICE lowers trtol to 1; 7 is ngspice's default.
 set xtrtol=7
-tran 1n 36u 0 2n
+tran 1n 32.5u 0 2n
 let vsup = v(vddm)[0]
 let vhalf = vsup/2
 * Every cell's node pair at its row's wordline fall: WLEN's fall in that row's slot (WLEN is high only from bias to

@@ -27,7 +27,7 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - Leakage of precharge devices and unaddressed access devices moves a floating pair by tens of mV at 125 C.
      - high
      - Unaddressed rows on clamped rails, precharge on a switched rail, release late in the ramp (L1).
-     - Bench ``tilt`` at fast: release-to-decision window 5 to 9 ns. A drift figure for leakage alone is pending
+     - Bench ``tilt`` at fast: release-to-decision window 3.5 to 7.4 ns. A drift figure for leakage alone is pending
        (tilt_drift).
    * - S3
      - The ramp outlasts the row window, so reads meet cells at 0.5 to 0.8 V.
@@ -91,9 +91,11 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - 'timestep too small' mid-ramp in one to three of seven puf ramps and in the macro's first ramp.
      - high
      - The row rails remove the snapping unaddressed cores. The puf, tilt and sigma_d decks keep chgtol=1e-16 and
-       take steps of at most 2 ns (design notes, 18).
-     - puf at typical, slow and fast in CI (8 of 8 slow runs and 16 of 16 typical and fast runs ended before CI).
-       The macro run still stops during the first row's reads (design notes, 17; pending).
+       take steps of at most 2 ns (design notes, 18); the sequencer holds ROW through the release cycle, so no row
+       is half powered by a falling VDDA (design notes, 21); the macro deck at chgtol=1e-16 and vntol 0.1 mV.
+     - puf at typical, slow and fast in CI (16 of 16 slow runs ended before CI on the current netlist). The whole
+       macro run is over its time cap, and no single run has yet done both the evaluation and the pattern test
+       (design notes, 22; pending).
    * - R1
      - A read whose SAE never fires leaves DOUT at its old value and access_ns at 0, under the limit.
      - medium
@@ -144,6 +146,6 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - The off column mux leaks up to 1.8 nA between the lines of a pair at ff, 125 C, using S2's budget in 30 ns.
      - high
      - The mux in the leakage budget; the release-to-decision window and its drift printed at fast.
-     - Bench ``tilt`` prints window_ns at fast: 5 to 9 ns from release to the first cell past 0.2 V, in which the
+     - Bench ``tilt`` prints window_ns at fast: 3.5 to 7.4 ns from release to the first cell past 0.2 V, in which the
        mux's 1.8 nA moves a 30 fF line about 0.4 mV (by hand). Its drift_mv holds the deciding cell's swing, so a
        drift figure for leakage alone is pending (tilt_drift).

@@ -5,6 +5,7 @@ SIGD_GOAL_BEFORE := $(.DEFAULT_GOAL)
 TCLSH        ?= tclsh
 SIGD_CONFIG  := build/whisp_sigma_d.toml
 SIGD_SAMPLES ?= 4
+SIGD_JOBS    ?= 1
 SIGD_CORNERS ?= typical fast
 SIGD_OUT     := build/sigma_d
 
@@ -20,11 +21,12 @@ $(SIGD_CONFIG): signoff/whisp.toml mk/sigma_d.mk
 	@mkdir -p $(@D)
 	{ cat signoff/whisp.toml; printf '\n[[bench]]\nname = "sigma_d"\ndeck = "benches/sigma_d.sp"\npost = "tclsh scripts/sigma_d.tcl"\nminutes = 15\n'; } > $@
 
-# Outside CI. One corner after the other on one core; a failed corner still lets the other run, and fails the target.
+# Outside CI. One corner after the other, SIGD_JOBS runs at a time; a failed corner still lets the other run, and fails
+# the target.
 sigd-run: $(SIGD_CONFIG)
 	@rc=0; for corner in $(SIGD_CORNERS); do \
 	  echo "== sigma_d at $$corner"; \
-	  signoff sim $(SIGD_CONFIG) sigma_d --corner $$corner --samples $(SIGD_SAMPLES) -j 1 \
+	  signoff sim $(SIGD_CONFIG) sigma_d --corner $$corner --samples $(SIGD_SAMPLES) -j $(SIGD_JOBS) \
 	    --out $(SIGD_OUT)/$$corner || rc=1; \
 	done; $(SIGD_TABLE) || rc=1; exit $$rc
 

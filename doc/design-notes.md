@@ -272,11 +272,26 @@ then passed 1.854 us.
 at RAMP's fall after row 0 (1.850 to 1.856 us, scratch copies at typical, sample 1), with vntol 0.1 mV, with abstol
 0.1 nA and with trapezoidal integration; with 1 ns bridge edges it stopped in the reads at 1.77 us, and with 4 ns
 steps mid-ramp at 0.87 us. chgtol 1e-15 and 1e-16 passed it, and bypass changed nothing. Counted in iterations
-(chgtol 1e-15, vntol 0.1 mV, 2 ns steps): 4,600 for row 0 up to its second read, 2,200 for the next 90 ns of reads,
+(chgtol 1e-15, vntol 0.1 mV, 2 ns steps): 4,600 for row 0 up to 1.75 us, in its reads, 2,200 for the next 90 ns of reads,
 1,900 for RAMP's fall and the start of the erase. A read costs about 1,000 iterations, so the 64 reads and the
 pattern's 16 accesses cost about as much as the 16 ramps. On this machine an iteration of the whole array takes
-0.011 s on an idle core and about 0.02 s with every core busy.
+0.011 s with three other runs on the machine and about 0.02 s with every core busy.
 **Cause:** run time is set by the 2,450 PSP devices evaluated at every iteration and by the reads' fast edges, not by
 a solver setting; the setting only decides whether RAMP's fall passes.
-**Status:** chgtol 1e-15 and vntol 0.1 mV in the deck. The 36 us run needs about 45 minutes on a core, against the
-architecture's 25, so macro_typical stays pending.
+**Whole runs:** at chgtol 1e-15 the deck evaluated all 16 rows (the sequencer's DONE at 28.14 us, every one of the
+256 bits read as its cell's nodes stood, 0.306 nJ for the evaluation) and then stopped 10 ns after the pattern
+test's START at 32.02 us, after 39 minutes on a loaded machine (scratch copy of the deck, typical, sample 1). The test
+run alone stopped in its ramp at 0.84 us at 1e-15 and passed at 1e-16 (pattern and complement read back right, 2.7 us,
+10 minutes). At 1e-16 a whole run reached row 8 (15.7 us) in 36 minutes before it was stopped.
+**Status:** chgtol 1e-16 and vntol 0.1 mV in the deck, the test started at 29 us and the run ended at 32.5 us. A whole
+run needs about 45 minutes of one core or more, against the architecture's 25, so the bench is capped at 15 minutes in
+CI and macro_typical and evaluation_energy stay pending.
+
+## 23. A second try of a stopped ramp does not count
+A ramp of the puf deck that stopped with 'timestep too small' passed when its transient was run once more with a
+1 ns step cap (slow samples 3 and 8 on the netlist of note 20). signoff voids any run whose log holds an ngspice
+error, whatever the deck does after it (checked with a throw-away bench through a copy of the configuration), so
+the deck keeps one transient a ramp. The output latches of the column I/O start each ramp of the puf deck at their
+metastable balance, since the operating point finds it; a .nodeset that starts them held cleared slow sample 8 but
+not sample 3, and is not in the deck. With the column gates of note 19 all 16 slow samples ran clean
+(`signoff sim signoff/whisp.toml puf --corner slow --samples 16`).
