@@ -64,7 +64,7 @@ let vsv[5] = 1.32
 let tsv[5] = -40
 let vsv[6] = 1.32
 let tsv[6] = 125
-* enrolment tap, about 0.8 of the flip-tilt spread at typical
+* enrolment tap 3, 13.4 mV: half the flip-tilt spread at typical since the column gates widened (design notes, 19)
 let tap_enrol = 3
 * flip-tilt probe, 30 ns after release
 let tprobe = cs_t_rel + 30n

@@ -39,19 +39,20 @@ not met stand in signoff/pending, which CI prints.
 
 | row | limit | run | result | time a run |
 |---|---|---|---|---|
-| read_access | <= 4 ns (extracted) | read, slow, 8 samples | 1.61 to 1.66 ns, no read error, both values written into row 3 | about 2.5 min |
+| read_access | <= 4 ns (extracted) | read, slow, 8 samples (CI) | CI_READ | about 2.5 min |
 | ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.3 deg; ramp 0.92 and 0.85 us; RDY at 0.981 and 0.980 VDD; VDDA at release 0.350 and 0.278 V; discharge 20 ns | about 2 min |
-| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples | 49.6 / 50.0 / 51.6 %; at slow 14 of 16 samples, as samples 3 and 8 stop with 'timestep too small' (pending) | about 5 min on a loaded machine |
-| selected_fraction | >= 30 % | puf, typical, 16 samples, tap 3 | 59.8 %; flip-tilt spread 11.8 mV rms pooled, mean -0.4 mV; tilt at release 13.3 to 13.5 mV at tap 3 | as above |
-| selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | 0 / 0 (14 samples) / 0 | as above |
-| macro_typical, evaluation_energy | 0 bits, <= 4 nJ | macro, typical, 2 samples (CI) | not measured: sample 1 read rows 0 to 6 (12.3 of 36 us) within its 25-minute cap; sample 2 stopped with 'timestep too small' at 4.13 us (design notes, 17) | over its 25-minute cap |
+| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples | 50.0 / 51.2 / 51.6 %, every run ended (runs before CI on this netlist) | about 5.5 min on a loaded machine |
+| selected_fraction | >= 30 % | puf, typical / slow, 16 samples, tap 3 | 74.6 / 75.0 % (fast 73.4 %); flip-tilt spread 27.2 mV rms pooled at typical, mean -0.2 mV; tilt at release 13.3 to 13.4 mV at tap 3 | as above |
+| selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | 0 / 0 / 0 | as above |
+| evaluation_energy | <= 4 nJ | scratch copy of the macro deck, typical, sample 1 (not CI) | 0.306 nJ for an evaluation of 16 rows (VDD 0.273 nJ, IREF 0.034 nJ), 19.1 pJ a row; not measured in CI, where the run is capped at 15 minutes (pending) | about 45 min for the whole deck |
+| macro_typical | 0 bits | as above, and the pattern test run alone | all 256 bits of the evaluation read as the cells' nodes stood; the pattern and its complement read back right in row 0; no single run did both, and none in CI (pending, design notes 22) | as above |
 | standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3269 nA, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
-| iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout at 2.44 us, no mask, VDDA at most 188 mV | about 2 min |
-| tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples (shared gates at 10 um) | 102.4 to 103.5 %, 1.5 to 2.8 %; tap 4 at 19.8 to 20.0 mV, 16-column mean 20.0 / 20.3 to 20.7 mV toward 1 / 0 | about 4.5 min |
-| tilt rows, leaning row (project) | as above | as above; and a rerun of all three corners after design note 20 | 107.6 to 108.4 %; polarity 11.4 to 12.6 %, not met (design notes, 19); rerun: 9.6 and 11.6 % at fast, column spread 6.3 and 9.2 % | as above |
-| tilt_zero, tilt_column_spread (project) | <= 3 mV, <= 10 % | as above | 0.7 to 0.8 mV (leaning row 1.6 mV), 4.7 to 4.8 %; release to first decision 7.1 to 8.5 ns | as above |
-| tilt rows at typical and slow | as above | tilt, typical and slow, 2 samples (shared gates at 5 um) | settle 100.0 to 100.5 %, polarity under 0.5 % (leaning row 2.3 %), zero tilt under 0.12 mV; release to first decision 29 to 57 ns (typical), 206 to 302 ns (slow) | as above |
-| sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | sigma_d bench, typical, 2 samples, before design notes 15 to 20 | 0.54 at 1.08 V -40 C, 0.12 and 0.12 at 1.08 V 125 C and 1.32 V -40 C, 0.99 at 1.32 V 125 C (a bound: cells at the rail by the probe); sigma_ft 19.0 and 19.7 mV | about 8 min |
+| iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout, no mask | about 3 min |
+| tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples | 101.0 to 101.6 %, 0.16 to 0.98 % | about 5 min |
+| tilt rows, leaning row (project) | as above | as above | 103.5 to 104.1 %, 5.6 to 6.7 % | as above |
+| tilt_zero, tilt_column_spread (project) | <= 3 mV, <= 10 % | as above | 0.16 to 0.24 mV (leaning row 0.65 to 0.77 mV), 1.5 to 2.0 %; release to first decision 3.5 to 7.4 ns | as above |
+| tilt rows at typical and slow | as above | tilt, typical and slow, 2 samples | settle 100.0 to 100.4 %, polarity under 0.8 %, column spread under 0.3 %, zero tilt under 0.07 mV | about 5 to 7 min |
+| sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | typical: 0.61 at 1.08 V -40 C, 0.14 and 0.13 at 1.08 V 125 C and 1.32 V -40 C, 1.35 at 1.32 V 125 C (sigma_ft 29.7 mV); fast: 0.47 to 0.82 with most cells clipped (the estimate does not hold there); not met | about 8 min |
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
 CI (.ci/run on a clean clone, 8 cores, this machine) ended SIGNOFF OPEN with every open item in signoff/pending and
@@ -64,7 +65,7 @@ exit 0, in 59 minutes wall time (the spec item 3409 s); the puf runs went first 
     make test     # what CI runs (.ci/run): build from source, the script and logic tests, `signoff run` on each
                   # configuration in signoff/, then the pending list
 
-`make sigd-run` measures sigma_d at typical and fast, 4 samples each, outside CI (about 8 minutes a run).
+`make sigd-run` measures sigma_d at typical and fast, 4 samples each, outside CI (about 8 minutes a run; SIGD_JOBS=N runs N at a time).
 `make` alone builds everything from source: the array netlist from its generator (scripts/gen_array.tcl) and the
 sequencer for ngspice's d_cosim (Icarus).
 
@@ -85,5 +86,5 @@ not built yet, stands in signoff/pending, which CI prints.
 | benches/ | plain ngspice decks, one per bench of signoff/whisp.toml; timing.inc carries the sequencer's row timing into the decks that run without it |
 | scripts/ | Tcl: the benches' post scripts that turn printed bits into figures, the demo, the array generator |
 | tests/ | tcltest tests of the scripts on logs written for them (tests/cases/), the sequencer's Icarus bench |
-| doc/ | design_review.rst (the review table), design-notes.md (each design failure, cause and fix) |
+| doc/ | design_review.rst (the review table), design-notes.md (each design failure, cause and fix), blocks.md (block ports), benches.md (benches and their figures) |
 | signoff/ | whisp.toml, the locked limits, pending |

@@ -245,6 +245,8 @@ tap mux 0.35 mV and the ladder tap 0.15 mV. Near VSS only a gate's NMOS conducts
 0.7 % (same bench, 2 samples each), and read_access at slow is 1.658 to 1.675 ns (read, 2 samples; 1.61 to 1.66 ns
 before). The release-to-decision window at fast shortened to 3.5 to 7.4 ns (7.1 to 8.5 ns before); its cause was
 not traced, and the wider gates' charge at turn-off is one suspect.
+The flip-tilt spread at typical grew with the change, from 11.8 to 27.2 mV rms pooled over 16 samples (puf, typical),
+so tap 3 (13.4 mV) is now about half of it and selects 74.6 % of the cells; the tap is left for sigma_d to set.
 
 ## 20. RDY never came at ff, 1.08 V, 125 C
 **Seen:** fast sample 8 of the puf bench gave no figure: in its ramp at 1.08 V and 125 C, VDDA settled at 0.995 VDD
