@@ -39,13 +39,13 @@ not met stand in signoff/pending, which CI prints.
 
 | row | limit | run | result | time a run |
 |---|---|---|---|---|
-| read_access | <= 4 ns (extracted) | read, slow, 8 samples (CI) | CI_READ | about 2.5 min |
+| read_access | <= 4 ns (extracted) | read, slow, 8 samples (CI) | 1.62 to 1.67 ns, no read error, both values written into row 3 | about 2.5 min |
 | ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.3 deg; ramp 0.92 and 0.85 us; RDY at 0.981 and 0.980 VDD; VDDA at release 0.350 and 0.278 V; discharge 20 ns | about 2 min |
-| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples | 50.0 / 51.2 / 51.6 %, every run ended (runs before CI on this netlist) | about 5.5 min on a loaded machine |
+| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 50.0 / 51.2 / 51.6 %, every run ended | about 5.5 min on a loaded machine |
 | selected_fraction | >= 30 % | puf, typical / slow, 16 samples, tap 3 | 74.6 / 75.0 % (fast 73.4 %); flip-tilt spread 27.2 mV rms pooled at typical, mean -0.2 mV; tilt at release 13.3 to 13.4 mV at tap 3 | as above |
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | 0 / 0 / 0 | as above |
-| evaluation_energy | <= 4 nJ | scratch copy of the macro deck, typical, sample 1 (not CI) | 0.306 nJ for an evaluation of 16 rows (VDD 0.273 nJ, IREF 0.034 nJ), 19.1 pJ a row; not measured in CI, where the run is capped at 15 minutes (pending) | about 45 min for the whole deck |
-| macro_typical | 0 bits | as above, and the pattern test run alone | all 256 bits of the evaluation read as the cells' nodes stood; the pattern and its complement read back right in row 0; no single run did both, and none in CI (pending, design notes 22) | as above |
+| evaluation_energy | <= 4 nJ | scratch copy of the macro deck, typical, sample 1 (not CI) | 0.306 nJ for an evaluation of 16 rows (VDD 0.273 nJ, IREF 0.034 nJ), 19.1 pJ a row; not measured in CI, where the run is capped at 15 minutes (pending) | about an hour for the whole deck at chgtol 1e-16 (39 min to 32 us at 1e-15) |
+| macro_typical | 0 bits | as above, and the pattern test run alone | all 256 bits of the evaluation read as the cells' nodes stood; the pattern and its complement read back right in row 0; no single run did both; in CI both samples read rows 0 to 3 in their 15 minutes (pending, design notes 22) | as above |
 | standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3269 nA, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout, no mask | about 3 min |
 | tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples | 101.0 to 101.6 %, 0.16 to 0.98 % | about 5 min |
@@ -56,7 +56,8 @@ not met stand in signoff/pending, which CI prints.
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
 CI (.ci/run on a clean clone, 8 cores, this machine) ended SIGNOFF OPEN with every open item in signoff/pending and
-exit 0, in 59 minutes wall time (the spec item 3409 s); the puf runs went first and the macro's two capped runs last.
+exit 0, in 46 minutes wall time (the spec item 2777 s); signoff starts the 48 puf runs first and the macro's two
+capped runs after them.
 
 ## Commands
 

@@ -285,9 +285,10 @@ a solver setting; the setting only decides whether RAMP's fall passes.
 test's START at 32.02 us, after 39 minutes on a loaded machine (scratch copy of the deck, typical, sample 1). The test
 run alone stopped in its ramp at 0.84 us at 1e-15 and passed at 1e-16 (pattern and complement read back right, 2.7 us,
 10 minutes). At 1e-16 a whole run reached row 8 (15.7 us) in 36 minutes before it was stopped.
-**Status:** chgtol 1e-16 and vntol 0.1 mV in the deck, the test started at 29 us and the run ended at 32.5 us. A whole
-run needs about 45 minutes of one core or more, against the architecture's 25, so the bench is capped at 15 minutes in
-CI and macro_typical and evaluation_energy stay pending.
+**Status:** chgtol 1e-16 and vntol 0.1 mV in the deck, the test started at 29 us and the run ended at 32.5 us. A
+whole run at 1e-16 needs about an hour of one core on a loaded machine (15.7 us in 36 minutes), against the
+architecture's 25 minutes, so the bench is capped at 15 minutes in CI and macro_typical and evaluation_energy stay
+pending.
 
 ## 23. A second try of a stopped ramp does not count
 A ramp of the puf deck that stopped with 'timestep too small' passed when its transient was run once more with a
