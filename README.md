@@ -44,8 +44,8 @@ not met stand in signoff/pending, which CI prints.
 | ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 50.0 / 51.2 / 51.6 %, every run ended | about 5.5 min on a loaded machine |
 | selected_fraction | >= 30 % | puf, typical / slow, 16 samples, tap 3 | 74.6 / 75.0 % (fast 73.4 %); flip-tilt spread 27.2 mV rms pooled at typical, mean -0.2 mV; tilt at release 13.3 to 13.4 mV at tap 3 | as above |
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | 0 / 0 / 0 | as above |
-| evaluation_energy | <= 4 nJ | scratch copy of the macro deck, typical, sample 1 (not CI) | 0.306 nJ for an evaluation of 16 rows (VDD 0.273 nJ, IREF 0.034 nJ), 19.1 pJ a row; not measured in CI, where the run is capped at 15 minutes (pending) | about an hour for the whole deck at chgtol 1e-16 (39 min to 32 us at 1e-15) |
-| macro_typical | 0 bits | as above, and the pattern test run alone | all 256 bits of the evaluation read as the cells' nodes stood; the pattern and its complement read back right in row 0; no single run did both; in CI both samples read rows 0 to 3 in their 15 minutes (pending, design notes 22) | as above |
+| evaluation_energy | <= 4 nJ | macro deck through a copy of the configuration with a 100-minute cap, typical, sample 1 (not CI) | 0.309 nJ for an evaluation of 16 rows (VDD 0.275 nJ, IREF 0.034 nJ), 19.3 pJ a row; not measured in CI, where the run is capped at 15 minutes (pending) | 65 min for the whole deck on an idle machine |
+| macro_typical | 0 bits | as above, 2 samples | sample 1: 0 wrong bits (all 256 read as the cells' nodes stood; pattern and complement read back right), by scripts/macro_figures.tcl on its log, since signoff voids the run for the d_cosim shim's 'time reversal' lines; sample 2 stopped with 'timestep too small' at 11.35 us; in CI both samples read rows 0 to 3 in their 15 minutes (pending, design notes 22) | as above |
 | standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3269 nA, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout, no mask | about 3 min |
 | tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples | 101.0 to 101.6 %, 0.16 to 0.98 % | about 5 min |

@@ -289,6 +289,12 @@ run alone stopped in its ramp at 0.84 us at 1e-15 and passed at 1e-16 (pattern a
 whole run at 1e-16 needs about an hour of one core on a loaded machine (15.7 us in 36 minutes), against the
 architecture's 25 minutes, so the bench is capped at 15 minutes in CI and macro_typical and evaluation_energy stay
 pending.
+**Afterwards:** the committed deck through a copy of the configuration with a 100-minute cap (typical, 2 samples):
+sample 1 ran the whole job in 65 minutes on an idle machine, with every one of the 256 bits read right, the pattern
+and its complement read back right and 0.309 nJ for the evaluation (scripts/macro_figures.tcl on its log); sample 2
+stopped with 'timestep too small' at 11.35 us (cause unrecorded). signoff voided sample 1 as well, for the 31 lines
+'Error: time reversal ... in Icarus Shim VPI!' that ngspice's d_cosim shim prints, and then carries on, whenever
+ngspice backs up a step after Icarus has advanced.
 
 ## 23. A second try of a stopped ramp does not count
 A ramp of the puf deck that stopped with 'timestep too small' passed when its transient was run once more with a
