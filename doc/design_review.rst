@@ -94,8 +94,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
        take steps of at most 2 ns (design notes, 18); the sequencer holds ROW through the release cycle, so no row
        is half powered by a falling VDDA (design notes, 21); the macro deck at chgtol=1e-16 and vntol 0.1 mV.
      - puf at typical, slow and fast in CI (16 of 16 slow runs ended before CI on the current netlist). The whole
-       macro run is over its time cap, and no single run has yet done both the evaluation and the pattern test
-       (design notes, 22; pending).
+       macro run is over its time cap; outside CI one of two samples ran the whole job with 0 wrong bits and the
+       other stopped at 11.35 us (design notes, 22; pending).
    * - R1
      - A read whose SAE never fires leaves DOUT at its old value and access_ns at 0, under the limit.
      - medium
