@@ -74,7 +74,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - Drift and noise shared one margin, and the runs priced at the plan's unit did not fit CI.
      - medium
      - One margin line, d_max + 4.75 sigma_noise <= T; a run-time table with a cap a run.
-     - README results table with each bench's run time; noise bench pending (noise_bench).
+     - README results table with each bench's run time; the noise bench prints each cell's sigma and error beside
+       the row's mean (noise, typical, 4 samples).
    * - Bias time
      - With two bias cycles a 24 mV tilt had reached only 20 mV at release.
      - medium

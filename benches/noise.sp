@@ -1,0 +1,127 @@
+WHISP noise: the tilt's noise at release, each cell at its trip point in the held state (schematic, estimate)
+* trip: the tilt that balances Q and QB, by .dc; noise: of BL - BLB there, by .noise; error: against the tap
+.include spice/whisp_macro.spice
+.include benches/drive.inc
+* tap 3 at 1.2 V 27 C, the enrolment tilt (puf bench, tilt1 at typical)
+.param tap_mv=13.4
+* release level, VDDA about a quarter of VDD (ramp bench, vdda_release_v 0.27 to 0.35 V)
+.param vrel={0.25*vdd}
+* tilt path as a source impedance: tap, mux, swap and column gate, about 1 kohm a line
+.param rs=1k
+.csparam cs_tap_mv={tap_mv} cs_rs={rs}
+
+* row rail from the TG, n-well on VDDA
+VREL VRS 0 {vrel}
+RREL VRS VDDR 200
+VNW VNW 0 {vrel}
+VHI HI 0 {vdd}
+VDDW VDDW 0 {vdd}
+XDWL HI WL VDDW 0 whisp_bench_drv
+
+* common sweep, then one offset a column to hold each cell at its own trip
+VTS TS 0 0
+VT0 TS T0 dc 0 ac 1
+VT1 TS T1 dc 0 ac 1
+VT2 TS T2 dc 0 ac 1
+VT3 TS T3 dc 0 ac 1
+VT4 TS T4 dc 0 ac 1
+VT5 TS T5 dc 0 ac 1
+VT6 TS T6 dc 0 ac 1
+VT7 TS T7 dc 0 ac 1
+VT8 TS T8 dc 0 ac 1
+VT9 TS T9 dc 0 ac 1
+VT10 TS T10 dc 0 ac 1
+VT11 TS T11 dc 0 ac 1
+VT12 TS T12 dc 0 ac 1
+VT13 TS T13 dc 0 ac 1
+VT14 TS T14 dc 0 ac 1
+VT15 TS T15 dc 0 ac 1
+RS0 T0 BL0 {rs}
+RS1 T1 BL1 {rs}
+RS2 T2 BL2 {rs}
+RS3 T3 BL3 {rs}
+RS4 T4 BL4 {rs}
+RS5 T5 BL5 {rs}
+RS6 T6 BL6 {rs}
+RS7 T7 BL7 {rs}
+RS8 T8 BL8 {rs}
+RS9 T9 BL9 {rs}
+RS10 T10 BL10 {rs}
+RS11 T11 BL11 {rs}
+RS12 T12 BL12 {rs}
+RS13 T13 BL13 {rs}
+RS14 T14 BL14 {rs}
+RS15 T15 BL15 {rs}
+RB0 0 BLB0 {rs}
+RB1 0 BLB1 {rs}
+RB2 0 BLB2 {rs}
+RB3 0 BLB3 {rs}
+RB4 0 BLB4 {rs}
+RB5 0 BLB5 {rs}
+RB6 0 BLB6 {rs}
+RB7 0 BLB7 {rs}
+RB8 0 BLB8 {rs}
+RB9 0 BLB9 {rs}
+RB10 0 BLB10 {rs}
+RB11 0 BLB11 {rs}
+RB12 0 BLB12 {rs}
+RB13 0 BLB13 {rs}
+RB14 0 BLB14 {rs}
+RB15 0 BLB15 {rs}
+
+XROW BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL VDDR VNW 0 whisp_row
+XLOAD BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 0 whisp_rowload
+
+.control
+set num_threads=1
+option noinit
+let vsv = vector(4)
+let tsv = vector(4)
+let vsv[0] = 1.08
+let tsv[0] = -40
+let vsv[1] = 1.08
+let tsv[1] = 125
+let vsv[2] = 1.32
+let tsv[2] = -40
+let vsv[3] = 1.32
+let tsv[3] = 125
+let k = 0
+repeat 4
+  let vnow = vsv[k]
+  let tnow = tsv[k]
+  let vr = 0.25*vnow
+  alter VREL dc = $&vr
+  alter VNW dc = $&vr
+  alter VHI dc = $&vnow
+  alter VDDW dc = $&vnow
+  alter VTS dc = 0
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alter VT{$c} dc = 0
+  end
+  option temp = $&tnow
+  dc VTS -0.02 0.02 0.25m
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let dqv = v(xrow.xc{$c}.q) - v(xrow.xc{$c}.qb)
+    meas dc trip{$c} when dqv=0 cross=1
+    let trp = trip{$c}
+    echo "whisp_trip $&k $c $&trp"
+  end
+  alter VTS dc = 0
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let trn = -trip{$c}
+    alter VT{$c} dc = $&trn
+  end
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    option temp = $&tnow
+    noise v(bl{$c}, blb{$c}) VT{$c} dec 10 10k 100g
+    let onv = onoise_total
+    echo "whisp_noise $&k $c $&vnow $&tnow $&onv"
+  end
+  let k = k + 1
+end
+echo "netlist: schematic, spice/whisp_array.spice whisp_row and whisp_rowload; held state at a quarter of VDD, tilt path as $&cs_rs ohm a line; noise 10 kHz to 100 GHz"
+let tap_mv = cs_tap_mv
+print tap_mv
+.endc

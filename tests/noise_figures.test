@@ -1,0 +1,52 @@
+# Tests of scripts/noise_figures.tcl on logs written by tests/cases/noise_cases.tcl.
+package require tcltest 2
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts noise_figures.tcl]
+proc run_on {name} {
+    global root
+    set chan [open |[list [info nameofexecutable] [file join $root scripts noise_figures.tcl] [file join $root tests cases $name]] r]
+    set out [read $chan]
+    set rc [catch {close $chan} msg]
+    return [list $rc $out]
+}
+proc figure {out name} {
+    regexp -line "^$name = (\\S+)" $out -> v
+    return $v
+}
+
+test noise-figures-1 {normal tail: known values on both sides of the series switch} -body {
+    list [format %.5g [noise_q 1]] [format %.5g [noise_q 3]] [format %.4g [noise_q 6.9]] [format %.4g [noise_q 7.1]] \
+        [format %.4g [noise_q 9.5]]
+} -result {0.15866 0.0013499 2.6e-12 6.238e-13 1.049e-21}
+
+test noise-figures-2 {known row: the worst condition's mean, its sigma and margin} -body {
+    lassign [run_on noise_row.log] rc out
+    list $rc [format %.5g [figure $out bit_error]] [figure $out sigma_noise_mv] [figure $out tap_over_sigma]
+} -result {0 0.02275 6.7 2}
+
+test noise-figures-3 {the worst condition named, in either order of the conditions} -body {
+    lassign [run_on noise_row.log] rc1 out1
+    lassign [run_on noise_row_reversed.log] rc2 out2
+    regexp -line {^whisp_worst_condition (.*)$} $out1 -> w1
+    regexp -line {^whisp_worst_condition (.*)$} $out2 -> w2
+    list $w1 $w2 [expr {[figure $out1 bit_error] == [figure $out2 bit_error]}]
+} -result {{vdd 1.08 temp 125} {vdd 1.32 temp -40} 1}
+
+test noise-figures-4 {a missing noise line is refused} -body {
+    lindex [run_on noise_row_truncated.log] 0
+} -result 1
+
+test noise-figures-5 {a line cut short is refused} -body {
+    lindex [run_on noise_row_malformed.log] 0
+} -result 1
+
+test noise-figures-6 {no tap printed: refused} -body {
+    lindex [run_on noise_row_notap.log] 0
+} -result 1
+
+test noise-figures-7 {a missing log is refused} -body {
+    lindex [run_on no_such.log] 0
+} -result 1
+
+cleanupTests

@@ -46,6 +46,7 @@ not met stand in signoff/pending, which CI prints.
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | 0 / 0 / 0 | as above |
 | evaluation_energy | <= 4 nJ | macro deck through a copy of the configuration with a 100-minute cap, typical, sample 1 (not CI) | 0.309 nJ for an evaluation of 16 rows (VDD 0.275 nJ, IREF 0.034 nJ), 19.3 pJ a row; not measured in CI, where the run is capped at 15 minutes (pending) | 65 min for the whole deck on an idle machine |
 | macro_typical | 0 bits | as above, 2 samples | sample 1: 0 wrong bits (all 256 read as the cells' nodes stood; pattern and complement read back right), by scripts/macro_figures.tcl on its log, since signoff voids the run for the d_cosim shim's 'time reversal' lines; sample 2 stopped with 'timestep too small' at 11.35 us; in CI both samples read rows 0 to 3 in their 15 minutes (pending, design notes 22) | as above |
+| noise_error (stretch) | <= 1e-6 | noise, typical, 4 samples (`signoff sim`) | an estimate: 0.97e-32 to 1.14e-32 at 1.08 V 125 C, tilt noise at release 1.13 mV rms, the tap 11.8 times that (plan 9.5) | seconds |
 | standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3269 nA, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout, no mask | about 3 min |
 | tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples | 101.0 to 101.6 %, 0.16 to 0.98 % | about 5 min |

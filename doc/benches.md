@@ -15,6 +15,7 @@ the row timing from benches/timing.inc. macro and iref_off run the sequencer its
 | iref_off | whisp_macro and the sequencer | an enrolment with the reference off | iref_off_figures.tcl | error_code, mask_rows |
 | tilt | whisp_rowmacro and a row leaning to 1 | tap 4 both ways and tap 0 both ways on each row | none | tilt at release, polarity mismatch, zero tilt, column spread, release-to-decision window |
 | sigma_d | whisp_rowmacro | tilted ramps at the four evaluation conditions (`make sigd-run`, outside CI) | sigma_d.tcl | sigma_d per condition |
+| noise | whisp_row and whisp_rowload | .dc trip and .noise of each cell in the held state, at the four evaluation conditions (below) | noise_figures.tcl | bit_error (an estimate), sigma_noise_mv, tap_over_sigma |
 
 ## The puf ramps
 
@@ -27,6 +28,26 @@ the row timing from benches/timing.inc. macro and iref_off run the sequencer its
 
 A cell is selected when ramps 1 and 2 agree; it flips when a selected cell's untilted decision in any of ramps 0 and
 3 to 6 differs from its enrolled value. The 16 samples of a corner make one array, a row each.
+
+## The noise estimate
+
+ngspice's devices are silent in transient, so the noise of a power-up is an estimate from .noise. The bench holds the
+row as it stands just before release: the rail at a quarter of VDD (the ramp bench's VDDA at release is 0.27 to
+0.35 V), the wordline high, each line of a pair driven through 1 kohm (the tilt path: tap, mux, swap and column
+gate). At each evaluation condition (1.08 and 1.32 V by -40 and 125 C):
+
+| step | analysis | result |
+|---|---|---|
+| trip | .dc of a tilt common to the 16 pairs, -20 to 20 mV | each cell's tilt where Q = QB (`whisp_trip`) |
+| noise | .noise of V(BL) - V(BLB) with each pair at its own trip, 10 kHz to 100 GHz | the tilt's rms noise sigma at release (`whisp_noise`) |
+| error | noise_figures.tcl | Q(T / sigma) for each cell, T the tap 3 tilt (13.4 mV at 1.2 V, 27 C) |
+
+The tilt a pair holds at release is what the cell resolves, so its noise there is the noise that reaches the
+decision, and a selected cell's flip tilt is at least the tap at enrolment: each cell's error is taken with its flip
+tilt at the tap, an upper bound for a selected cell. bit_error is the mean over the row at the worst condition. The
+bench's lines carry only the addressed row's wire estimate and the 15 rows' access junctions; the noise it
+measures (1.13 mV rms at 125 C) is kT/C of about 9 fF a line, so the tilt path's and column I/O's junctions would
+lower it.
 
 ## The macro figures
 

@@ -304,3 +304,42 @@ the deck keeps one transient a ramp. The output latches of the column I/O start 
 metastable balance, since the operating point finds it; a .nodeset that starts them held cleared slow sample 8 but
 not sample 3, and is not in the deck. With the column gates of note 19 all 16 slow samples ran clean
 (`signoff sim signoff/whisp.toml puf --corner slow --samples 16`).
+
+## 24. The whole-macro run: larger steps, third attempt
+**Seen:** the committed macro deck and variants of it, run by hand on one thread from 0 to 2.3 us (row 0, its reads
+and the next erase; typical, sample 1, schematic; the machine shared with one to five other runs):
+
+| setting | result | iterations | points | wall |
+|---|---|---|---|---|
+| committed: chgtol 1e-16, trtol 7, 2 ns steps | ends; two time-reversal lines at the next ERASE (1.89 us) | 13,281 | 4,276 | 4.8 min |
+| default chgtol | stops at RAMP's fall, 1.8501 us | 11,866 | 1,550 | 2.2 min |
+| default, and rshunt 1e12, gmin 1e-10, itl4 60, an undefined band of 0.35 to 0.65 VDD in the bridge or maxevtiter 100 | the same stop (the same counts for itl4, band and maxevtiter) | | | |
+| default, 400 ps bridge edges | stops at 1.85033 us | | | |
+| default, d_cosim delay 300 ps | stops at a read edge, 1.7703 us | | | |
+| default, IREF held by a source | stops at 1.7901 us | | | |
+| default, every cap_cmim as an ideal C | stops at 1.858 us | | | |
+| default, trtol 1 | ends | 10,581 | 3,235 | 3.9 min |
+| default, trtol 3 | ends | 7,563 | 2,422 | 3.0 min |
+| default, trtol 3, 5 ns steps | ends, with a time-reversal line | 6,370 | 1,793 | 2.3 min |
+| default, trtol 3, 10 ns steps | stops at 1.8101 us | | | |
+| default, cshunt 0.1 fF | ends | 6,241 | 1,978 | 2.1 min |
+| default, cshunt 0.5 fF | ends, with a time-reversal line | 6,222 | 2,001 | 2.2 min |
+
+The three that ended cleanly were run whole through copies of the configuration (110-minute cap, typical, 2
+samples): trtol 1 printed a time-reversal line at every row, sample 2 stopped in row 4 and sample 1 was stopped
+after five rows; trtol 3 stopped at the end of row 1 (3.616 us) and mid-ramp in row 0 (0.867 us); cshunt 0.1 fF
+stopped at the end of row 1 in both (3.594 and 3.377 us, the second after two time-reversal lines).
+Where the committed setting spends row 0's 3,347 accepted points: reads 1,468, erase and bias 474, tilt, ramp and
+hold 723 (mostly at the 2 ns cap), release and the next erase 536. An iteration of the whole macro costs 18 to
+21 ms (about 2,700 PSP devices, about 7.5 us each; the matrix factor is under 5% of it). The puf deck's ramp costs
+1,313 points, 1,000 of them at its 2 ns cap, at 8.5 ms an iteration; with 10 ns steps it took 39% fewer
+iterations and gave the same bits, but slow sample 1 stopped in the RDY comparator's transition, with cshunt 0.1 fF
+typical sample 2 stopped mid-ramp, and with reltol 1e-4 all six ran in 330 s a run against 290 s in CI.
+**Cause:** not found. Every setting that lets ngspice take larger steps stops somewhere else in the run, and the
+stop reports its trouble at the first free node of the netlist (IREF, and the RDY receiver's first node once IREF
+was held by a source), so the Newton failure takes in the whole solution at once, not one net; steps cut to 1e-21 s
+do not recover it.
+**Status:** the committed setting stays (it ran the whole job once, note 22). A whole run needs about an hour of a
+core, about three times the architecture's 25 minutes, and signoff starts the macro only after the 48 puf runs and
+the reads (31 minutes into CI), so macro_typical and evaluation_energy stay in signoff/pending after this third
+attempt (notes 17, 22 and this one).
