@@ -1,5 +1,4 @@
-WHISP noise: the tilt's noise at release, each cell at its trip point in the held state (schematic, estimate)
-* trip: the tilt that balances Q and QB, by .dc; noise: of BL - BLB there, by .noise; error: against the tap
+WHISP noise: the tilt's noise at release, each cell at its held-state trip (schematic, estimate)
 .include spice/whisp_macro.spice
 .include benches/drive.inc
 * tap 3 at 1.2 V 27 C, the enrolment tilt (puf bench, tilt1 at typical)

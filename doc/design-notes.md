@@ -343,3 +343,15 @@ do not recover it.
 core, about three times the architecture's 25 minutes, and signoff starts the macro only after the 48 puf runs and
 the reads (31 minutes into CI), so macro_typical and evaluation_energy stay in signoff/pending after this third
 attempt (notes 17, 22 and this one).
+
+## 25. A ramp without the cells does not isolate the leakage drift
+**Seen:** to separate the leakage of the lines (column mux, precharge, erase legs) from the deciding cell's own swing
+in the release-to-decision window, a fifth ramp of the tilt bench held the wordline low (tap 4 toward 1, fast, 2
+samples, `signoff sim` of the bench with that ramp added): the pair lost 18.6 to 20.9 mV of its 19.9 mV tilt within
+the window. A hand run of that ramp (fast, sample 1) shows why: as TILT_EN falls, BL goes from +19.6 to -43.8 mV
+and BLB from 0 to -52.3 mV in 1 ns, the column gates' charge on lines that carry no cell, so the pair keeps 8.5 mV,
+which then decays to 4.5 mV in 70 ns as the lines return toward VSS.
+**Cause:** without the cell the line is a few fF, so the ramp measures the 1.0 um column gates' injection into a
+lighter line than in use, not the leakage.
+**Status:** the ramp is not in the bench; tilt_drift stays in signoff/pending. The bench's drift_mv, from 1 ns
+before release to the first decision, holds the injection into the loaded lines with the cell's swing.
