@@ -152,6 +152,7 @@ let zdec = vector(2)*0
 let wmin = vector(2)*0 + 1
 let dmax = vector(2)*0
 let ones = vector(2)*0
+let ones1 = vector(2)*0
 let undecided = 0
 let stalled = 0
 
@@ -219,6 +220,9 @@ repeat 4
         meas tran qe find v({$nd}.q) at=$&tend
         meas tran qbe find v({$nd}.qb) at=$&tend
         let ones[r] = ones[r] + (qe gt qbe)
+        if k eq 2
+          let ones1[r] = ones1[r] + (qe gt qbe)
+        end
       end
     end
     if k lt 2
@@ -251,8 +255,11 @@ let zero_tilt_dec_mv = 1000*zdec[0]
 let window_ns = 1e9*wmin[0]
 let drift_mv = 1000*dmax[0]
 let ones_zero_pct = 100*ones[0]/32
+let ones_zero_pol1_pct = 100*ones1[0]/16
+let ones_zero_pol0_pct = 100*(ones[0] - ones1[0])/16
 print tilt1_mv tilt0_mv tilt1_cols_mv tilt0_cols_mv tilt_mean_mv tilt_offset_mv tilt_pol_mismatch_pct
 print tilt_settle_pct tap_mv col_spread_pct zero_tilt_mv zero_tilt_dec_mv window_ns drift_mv ones_zero_pct
+print ones_zero_pol1_pct ones_zero_pol0_pct
 
 let s1 = 100*tmean[2]/tladder[2]
 let s0 = 100*tmean[3]/tladder[3]

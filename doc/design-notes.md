@@ -355,3 +355,18 @@ which then decays to 4.5 mV in 70 ns as the lines return toward VSS.
 lighter line than in use, not the leakage.
 **Status:** the ramp is not in the bench; tilt_drift stays in signoff/pending. The bench's drift_mv, from 1 ns
 before release to the first decision, holds the injection into the loaded lines with the cell's swing.
+
+## 26. The tilt path's offsets after release
+**Seen:** the tilt bench took zero tilt and column spread 1 ns before TILT_EN falls, while the lines are still held
+(design review R2). Taken 1 ns after on the plain row they hold the deciding cell's own pull (up to 45 mV at fast),
+so a bench of its own (benches/release.sp) holds a copy of the row whose cells carry no mismatch (mm_ok=0) and reads
+the pair there (`signoff sim` of the configuration with the bench, typical, slow and fast, 2 samples): the tap 4
+tilt falls from 17.9 to 11.6 to 12.5 mV at typical (15.9 to 10.3 to 10.9 at slow, 20.1 to 16.3 to 18.5 at fast), the
+16 columns spread 27 to 43 % of their mean, and at TAP=0 a pair holds up to 1.9 to 2.5 mV (slow), 2.6 to 3.0
+(typical) and 3.3 to 3.9 mV (fast); the polarities stay within 0.2 to 4.9 %.
+**Tried:** a charge dummy on each line (n 0.5 um, drain and source on the line, gate on TENB), fast, 2 samples on the
+tilt bench with the mismatch-free row: zero 4.1 mV and spread 50 %, no better, so it is not in the netlist. The
+wire estimates' MIM mismatch turned off on the row (typical and fast, 2 samples): zero 2.7 to 4.2 mV and spread 31 to
+42 %, unchanged, so the lines' unequal loads are not the cause.
+**Status:** cause not traced; release_zero and release_column_spread are project rows, missed and listed in
+signoff/pending; release_polarity is met.
