@@ -119,7 +119,7 @@ XCD3 DOUT3 0 cap_cmim w=2.6u l=2.6u
 .control
 set num_threads=1
 option noinit
-save v(xe.xcore.xtilt.t4)
+save v(vdd) v(xe.xcore.xtilt.t4) v(xe.xcore.xtilt.ten)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xe.bl$c) v(xe.blb$c)
 end
@@ -128,14 +128,13 @@ end
 compose tapv values 4 4 0 0
 compose polv values 1 0 1 0
 let trel = cs_t_rel - 1n
-* after TILT_EN's fall and the column gates' charge
-let trelp = cs_t_rel + 1n
 let tmean = vector(2)*0
 let hmean = vector(2)*0
 let spread = 0
 let zrel = 0
 let zheld = 0
 let stalled = 0
+let toffv = vector(2)*0
 let k = 0
 repeat 4
   let tapnow = tapv[k]
@@ -151,6 +150,11 @@ repeat 4
     let stalled = stalled + 1
   end
   let sgn = 2*polnow - 1
+* 1 ns after the column gates' drive falls through a tenth of VDD
+  let vten = 0.1*v(vdd)[0]
+  meas tran tgoff when v(xe.xcore.xtilt.ten)=$&vten fall=1
+  let trelp = tgoff + 1n
+  let toff = tgoff - cs_t_rel
   let cmin = 1
   let cmax = -1
   let psum = 0
@@ -172,6 +176,7 @@ repeat 4
     end
   end
   if k lt 2
+    let toffv[k] = 1e9*toff
     let tmean[k] = psum/16
     let hmean[k] = hsum/16
     let sp = 100*(cmax - cmin)/(psum/16)
@@ -190,7 +195,8 @@ let rel_col_spread_pct = spread
 let rel_zero_mv = 1000*zrel
 let held_zero_mv = 1000*zheld
 print tilt1_rel_mv tilt0_rel_mv tilt1_held_mv tilt0_held_mv rel_pol_mismatch_pct rel_col_spread_pct rel_zero_mv held_zero_mv
-print stalled
-echo "netlist: schematic, spice/whisp_macro.spice whisp_rowmacro with a mismatch-free copy of its row; 1 ns after t_rel"
+let toff_ns = toffv[0]*(toffv[0] ge toffv[1]) + toffv[1]*(toffv[0] lt toffv[1])
+print stalled toff_ns
+echo "netlist: schematic, spice/whisp_macro.spice whisp_rowmacro with a mismatch-free copy of its row; 1 ns after the column gates' drive falls"
 .endc
 .end

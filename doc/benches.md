@@ -14,7 +14,7 @@ the row timing from benches/timing.inc. macro and iref_off run the sequencer its
 | standby | whisp_macro | gated standby | none | standby current |
 | iref_off | whisp_macro and the sequencer | an enrolment with the reference off | iref_off_figures.tcl | error_code, mask_rows |
 | tilt | whisp_rowmacro and a row leaning to 1 | tap 4 both ways and tap 0 both ways on each row | none | tilt at release, polarity mismatch, zero tilt, column spread (1 ns before TILT_EN falls), release-to-decision window, ones at TAP=0 for each POL |
-| release | whisp_rowmacro with a copy of its row whose cells carry no mismatch | tap 4 both ways and tap 0 both ways, to 40 ns past release | none | tilt, polarity mismatch, zero tilt and column spread 1 ns after TILT_EN falls |
+| release | whisp_rowmacro with a copy of its row whose cells carry no mismatch | tap 4 both ways and tap 0 both ways, to 40 ns past release | none | tilt, polarity mismatch, zero tilt and column spread 1 ns after the column gates' drive falls through a tenth of VDD |
 | sigma_d | whisp_rowmacro | tilted ramps at the four evaluation conditions (`make sigd-run`, outside CI) | sigma_d.tcl | sigma_d per condition |
 | noise | whisp_row and whisp_rowload | .dc trip and .noise of each cell in the held state, at the four evaluation conditions (below) | noise_figures.tcl | bit_error (an estimate), sigma_noise_mv, tap_over_sigma |
 

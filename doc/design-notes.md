@@ -358,15 +358,24 @@ before release to the first decision, holds the injection into the loaded lines 
 
 ## 26. The tilt path's offsets after release
 **Seen:** the tilt bench took zero tilt and column spread 1 ns before TILT_EN falls, while the lines are still held
-(design review R2). Taken 1 ns after on the plain row they hold the deciding cell's own pull (up to 45 mV at fast),
-so a bench of its own (benches/release.sp) holds a copy of the row whose cells carry no mismatch (mm_ok=0) and reads
-the pair there (`signoff sim` of the configuration with the bench, typical, slow and fast, 2 samples): the tap 4
-tilt falls from 17.9 to 11.6 to 12.5 mV at typical (15.9 to 10.3 to 10.9 at slow, 20.1 to 16.3 to 18.5 at fast), the
-16 columns spread 27 to 43 % of their mean, and at TAP=0 a pair holds up to 1.9 to 2.5 mV (slow), 2.6 to 3.0
-(typical) and 3.3 to 3.9 mV (fast); the polarities stay within 0.2 to 4.9 %.
-**Tried:** a charge dummy on each line (n 0.5 um, drain and source on the line, gate on TENB), fast, 2 samples on the
-tilt bench with the mismatch-free row: zero 4.1 mV and spread 50 %, no better, so it is not in the netlist. The
-wire estimates' MIM mismatch turned off on the row (typical and fast, 2 samples): zero 2.7 to 4.2 mV and spread 31 to
-42 %, unchanged, so the lines' unequal loads are not the cause.
-**Status:** cause not traced; release_zero and release_column_spread are project rows, missed and listed in
-signoff/pending; release_polarity is met.
+(design review R2). Taken after release on the plain row they hold the deciding cell's own pull (up to 45 mV at
+fast), so a bench of its own (benches/release.sp) holds a copy of the row whose cells carry no mismatch (mm_ok=0)
+and reads the pair 1 ns after the column gates' drive falls through a tenth of VDD (`signoff sim` of the
+configuration with the bench, typical, slow and fast, 2 samples): the tap 4 tilt falls from 17.9 to 11.9 to 13.0 mV
+at typical (15.9 to 10.3 to 10.8 at slow, 20.1 to 18.4 to 20.6 at fast), the 16 columns spread 27 to 43 % of their
+mean, and at TAP=0 a pair holds up to 1.9 to 2.5 mV (slow), 2.8 to 3.1 (typical) and 3.7 to 4.4 mV (fast); the
+polarities stay within 0.3 to 4.8 %.
+**Cause:** the column gates' own mismatch. With the tilt block's column gates drawn without mismatch (a copy of
+whisp_tilt through a copy of the configuration, typical and fast, 2 samples) the spread is 4.7 to 8.5 % and the zero
+0.4 to 1.4 mV; without the erase legs' mismatch they stay at 20 to 30 % and 1.8 to 3.3 mV; with no mismatch in the
+whole block, 3.7 to 9.3 % and 0.2 to 1.1 mV. As TILT_EN falls each n gate (1.0/0.13 um) leaves its channel charge on
+a line of about 10 fF, and its threshold's spread sets how much.
+**Tried:** (1) a charge dummy on each line (n 0.5 um, drain and source on the line, gate on TENB; tilt bench with the
+mismatch-free row, fast, 2 samples): zero 4.1 mV and spread 50 %, no better. (2) the column gates' drive falling
+slowly (its pull-down n 0.15/0.5 and 0.15/1.0 um, a 2.6 to 5.6 ns fall to a tenth of VDD; release bench, typical
+and fast, 2 samples): the pair keeps no tilt at all (-0.1 to -0.6 mV), since TILT_EN turns the ladder off while the
+gates still conduct and the lines follow the tap to VSS. Neither is in the netlist. (3) the wire estimates' MIM
+mismatch off on the row (typical and fast): zero 2.7 to 4.2 mV and spread 31 to 42 %, unchanged.
+**Status:** release_zero and release_column_spread are project rows, missed and listed in signoff/pending;
+release_polarity is met. A fix needs the ladder held until the gates are off, then a slow gate edge, or gates of less
+area against the polarity budget of note 19.
