@@ -45,20 +45,20 @@ not met stand in signoff/pending, which CI prints.
 | selected_fraction | >= 30 % | puf, typical / slow, 16 samples, tap 3 | 74.6 / 75.0 % (fast 73.4 %); flip-tilt spread 27.2 mV rms pooled at typical, mean -0.2 mV; tilt at release 13.3 to 13.4 mV at tap 3 | as above |
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples | 0 / 0 / 0 | as above |
 | evaluation_energy | <= 4 nJ | macro deck through a copy of the configuration with a 100-minute cap, typical, sample 1 (not CI) | 0.309 nJ for an evaluation of 16 rows (VDD 0.275 nJ, IREF 0.034 nJ), 19.3 pJ a row; not measured in CI, where the run is capped at 15 minutes (pending) | 65 min for the whole deck on an idle machine |
-| macro_typical | 0 bits | as above, 2 samples | sample 1: 0 wrong bits (all 256 read as the cells' nodes stood; pattern and complement read back right), by scripts/macro_figures.tcl on its log, since signoff voids the run for the d_cosim shim's 'time reversal' lines; sample 2 stopped with 'timestep too small' at 11.35 us; in CI both samples read rows 0 to 3 in their 15 minutes (pending, design notes 22) | as above |
-| noise_error (stretch) | <= 1e-6 | noise, typical, 4 samples (`signoff sim`) | an estimate: 0.97e-32 to 1.14e-32 at 1.08 V 125 C, tilt noise at release 1.13 mV rms, the tap 11.8 times that (plan 9.5) | seconds |
+| macro_typical | 0 bits | as above, 2 samples | sample 1: 0 wrong bits (all 256 read as the cells' nodes stood; pattern and complement read back right), by scripts/macro_figures.tcl on its log, since signoff voids the run for the d_cosim shim's 'time reversal' lines; sample 2 stopped with 'timestep too small' at 11.35 us; in CI the samples read rows 0 to 3 and 0 to 4 in their 15 minutes (pending, design notes 22 and 24) | as above |
+| noise_error (stretch) | <= 1e-6 | noise, typical, 4 samples (CI) | an estimate: 0.97e-32 to 1.14e-32 at 1.08 V 125 C, tilt noise at release 1.13 mV rms, the tap 11.8 times that (plan 9.5) | seconds |
 | standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3269 nA, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout, no mask | about 3 min |
 | tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples | 101.0 to 101.6 %, 0.16 to 0.98 % | about 5 min |
 | tilt rows, leaning row (project) | as above | as above | 103.5 to 104.1 %, 5.6 to 6.7 % | as above |
 | tilt_zero, tilt_column_spread (project) | <= 3 mV, <= 10 % | as above | held, 1 ns before TILT_EN falls: 0.16 to 0.24 mV (leaning row 0.65 to 0.77 mV), 1.5 to 2.0 %; release to first decision 3.5 to 7.4 ns | as above |
-| release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (`signoff sim`) | 1 ns after the column gates' drive falls: zero 2.8 to 3.1 / 1.9 to 2.5 / 3.7 to 4.4 mV, spread 27 to 43 %, polarity 0.3 to 4.8 %; tap 4 tilt 11.9 to 13.0 mV at typical against 17.9 held; zero and spread missed, from the column gates' mismatch (pending, design notes 26) | about 2.5 min |
+| release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI) | 1 ns after the column gates' drive falls: zero 2.8 to 3.1 / 1.9 to 2.5 / 3.7 to 4.4 mV, spread 26.8 to 42.6 %, polarity 0.29 to 4.8 %; tap 4 tilt 11.9 to 13.0 mV at typical against 17.9 held; zero and spread missed, from the column gates' mismatch (pending, design notes 26) | 1.4 to 2.3 min |
 | tilt rows at typical and slow | as above | tilt, typical and slow, 2 samples | settle 100.0 to 100.4 %, polarity under 0.8 %, column spread under 0.3 %, zero tilt under 0.07 mV | about 5 to 7 min |
 | sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | typical: 0.61 at 1.08 V -40 C, 0.14 and 0.13 at 1.08 V 125 C and 1.32 V -40 C, 1.35 at 1.32 V 125 C (sigma_ft 29.7 mV); fast: 0.47 to 0.82 with most cells clipped (the estimate does not hold there); not met | about 8 min |
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
 CI (.ci/run on a clean clone, 8 cores, this machine) ended SIGNOFF OPEN with every open item in signoff/pending and
-exit 0, in 46 minutes wall time (the spec item 2777 s); signoff starts the 48 puf runs first and the macro's two
+exit 0, in 44 minutes wall time (the spec item 2657 s); signoff starts the 48 puf runs first and the macro's two
 capped runs after them.
 
 ## Commands
