@@ -107,10 +107,11 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - medium
      - Zero tilt, column spread and polarity taken 1 ns after the column gates' drive falls on a copy of the row whose cells carry
        no mismatch (bench ``release``), besides the held figures of the tilt bench; ones fraction at TAP=0 printed
-       for each POL. Zero tilt (up to 4.4 mV at fast) and column spread (27 to 43 %) after release are missed, from
-       the column gates' own mismatch (design notes 26).
+       for each POL. The column gates' own mismatch left 2 to 4 mV on a pair at release; they now close over about
+       3 ns with the ladder held until they are off: zero 0.7 to 2.0 mV, column spread 10 to 23 % (still missed)
+       (design notes 26).
      - Bench ``release`` at typical, slow and fast, 2 samples (project rows release_zero, release_column_spread,
-       release_polarity; the first two listed in signoff/pending); bench ``tilt`` (tilt_zero, tilt_zero_skew,
+       release_polarity; release_column_spread listed in signoff/pending); bench ``tilt`` (tilt_zero, tilt_zero_skew,
        tilt_column_spread, held). The figure at the decision holds the deciding cell's own swing and is printed
        only.
    * - R3

@@ -15,9 +15,17 @@ XNI_TB2 TB2 TAP2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * column gate drive, 32 gates and 35 um of wire
 XPI_TEN TEN TENN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XNI_TEN TEN TENN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* pull-down 0.15/0.5 um: the gates close over about 3 ns, so their channel charge drains to the held side
+* With a fast edge each n gate left its charge on its line, and its threshold's spread made 2 to 4 mV between
+* the lines of a pair and 27 to 43 % across the columns (design notes, 26).
+XNI_TEN TEN TENN VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XPI_TENB TENB TEN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XNI_TENB TENB TEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* TEN sensed low, for the ladder: a strong n against a minimum p puts its trip under the gates' threshold
+XPI_TENX TENX TEN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XNI_TENX TENX TEN VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XPI_TEND TEND TENX VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XNI_TEND TEND TENX VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * tap decoder
 XPD0a SN0 TB0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -85,10 +93,11 @@ XND7c D7b TAP2 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XPS7 S7 SN7 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XNS7 S7 SN7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* ladder enable, tilt_en and a nonzero tap
-XPL1 LADN TILT_EN VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+* ladder enable, the gates' drive still up and a nonzero tap
+* The ladder stays on until the gates are closed: off with TILT_EN, the lines followed the tap to VSS.
+XPL1 LADN TEND VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 XPL2 LADN SN0 VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XNL1 LADN TILT_EN LADM VSS sg13_lv_nmos w=1.0u l=0.13u
+XNL1 LADN TEND LADM VSS sg13_lv_nmos w=1.0u l=0.13u
 XNL2 LADM SN0 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 
 * ladder, about 310 uA at 1.2 V

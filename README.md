@@ -52,7 +52,7 @@ not met stand in signoff/pending, which CI prints.
 | tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples | 101.0 to 101.6 %, 0.16 to 0.98 % | about 5 min |
 | tilt rows, leaning row (project) | as above | as above | 103.5 to 104.1 %, 5.6 to 6.7 % | as above |
 | tilt_zero, tilt_column_spread (project) | <= 3 mV, <= 10 % | as above | held, 1 ns before TILT_EN falls: 0.16 to 0.24 mV (leaning row 0.65 to 0.77 mV), 1.5 to 2.0 %; release to first decision 3.5 to 7.4 ns | as above |
-| release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI) | 1 ns after the column gates' drive falls: zero 2.8 to 3.1 / 1.9 to 2.5 / 3.7 to 4.4 mV, spread 26.8 to 42.6 %, polarity 0.29 to 4.8 %; tap 4 tilt 11.9 to 13.0 mV at typical against 17.9 held; zero and spread missed, from the column gates' mismatch (pending, design notes 26) | 1.4 to 2.3 min |
+| release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (`signoff sim`, before CI) | 1 ns after the column gates' drive falls: zero 1.1 / 1.5 to 2.0 / 0.7 to 1.5 mV, spread 10.2 to 10.6 / 22.3 to 22.6 / 12.0 to 14.6 % (missed, pending), polarity 0.3 to 5.9 %; tap 4 tilt 17.9 to 19.8 mV at typical against 17.9 held (design notes 26) | 1.4 to 2.3 min |
 | tilt rows at typical and slow | as above | tilt, typical and slow, 2 samples | settle 100.0 to 100.4 %, polarity under 0.8 %, column spread under 0.3 %, zero tilt under 0.07 mV | about 5 to 7 min |
 | sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | typical: 0.61 at 1.08 V -40 C, 0.14 and 0.13 at 1.08 V 125 C and 1.32 V -40 C, 1.35 at 1.32 V 125 C (sigma_ft 29.7 mV); fast: 0.47 to 0.82 with most cells clipped (the estimate does not hold there); not met | about 8 min |
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |

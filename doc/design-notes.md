@@ -376,6 +376,13 @@ slowly (its pull-down n 0.15/0.5 and 0.15/1.0 um, a 2.6 to 5.6 ns fall to a tent
 and fast, 2 samples): the pair keeps no tilt at all (-0.1 to -0.6 mV), since TILT_EN turns the ladder off while the
 gates still conduct and the lines follow the tap to VSS. Neither is in the netlist. (3) the wire estimates' MIM
 mismatch off on the row (typical and fast): zero 2.7 to 4.2 mV and spread 31 to 42 %, unchanged.
-**Status:** release_zero and release_column_spread are project rows, missed and listed in signoff/pending;
-release_polarity is met. A fix needs the ladder held until the gates are off, then a slow gate edge, or gates of less
-area against the polarity budget of note 19.
+**Fix (attempt 3):** the ladder's enable taken from the gates' drive sensed low (TEND, an inverter with a strong n
+and a minimum p, then one more), so the ladder stays on until the gates are closed, and the gates' drive pulled down
+by an n of 0.15/0.5 um (about 3 ns to a tenth of VDD). Release bench (2 samples): the tap 4 tilt after release is
+17.9 to 19.8 mV at typical against 17.9 held (14.4 to 14.5 against 15.9 at slow; 29.4 to 31.8 against 20.1 at fast,
+where the mismatch-free cells already regenerate 1 ns after the slower edge), zero at TAP=0 1.1 mV (typical), 1.5
+to 2.0 (slow), 0.7 to 1.5 mV (fast), polarity 0.3 to 5.9 %, column spread 10.2 to 10.6 % (typical), 22.3 to 22.6 %
+(slow), 12.0 to 14.6 % (fast). Tilt bench at fast: settle 101 to 102 %, polarity 0.15 to 1.6 %, leaning row 7.5 to
+7.7 %, window 7.4 to 8.6 ns. puf at typical, 2 samples: ones 46.9 %, selected 46.9 % (the tilt the cells see is
+now the tap's, not two thirds of it), no flips.
+**Status:** release_zero and release_polarity met; release_column_spread still missed (signoff/pending).
