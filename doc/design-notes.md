@@ -343,6 +343,9 @@ do not recover it.
 core, about three times the architecture's 25 minutes, and signoff starts the macro only after the 48 puf runs and
 the reads (31 minutes into CI), so macro_typical and evaluation_energy stay in signoff/pending after this third
 attempt (notes 17, 22 and this one).
+**Afterwards:** with the tilt release of note 26 the CI run's two macro samples stopped with 'timestep too small' at
+3.6101 us (RAMP's fall after row 1) and 1.7101 us (a read edge of row 0), where the CI run on the netlist before it
+read rows 0 to 3 and 0 to 4 in its 15 minutes; the stall still moves with any change of the circuit.
 
 ## 25. A ramp without the cells does not isolate the leakage drift
 **Seen:** to separate the leakage of the lines (column mux, precharge, erase legs) from the deciding cell's own swing
