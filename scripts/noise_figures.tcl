@@ -34,7 +34,7 @@ proc noise_read {path} {
     if {$trips != $conds * $cells} { error "expected [expr {$conds * $cells}] whisp_trip lines, found $trips" }
     set tap [expr {[whisp::figure $text tap_mv] / 1000.0}]
     if {$tap <= 0} { error "the tap must be positive: $tap V" }
-    return [dict create sigma $sigma cond $cond tap $tap]
+    return [dict create sigma $sigma cond $cond tap $tap conds $conds cells $cells]
 }
 
 # Each cell's error at each condition, with its flip tilt at the tap (the least a selected cell has at enrolment);
@@ -42,11 +42,12 @@ proc noise_read {path} {
 proc noise_figures {path} {
     set run [noise_read $path]
     set tap [dict get $run tap]
+    set cells [dict get $run cells]
     set worst -1.0; set worst_k -1; set smax 0.0
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < [dict get $run conds]} {incr k} {
         lassign [dict get $run cond $k] v t
         set sum 0.0
-        for {set c 0} {$c < 16} {incr c} {
+        for {set c 0} {$c < $cells} {incr c} {
             set s [dict get $run sigma $k,$c]
             set e [noise_q [expr {$tap / $s}]]
             set sum [expr {$sum + $e}]
@@ -54,7 +55,7 @@ proc noise_figures {path} {
             puts [format "whisp_cell_noise %d %d vdd %.2f temp %g sigma_mv %.4f tap_over_sigma %.2f error %.3g" \
                 $k $c $v $t [expr {1000 * $s}] [expr {$tap / $s}] $e]
         }
-        set mean [expr {$sum / 16.0}]
+        set mean [expr {$sum / double($cells)}]
         if {$mean > $worst} { set worst $mean; set worst_k $k }
     }
     lassign [dict get $run cond $worst_k] v t
