@@ -12,6 +12,6 @@ XN2 OUT MID VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 .subckt whisp_bench_iref IREF VDDI
 IREF VDDI IREF 1u
 RSH IREF 0 20meg
-XCIREF IREF 0 cap_cmim w=8.16u l=8.16u
+XCIREF IREF 0 cparasitic c=101f
 XCLAMP IREF IREF VDDI 0 sg13_lv_nmos w=0.5u l=0.5u
 .ends whisp_bench_iref

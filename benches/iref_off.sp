@@ -8,7 +8,7 @@ VDDL VDDL 0 {vdd}
 * reference off: the source's output resistance and pin capacitance, no current
 * (the bench source with its supply at 0 still pushed 1 uA through its ideal source)
 RIREF IREF 0 20meg
-XCIREF IREF 0 cap_cmim w=8.16u l=8.16u
+XCIREF IREF 0 cparasitic c=101f
 * host: enrol at 115 ns, tap code 4
 VRST RST_N 0 pwl(0 0 50n 0 50.1n {vdd})
 VSTART START 0 pwl(0 0 115n 0 115.1n {vdd} 155n {vdd} 155.1n 0)

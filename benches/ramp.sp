@@ -18,12 +18,12 @@ XRRMP rampi ramp 0 rppd w=1u l=3.7u
 IBIAS pbias 0 1u
 XPBD pbias pbias vddb vddb sg13_lv_pmos w=2u l=2u
 XPBO iref pbias vddi vddi sg13_lv_pmos w=2u l=2u
-XCIREF iref 0 cap_cmim w=8.16u l=8.16u
+XCIREF iref 0 cparasitic c=101f
 * block under test
 XSUP vdds 0 vdda ramp iref rdy whisp_supply
 * rdy next stage
 XBRDY rdyo rdy vddb 0 sg13g2_buf_1
-XCRDY rdyo 0 cap_cmim w=2u l=2u
+XCRDY rdyo 0 cparasitic c=6.32f
 * erase, then a 10 mV tilt held into the ramp and released n_rel cycles after RAMP
 VBLEN blen 0 PWL(0 {vdd} {trl} {vdd} {trl+100p} 0 {te} 0 {te+100p} {vdd})
 VTILT vtilt 0 PWL(0 0 160n 0 160.1n 10m {trl} 10m {trl+100p} 0)
@@ -45,10 +45,10 @@ XRRAC rampaci rampac 0 rppd w=1u l=3.7u
 IBAC pbac 0 1u
 XPBDAC pbac pbac vddb vddb sg13_lv_pmos w=2u l=2u
 XPBOAC irefac pbac vddx vddx sg13_lv_pmos w=2u l=2u
-XCIAC irefac 0 cap_cmim w=8.16u l=8.16u
+XCIAC irefac 0 cparasitic c=101f
 XSAC vddx 0 vddac rampac irefac rdyac gac gmac whisp_supply_core
 XBRAC rdyoac rdyac vddb 0 sg13g2_buf_1
-XCRAC rdyoac 0 cap_cmim w=2u l=2u
+XCRAC rdyoac 0 cparasitic c=6.32f
 VZ gac gmac DC 0 AC 0
 IZ 0 gac DC 0 AC 0
 LSV gac gsv 1u
@@ -57,71 +57,71 @@ VG0 vg0 0 0.7
 VMID vmid 0 {vdd/2}
 IMID vddac 0 DC 0
 VWLAC wlac 0 {vdd}
-* Bitlines: one 25 fF kit cap_cmim each (the floating line a cell of the addressed row charges, wire and
+* Bitlines: one 25 fF kit cparasitic each (the floating line a cell of the addressed row charges, wire and
 * junctions of 16 rows); the bench's erase and tilt devices (kit NMOS) set them: at VSS while ERASE, then BL at
 * VSS and BLB at the tilt level until RAMP rises, then both float.
-XCBL0 bl0 0 cap_cmim w=4.08u l=4.08u
-XCBLB0 blb0 0 cap_cmim w=4.08u l=4.08u
+XCBL0 bl0 0 cparasitic c=25.6f
+XCBLB0 blb0 0 cparasitic c=25.6f
 XEBL0 bl0 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB0 blb0 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL1 bl1 0 cap_cmim w=4.08u l=4.08u
-XCBLB1 blb1 0 cap_cmim w=4.08u l=4.08u
+XCBL1 bl1 0 cparasitic c=25.6f
+XCBLB1 blb1 0 cparasitic c=25.6f
 XEBL1 bl1 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB1 blb1 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL2 bl2 0 cap_cmim w=4.08u l=4.08u
-XCBLB2 blb2 0 cap_cmim w=4.08u l=4.08u
+XCBL2 bl2 0 cparasitic c=25.6f
+XCBLB2 blb2 0 cparasitic c=25.6f
 XEBL2 bl2 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB2 blb2 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL3 bl3 0 cap_cmim w=4.08u l=4.08u
-XCBLB3 blb3 0 cap_cmim w=4.08u l=4.08u
+XCBL3 bl3 0 cparasitic c=25.6f
+XCBLB3 blb3 0 cparasitic c=25.6f
 XEBL3 bl3 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB3 blb3 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL4 bl4 0 cap_cmim w=4.08u l=4.08u
-XCBLB4 blb4 0 cap_cmim w=4.08u l=4.08u
+XCBL4 bl4 0 cparasitic c=25.6f
+XCBLB4 blb4 0 cparasitic c=25.6f
 XEBL4 bl4 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB4 blb4 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL5 bl5 0 cap_cmim w=4.08u l=4.08u
-XCBLB5 blb5 0 cap_cmim w=4.08u l=4.08u
+XCBL5 bl5 0 cparasitic c=25.6f
+XCBLB5 blb5 0 cparasitic c=25.6f
 XEBL5 bl5 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB5 blb5 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL6 bl6 0 cap_cmim w=4.08u l=4.08u
-XCBLB6 blb6 0 cap_cmim w=4.08u l=4.08u
+XCBL6 bl6 0 cparasitic c=25.6f
+XCBLB6 blb6 0 cparasitic c=25.6f
 XEBL6 bl6 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB6 blb6 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL7 bl7 0 cap_cmim w=4.08u l=4.08u
-XCBLB7 blb7 0 cap_cmim w=4.08u l=4.08u
+XCBL7 bl7 0 cparasitic c=25.6f
+XCBLB7 blb7 0 cparasitic c=25.6f
 XEBL7 bl7 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB7 blb7 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL8 bl8 0 cap_cmim w=4.08u l=4.08u
-XCBLB8 blb8 0 cap_cmim w=4.08u l=4.08u
+XCBL8 bl8 0 cparasitic c=25.6f
+XCBLB8 blb8 0 cparasitic c=25.6f
 XEBL8 bl8 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB8 blb8 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL9 bl9 0 cap_cmim w=4.08u l=4.08u
-XCBLB9 blb9 0 cap_cmim w=4.08u l=4.08u
+XCBL9 bl9 0 cparasitic c=25.6f
+XCBLB9 blb9 0 cparasitic c=25.6f
 XEBL9 bl9 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB9 blb9 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL10 bl10 0 cap_cmim w=4.08u l=4.08u
-XCBLB10 blb10 0 cap_cmim w=4.08u l=4.08u
+XCBL10 bl10 0 cparasitic c=25.6f
+XCBLB10 blb10 0 cparasitic c=25.6f
 XEBL10 bl10 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB10 blb10 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL11 bl11 0 cap_cmim w=4.08u l=4.08u
-XCBLB11 blb11 0 cap_cmim w=4.08u l=4.08u
+XCBL11 bl11 0 cparasitic c=25.6f
+XCBLB11 blb11 0 cparasitic c=25.6f
 XEBL11 bl11 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB11 blb11 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL12 bl12 0 cap_cmim w=4.08u l=4.08u
-XCBLB12 blb12 0 cap_cmim w=4.08u l=4.08u
+XCBL12 bl12 0 cparasitic c=25.6f
+XCBLB12 blb12 0 cparasitic c=25.6f
 XEBL12 bl12 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB12 blb12 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL13 bl13 0 cap_cmim w=4.08u l=4.08u
-XCBLB13 blb13 0 cap_cmim w=4.08u l=4.08u
+XCBL13 bl13 0 cparasitic c=25.6f
+XCBLB13 blb13 0 cparasitic c=25.6f
 XEBL13 bl13 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB13 blb13 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL14 bl14 0 cap_cmim w=4.08u l=4.08u
-XCBLB14 blb14 0 cap_cmim w=4.08u l=4.08u
+XCBL14 bl14 0 cparasitic c=25.6f
+XCBLB14 blb14 0 cparasitic c=25.6f
 XEBL14 bl14 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB14 blb14 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
-XCBL15 bl15 0 cap_cmim w=4.08u l=4.08u
-XCBLB15 blb15 0 cap_cmim w=4.08u l=4.08u
+XCBL15 bl15 0 cparasitic c=25.6f
+XCBLB15 blb15 0 cparasitic c=25.6f
 XEBL15 bl15 blen 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XEBLB15 blb15 blen vtilt 0 sg13_lv_nmos w=0.3u l=0.13u
 * Wordlines through kit stdcell buffers: WL0 is the addressed row; the other 15 rise only to erase.
@@ -145,38 +145,38 @@ XARR bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 
 * The AC copy's load: the addressed row (whisp_row, WL0 high through a kit buffer) and the other 15 rows as the
 * project's row load (whisp_rowload: their VDDA and bitline load), with the same 25 fF bitline caps.
 XBWAC0 wlac0 wlac vddb 0 sg13g2_buf_2
-XCBLAC0 blac0 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC0 blbac0 0 cap_cmim w=4.08u l=4.08u
-XCBLAC1 blac1 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC1 blbac1 0 cap_cmim w=4.08u l=4.08u
-XCBLAC2 blac2 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC2 blbac2 0 cap_cmim w=4.08u l=4.08u
-XCBLAC3 blac3 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC3 blbac3 0 cap_cmim w=4.08u l=4.08u
-XCBLAC4 blac4 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC4 blbac4 0 cap_cmim w=4.08u l=4.08u
-XCBLAC5 blac5 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC5 blbac5 0 cap_cmim w=4.08u l=4.08u
-XCBLAC6 blac6 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC6 blbac6 0 cap_cmim w=4.08u l=4.08u
-XCBLAC7 blac7 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC7 blbac7 0 cap_cmim w=4.08u l=4.08u
-XCBLAC8 blac8 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC8 blbac8 0 cap_cmim w=4.08u l=4.08u
-XCBLAC9 blac9 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC9 blbac9 0 cap_cmim w=4.08u l=4.08u
-XCBLAC10 blac10 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC10 blbac10 0 cap_cmim w=4.08u l=4.08u
-XCBLAC11 blac11 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC11 blbac11 0 cap_cmim w=4.08u l=4.08u
-XCBLAC12 blac12 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC12 blbac12 0 cap_cmim w=4.08u l=4.08u
-XCBLAC13 blac13 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC13 blbac13 0 cap_cmim w=4.08u l=4.08u
-XCBLAC14 blac14 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC14 blbac14 0 cap_cmim w=4.08u l=4.08u
-XCBLAC15 blac15 0 cap_cmim w=4.08u l=4.08u
-XCBLBAC15 blbac15 0 cap_cmim w=4.08u l=4.08u
+XCBLAC0 blac0 0 cparasitic c=25.6f
+XCBLBAC0 blbac0 0 cparasitic c=25.6f
+XCBLAC1 blac1 0 cparasitic c=25.6f
+XCBLBAC1 blbac1 0 cparasitic c=25.6f
+XCBLAC2 blac2 0 cparasitic c=25.6f
+XCBLBAC2 blbac2 0 cparasitic c=25.6f
+XCBLAC3 blac3 0 cparasitic c=25.6f
+XCBLBAC3 blbac3 0 cparasitic c=25.6f
+XCBLAC4 blac4 0 cparasitic c=25.6f
+XCBLBAC4 blbac4 0 cparasitic c=25.6f
+XCBLAC5 blac5 0 cparasitic c=25.6f
+XCBLBAC5 blbac5 0 cparasitic c=25.6f
+XCBLAC6 blac6 0 cparasitic c=25.6f
+XCBLBAC6 blbac6 0 cparasitic c=25.6f
+XCBLAC7 blac7 0 cparasitic c=25.6f
+XCBLBAC7 blbac7 0 cparasitic c=25.6f
+XCBLAC8 blac8 0 cparasitic c=25.6f
+XCBLBAC8 blbac8 0 cparasitic c=25.6f
+XCBLAC9 blac9 0 cparasitic c=25.6f
+XCBLBAC9 blbac9 0 cparasitic c=25.6f
+XCBLAC10 blac10 0 cparasitic c=25.6f
+XCBLBAC10 blbac10 0 cparasitic c=25.6f
+XCBLAC11 blac11 0 cparasitic c=25.6f
+XCBLBAC11 blbac11 0 cparasitic c=25.6f
+XCBLAC12 blac12 0 cparasitic c=25.6f
+XCBLBAC12 blbac12 0 cparasitic c=25.6f
+XCBLAC13 blac13 0 cparasitic c=25.6f
+XCBLBAC13 blbac13 0 cparasitic c=25.6f
+XCBLAC14 blac14 0 cparasitic c=25.6f
+XCBLBAC14 blbac14 0 cparasitic c=25.6f
+XCBLAC15 blac15 0 cparasitic c=25.6f
+XCBLBAC15 blbac15 0 cparasitic c=25.6f
 XROWAC blac0 blac1 blac2 blac3 blac4 blac5 blac6 blac7 blac8 blac9 blac10 blac11 blac12 blac13 blac14 blac15 blbac0 blbac1 blbac2 blbac3 blbac4 blbac5 blbac6 blbac7 blbac8 blbac9 blbac10 blbac11 blbac12 blbac13 blbac14 blbac15 wlac0 vddac vddac 0 whisp_row
 XLDAC blac0 blac1 blac2 blac3 blac4 blac5 blac6 blac7 blac8 blac9 blac10 blac11 blac12 blac13 blac14 blac15 blbac0 blbac1 blbac2 blbac3 blbac4 blbac5 blbac6 blbac7 blbac8 blbac9 blbac10 blbac11 blbac12 blbac13 blbac14 blbac15 0 whisp_rowload
 * State keepers for the AC copy's DC solution: a mismatch-free latch solved at DC lands on its symmetric point,

@@ -10,7 +10,7 @@ VDDB vddb 0 {vdd}
 IBIAS pbias 0 1u
 XPBD pbias pbias vddb vddb sg13_lv_pmos w=2u l=2u
 XPBO iref pbias vddb vddb sg13_lv_pmos w=2u l=2u
-XCIREF iref 0 cap_cmim w=8.16u l=8.16u
+XCIREF iref 0 cparasitic c=101f
 * static pins, supply up
 XBRAMP ramp vddb vddb vss sg13g2_buf_2
 XBERASE erase vss vddb vss sg13g2_buf_2
@@ -52,13 +52,13 @@ XBDIN3 din3 din3_s vddb vss sg13g2_buf_2
 X1 vdd vss iref ramp rdy erase row0 row1 row2 row3 wlen pre_n tilt_en tap0 tap1 tap2 pol col0 col1 rd we
 + din0 din1 din2 din3 dout0 dout1 dout2 dout3 whisp_macro
 * dout wire and next gate
-XCW0 dout0 vss cap_cmim w=2.58u l=2.58u
+XCW0 dout0 vss cparasitic c=10.4f
 XLD0 dl0 dout0 vddb vss sg13g2_inv_1
-XCW1 dout1 vss cap_cmim w=2.58u l=2.58u
+XCW1 dout1 vss cparasitic c=10.4f
 XLD1 dl1 dout1 vddb vss sg13g2_inv_1
-XCW2 dout2 vss cap_cmim w=2.58u l=2.58u
+XCW2 dout2 vss cparasitic c=10.4f
 XLD2 dl2 dout2 vddb vss sg13g2_inv_1
-XCW3 dout3 vss cap_cmim w=2.58u l=2.58u
+XCW3 dout3 vss cparasitic c=10.4f
 XLD3 dl3 dout3 vddb vss sg13g2_inv_1
 
 * row 3 starts in a known state, or the operating point is metastable

@@ -39,11 +39,11 @@ XM VDD 0 IREF RAMP RDY ERASE ROWL ROWL ROWL ROWL WLEN PRE_N TILT_EN TAP0 TAP1 TA
 + CTLL CTLL CTLL CTLL DOUT0 DOUT1 DOUT2 DOUT3 whisp_rowmacro
 
 * next stage, about 10 fF a pin
-XCRDY RDY 0 cap_cmim w=2.6u l=2.6u
-XCD0 DOUT0 0 cap_cmim w=2.6u l=2.6u
-XCD1 DOUT1 0 cap_cmim w=2.6u l=2.6u
-XCD2 DOUT2 0 cap_cmim w=2.6u l=2.6u
-XCD3 DOUT3 0 cap_cmim w=2.6u l=2.6u
+XCRDY RDY 0 cparasitic c=10.6f
+XCD0 DOUT0 0 cparasitic c=10.6f
+XCD1 DOUT1 0 cparasitic c=10.6f
+XCD2 DOUT2 0 cparasitic c=10.6f
+XCD3 DOUT3 0 cparasitic c=10.6f
 
 .control
 set num_threads=1

@@ -35,40 +35,40 @@ XC12 BL12 BLB12 WL VDDR VNW VSS whisp_cell_skew
 XC13 BL13 BLB13 WL VDDR VNW VSS whisp_cell_skew
 XC14 BL14 BLB14 WL VDDR VNW VSS whisp_cell_skew
 XC15 BL15 BLB15 WL VDDR VNW VSS whisp_cell_skew
-XCWL WL VSS cap_cmim w=1.5u l=1.5u
-XCVR VDDR VSS cap_cmim w=1.5u l=1.5u
-XCB0 BL0 VSS cap_cmim w=0.41u l=0.41u
-XCBB0 BLB0 VSS cap_cmim w=0.41u l=0.41u
-XCB1 BL1 VSS cap_cmim w=0.41u l=0.41u
-XCBB1 BLB1 VSS cap_cmim w=0.41u l=0.41u
-XCB2 BL2 VSS cap_cmim w=0.41u l=0.41u
-XCBB2 BLB2 VSS cap_cmim w=0.41u l=0.41u
-XCB3 BL3 VSS cap_cmim w=0.41u l=0.41u
-XCBB3 BLB3 VSS cap_cmim w=0.41u l=0.41u
-XCB4 BL4 VSS cap_cmim w=0.41u l=0.41u
-XCBB4 BLB4 VSS cap_cmim w=0.41u l=0.41u
-XCB5 BL5 VSS cap_cmim w=0.41u l=0.41u
-XCBB5 BLB5 VSS cap_cmim w=0.41u l=0.41u
-XCB6 BL6 VSS cap_cmim w=0.41u l=0.41u
-XCBB6 BLB6 VSS cap_cmim w=0.41u l=0.41u
-XCB7 BL7 VSS cap_cmim w=0.41u l=0.41u
-XCBB7 BLB7 VSS cap_cmim w=0.41u l=0.41u
-XCB8 BL8 VSS cap_cmim w=0.41u l=0.41u
-XCBB8 BLB8 VSS cap_cmim w=0.41u l=0.41u
-XCB9 BL9 VSS cap_cmim w=0.41u l=0.41u
-XCBB9 BLB9 VSS cap_cmim w=0.41u l=0.41u
-XCB10 BL10 VSS cap_cmim w=0.41u l=0.41u
-XCBB10 BLB10 VSS cap_cmim w=0.41u l=0.41u
-XCB11 BL11 VSS cap_cmim w=0.41u l=0.41u
-XCBB11 BLB11 VSS cap_cmim w=0.41u l=0.41u
-XCB12 BL12 VSS cap_cmim w=0.41u l=0.41u
-XCBB12 BLB12 VSS cap_cmim w=0.41u l=0.41u
-XCB13 BL13 VSS cap_cmim w=0.41u l=0.41u
-XCBB13 BLB13 VSS cap_cmim w=0.41u l=0.41u
-XCB14 BL14 VSS cap_cmim w=0.41u l=0.41u
-XCBB14 BLB14 VSS cap_cmim w=0.41u l=0.41u
-XCB15 BL15 VSS cap_cmim w=0.41u l=0.41u
-XCBB15 BLB15 VSS cap_cmim w=0.41u l=0.41u
+XCWL WL VSS cparasitic c=3.62f
+XCVR VDDR VSS cparasitic c=3.62f
+XCB0 BL0 VSS cparasitic c=0.318f
+XCBB0 BLB0 VSS cparasitic c=0.318f
+XCB1 BL1 VSS cparasitic c=0.318f
+XCBB1 BLB1 VSS cparasitic c=0.318f
+XCB2 BL2 VSS cparasitic c=0.318f
+XCBB2 BLB2 VSS cparasitic c=0.318f
+XCB3 BL3 VSS cparasitic c=0.318f
+XCBB3 BLB3 VSS cparasitic c=0.318f
+XCB4 BL4 VSS cparasitic c=0.318f
+XCBB4 BLB4 VSS cparasitic c=0.318f
+XCB5 BL5 VSS cparasitic c=0.318f
+XCBB5 BLB5 VSS cparasitic c=0.318f
+XCB6 BL6 VSS cparasitic c=0.318f
+XCBB6 BLB6 VSS cparasitic c=0.318f
+XCB7 BL7 VSS cparasitic c=0.318f
+XCBB7 BLB7 VSS cparasitic c=0.318f
+XCB8 BL8 VSS cparasitic c=0.318f
+XCBB8 BLB8 VSS cparasitic c=0.318f
+XCB9 BL9 VSS cparasitic c=0.318f
+XCBB9 BLB9 VSS cparasitic c=0.318f
+XCB10 BL10 VSS cparasitic c=0.318f
+XCBB10 BLB10 VSS cparasitic c=0.318f
+XCB11 BL11 VSS cparasitic c=0.318f
+XCBB11 BLB11 VSS cparasitic c=0.318f
+XCB12 BL12 VSS cparasitic c=0.318f
+XCBB12 BLB12 VSS cparasitic c=0.318f
+XCB13 BL13 VSS cparasitic c=0.318f
+XCBB13 BLB13 VSS cparasitic c=0.318f
+XCB14 BL14 VSS cparasitic c=0.318f
+XCBB14 BLB14 VSS cparasitic c=0.318f
+XCB15 BL15 VSS cparasitic c=0.318f
+XCBB15 BLB15 VSS cparasitic c=0.318f
 .ends whisp_row_skew
 
 .subckt whisp_rowmacro_skew VDD VSS IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3
@@ -115,16 +115,16 @@ XS VDD 0 IREFS RAMP RDYS ERASE ROWL ROWL ROWL ROWL WLEN PRE_N TILT_EN TAP0 TAP1 
 + CTLL CTLL CTLL CTLL DOUTS0 DOUTS1 DOUTS2 DOUTS3 whisp_rowmacro_skew
 
 * next stage, about 10 fF a pin
-XCRDY RDY 0 cap_cmim w=2.6u l=2.6u
-XCD0 DOUT0 0 cap_cmim w=2.6u l=2.6u
-XCD1 DOUT1 0 cap_cmim w=2.6u l=2.6u
-XCD2 DOUT2 0 cap_cmim w=2.6u l=2.6u
-XCD3 DOUT3 0 cap_cmim w=2.6u l=2.6u
-XCRDYS RDYS 0 cap_cmim w=2.6u l=2.6u
-XCDS0 DOUTS0 0 cap_cmim w=2.6u l=2.6u
-XCDS1 DOUTS1 0 cap_cmim w=2.6u l=2.6u
-XCDS2 DOUTS2 0 cap_cmim w=2.6u l=2.6u
-XCDS3 DOUTS3 0 cap_cmim w=2.6u l=2.6u
+XCRDY RDY 0 cparasitic c=10.6f
+XCD0 DOUT0 0 cparasitic c=10.6f
+XCD1 DOUT1 0 cparasitic c=10.6f
+XCD2 DOUT2 0 cparasitic c=10.6f
+XCD3 DOUT3 0 cparasitic c=10.6f
+XCRDYS RDYS 0 cparasitic c=10.6f
+XCDS0 DOUTS0 0 cparasitic c=10.6f
+XCDS1 DOUTS1 0 cparasitic c=10.6f
+XCDS2 DOUTS2 0 cparasitic c=10.6f
+XCDS3 DOUTS3 0 cparasitic c=10.6f
 
 .control
 set num_threads=1

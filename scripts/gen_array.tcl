@@ -39,13 +39,13 @@ puts "* 16 cells on one wordline and one rail; each column's pair serves its cel
 for {set c 0} {$c < $N} {incr c} {
     puts "XC$c BL$c BLB$c WL VDDR VNW VSS whisp_cell"
 }
-puts "* Wire estimates, kit cap_cmim at 1.5 fF/um2: the wordline and the rail, each 16 cell pitches of Metal1 at"
+puts "* Wire estimates, kit cparasitic: the wordline and the rail, each 16 cell pitches of Metal1 at"
 puts "* about 0.2 fF each (3.4 fF), and each bitline's Metal2 across one cell pitch, about 0.25 fF."
-puts "XCWL WL VSS cap_cmim w=1.5u l=1.5u"
-puts "XCVR VDDR VSS cap_cmim w=1.5u l=1.5u"
+puts "XCWL WL VSS cparasitic c=3.62f"
+puts "XCVR VDDR VSS cparasitic c=3.62f"
 for {set c 0} {$c < $N} {incr c} {
-    puts "XCB$c BL$c VSS cap_cmim w=0.41u l=0.41u"
-    puts "XCBB$c BLB$c VSS cap_cmim w=0.41u l=0.41u"
+    puts "XCB$c BL$c VSS cparasitic c=0.318f"
+    puts "XCBB$c BLB$c VSS cparasitic c=0.318f"
 }
 puts ".ends whisp_row"
 puts ""
@@ -67,9 +67,9 @@ for {set c 0} {$c < $N} {incr c} {
     puts "XAL$c BL$c VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15"
     puts "XAR$c BLB$c VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=15"
 }
-puts "* Wire estimate: each bitline's Metal2 across the 15 rows, about 3.75 fF (kit cap_cmim, 1.5 fF/um2)."
+puts "* Wire estimate: each bitline's Metal2 across the 15 rows, about 3.75 fF (kit cparasitic)."
 for {set c 0} {$c < $N} {incr c} {
-    puts "XCB$c BL$c VSS cap_cmim w=1.58u l=1.58u"
-    puts "XCBB$c BLB$c VSS cap_cmim w=1.58u l=1.58u"
+    puts "XCB$c BL$c VSS cparasitic c=4f"
+    puts "XCBB$c BLB$c VSS cparasitic c=4f"
 }
 puts ".ends whisp_rowload"

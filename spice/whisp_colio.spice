@@ -30,7 +30,7 @@
 *
 * Units: L = 0.13 um wherever a device only switches; the sense amplifier's matched devices are longer for offset
 * (delvto sigma: lv nmos 3.9 mV um / sqrt(WL), lv pmos 2.2 mV um / sqrt(WL)). Junction areas from the model (as=0).
-* Wire estimates are kit cap_cmim (1.5 fF/um2), marked as such.
+* wire estimates are the kit's cparasitic
 
 * ---- Gates used below (sizes given at each instance) ---------------------------------------------------------------
 .subckt whisp_colio_inv A Y VDD VSS wn=0.5u wp=1.0u
@@ -196,14 +196,14 @@ XIS0 SELB0 SEL0 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 XIS1 SELB1 SEL1 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 XIS2 SELB2 SEL2 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
 XIS3 SELB3 SEL3 VDD VSS whisp_colio_inv wn=1.0u wp=2.0u
-XCWS0 SEL0 VSS cap_cmim w=1.15u l=1.15u
-XCWS1 SEL1 VSS cap_cmim w=1.15u l=1.15u
-XCWS2 SEL2 VSS cap_cmim w=1.15u l=1.15u
-XCWS3 SEL3 VSS cap_cmim w=1.15u l=1.15u
-XCWSB0 SELB0 VSS cap_cmim w=1.15u l=1.15u
-XCWSB1 SELB1 VSS cap_cmim w=1.15u l=1.15u
-XCWSB2 SELB2 VSS cap_cmim w=1.15u l=1.15u
-XCWSB3 SELB3 VSS cap_cmim w=1.15u l=1.15u
+XCWS0 SEL0 VSS cparasitic c=2.17f
+XCWS1 SEL1 VSS cparasitic c=2.17f
+XCWS2 SEL2 VSS cparasitic c=2.17f
+XCWS3 SEL3 VSS cparasitic c=2.17f
+XCWSB0 SELB0 VSS cparasitic c=2.17f
+XCWSB1 SELB1 VSS cparasitic c=2.17f
+XCWSB2 SELB2 VSS cparasitic c=2.17f
+XCWSB3 SELB3 VSS cparasitic c=2.17f
 
 * ---- Replica timing path ----------------------------------------------------------------------------------------
 * Copy of whisp_wl's path from RD, same devices and loads: NOR2 (WLEN input held low), EN inverter with 15 more NAND3
@@ -212,13 +212,13 @@ XRW1 VSS RD RENB VDD VSS whisp_colio_nor2 wn=0.5u wp=2.0u
 XRW2 RENB REN VDD VSS whisp_colio_inv wn=1.5u wp=3.0u
 XRWL1 VSS REN VSS VSS sg13_lv_nmos w=1.5u l=0.13u m=15
 XRWL2 VDD REN VDD VDD sg13_lv_pmos w=1.0u l=0.13u m=15
-XCWREN REN VSS cap_cmim w=1.63u l=1.63u
+XCWREN REN VSS cparasitic c=4.25f
 XRW3 VDD VDD REN RN VDD VSS whisp_colio_nand3 wn=1.5u wp=1.0u
 XRW4 RN VDD RWL VDD VSS whisp_colio_nand2 wn=2.0u wp=2.0u
 * Replica wordline: the 2 dummy cells' access gates, 30 more access gates as in a row, and the row's wordline wire
 * estimate (3.4 fF).
 XRWG VDD RWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u m=30
-XCWRWL RWL VSS cap_cmim w=1.5u l=1.5u
+XCWRWL RWL VSS cparasitic c=3.62f
 * Dummy cells: whisp_cell's access (0.15/0.13) and pull-down (0.30/0.13) in series, pull-down gate at VDD so Q is a
 * held 0. Two, each its own instance (own mismatch draw), so the dummy bitline falls at twice a cell's rate.
 XDA0 DBL RWL DQ0 VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -228,7 +228,7 @@ XDN1 DQ1 VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 * Dummy bitline load: 14 more access devices off (gate at VSS, storage side at VDD: no leakage adds to the
 * discharge), the array's bitline wire estimate (16 x 0.25 fF), and one off mux pair as on every real column.
 XDL DBL VSS VDD VSS sg13_lv_nmos w=0.15u l=0.13u m=14
-XCWDBL DBL VSS cap_cmim w=1.64u l=1.64u
+XCWDBL DBL VSS cparasitic c=4.3f
 XDTN DBL VSS VDD VSS sg13_lv_nmos w=0.3u l=0.13u
 XDTP DBL VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * The precharge and tilt devices on each real bitline (whisp_tilt), copied off: column TG of n 1.0/0.13 and p
@@ -246,7 +246,7 @@ XDPC DBL RDI VDD VDD sg13_lv_pmos w=0.8u l=0.13u
 XDD DBL DBLI VDD VSS whisp_colio_inv wn=0.3u wp=0.6u
 XDSN DBLI RDI SAEB VDD VSS whisp_colio_nand2 wn=1.0u wp=1.0u
 XDSE SAEB SAE VDD VSS whisp_colio_inv wn=2.0u wp=4.0u
-XCWSAE SAE VSS cap_cmim w=1.63u l=1.63u
+XCWSAE SAE VSS cparasitic c=4.25f
 
 * ---- Groups --------------------------------------------------------------------------------------------------------
 XG0 BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 PCB DLZ WEI SAE DIN0 DOUT0 VDD VSS

@@ -135,10 +135,10 @@ XNRP2 RDY RB4 RN1 VDD sg13_lv_pmos w=0.6u l=0.3u
 XNRN1 RDY O2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XNRN2 RDY RB4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* --- Wire estimates (kit cap_cmim): VDDA from the header to the array edge, about 100 um of Metal3 (15 fF);
+* --- Wire estimates (kit cparasitic): VDDA from the header to the array edge, about 100 um of Metal3 (15 fF);
 * the header gate net, about 20 um (3 fF).
-XCWV VDDA VSS cap_cmim w=3.16u l=3.16u
-XCWG G VSS cap_cmim w=1.41u l=1.41u
+XCWV VDDA VSS cparasitic c=15.5f
+XCWG G VSS cparasitic c=3.21f
 .ends whisp_supply_core
 
 * The Miller loop closed: the capacitor's gate-side plate on the header gate.

@@ -163,8 +163,8 @@ XNW_TT_LBLB TT POLN LBLB VSS sg13_lv_nmos w=10.0u l=0.13u
 XPW_TT_LBLB TT POL LBLB VDD sg13_lv_pmos w=2.0u l=0.13u
 
 * tilt line wire, 35 um of metal2
-XCWL1 LBL VSS cap_cmim w=2.16u l=2.16u
-XCWL2 LBLB VSS cap_cmim w=2.16u l=2.16u
+XCWL1 LBL VSS cparasitic c=7.34f
+XCWL2 LBLB VSS cparasitic c=7.34f
 
 * precharge rail, joined to vdd only while pre_n is low
 * header, two 16 um in series: 32 lines of 30 fF in a few ns at slow

@@ -69,18 +69,18 @@ XNPB3a PBN3 ROW2 PBM3 VSS sg13_lv_nmos w=1.0u l=0.13u
 XNPB3b PBM3 ROW3 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XPQB3 PB3 PBN3 VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XNQB3 PB3 PBN3 VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-* Wire estimates (kit cap_cmim, 1.5 fF/um2): EN and ERASE_N run past 16 rows, about 20 um of Metal2 at 0.2 fF/um
+* Wire estimates (kit cparasitic): EN and ERASE_N run past 16 rows, about 20 um of Metal2 at 0.2 fF/um
 * (4 fF); each predecode line the same.
-XCWEN EN VSS cap_cmim w=1.63u l=1.63u
-XCWERN ERN VSS cap_cmim w=1.63u l=1.63u
-XCWPA0 PA0 VSS cap_cmim w=1.63u l=1.63u
-XCWPA1 PA1 VSS cap_cmim w=1.63u l=1.63u
-XCWPA2 PA2 VSS cap_cmim w=1.63u l=1.63u
-XCWPA3 PA3 VSS cap_cmim w=1.63u l=1.63u
-XCWPB0 PB0 VSS cap_cmim w=1.63u l=1.63u
-XCWPB1 PB1 VSS cap_cmim w=1.63u l=1.63u
-XCWPB2 PB2 VSS cap_cmim w=1.63u l=1.63u
-XCWPB3 PB3 VSS cap_cmim w=1.63u l=1.63u
+XCWEN EN VSS cparasitic c=4.25f
+XCWERN ERN VSS cparasitic c=4.25f
+XCWPA0 PA0 VSS cparasitic c=4.25f
+XCWPA1 PA1 VSS cparasitic c=4.25f
+XCWPA2 PA2 VSS cparasitic c=4.25f
+XCWPA3 PA3 VSS cparasitic c=4.25f
+XCWPB0 PB0 VSS cparasitic c=4.25f
+XCWPB1 PB1 VSS cparasitic c=4.25f
+XCWPB2 PB2 VSS cparasitic c=4.25f
+XCWPB3 PB3 VSS cparasitic c=4.25f
 * Row drivers. NAND3 (N series 1.5 um each for three in series, P 1.0 um each) gives n_r, low when row r is
 * addressed and enabled; the NAND2 driver (N series 2.0 um, P 2.0 um each) raises WL<r> when n_r is low or ERASE
 * is high. The wordline is 32 access gates (about 7 fF) and 3.4 fF of wire, so 2 um of P edges it in tens of ps.
