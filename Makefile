@@ -1,5 +1,5 @@
 # WHISP: build, demo and tests. Run from the project root.
-#   make        build everything from source (the array netlist from its generator, the sequencer for d_cosim)
+#   make        build everything from source (the array netlist from its generator, the sequencer as XSPICE gates)
 #   make demo   the main job: an enrolment and a field evaluation of one array (16 rows) at typical; prints the
 #               256-bit response, the mask and the selected fraction
 #   make test   what CI runs: build, the script and logic tests, then `signoff run` on each configuration in
@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists check-generated demo test tests signoff pending clean
 
-all: netlists seq-cosim
+all: netlists seq-gates
 
 # spice/whisp_array.spice is generated and committed; the build regenerates it and fails if it differs.
 netlists: build/whisp_array.spice

@@ -1,9 +1,11 @@
-* needs build/whisp_seq_cosim.vvp (make); a deck run by hand includes the kit's sg13g2_stdcell.spice itself
+* needs build/whisp_seq_gates.spice (make); a deck run by hand includes the kit's sg13g2_stdcell.spice itself
 * VDD is the buffers' own supply; the clock period tck comes from benches/timing.inc
+.include ../build/whisp_seq_gates.spice
 
-.subckt whisp_seq_io VDD VSS RST_N START OP0 OP1 ECODE0 ECODE1 ECODE2 RDY DOUT0 DOUT1 DOUT2 DOUT3
+.subckt whisp_seq_io VDD VSS RST_N START OP0 OP1 TC0 TC1 TC2 RR0 RR1 RR2 RR3 RS0 RS1 RDY DOUT0 DOUT1 DOUT2 DOUT3
 + RAMP ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3
-+ BUSY DONE ERROR TEST_FAIL
++ BUSY DONE ERROR EC0 EC1 EC2 TEST_FAIL FB0 FB1 FB2 FB3 FB4 FB5
++ RDAT0 RDAT1 RDAT2 RDAT3 RDAT4 RDAT5 RDAT6 RDAT7 RDAT8 RDAT9 RDAT10 RDAT11 RDAT12 RDAT13 RDAT14 RDAT15 RVALID
 
 * receivers: one buf_1 input each, a flop pin's load; host controls go to the bridge directly
 xrrdy  irdy  RDY    VDD VSS sg13g2_buf_1
@@ -18,43 +20,74 @@ aclk ckc dclk seq_clk
 .model seq_clk d_osc(cntl_array=[0 1] freq_array=[{1/tck} {1/tck}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 
 * to digital at half the supply, no undefined band
-aadc [RST_N START OP0 OP1 ECODE0 ECODE1 ECODE2 irdy ido0 ido1 ido2 ido3]
-+ [drst dstr dop0 dop1 dec0 dec1 dec2 drdy ddo0 ddo1 ddo2 ddo3] seq_adc
+aadc [RST_N START OP0 OP1 TC0 TC1 TC2 RR0 RR1 RR2 RR3 RS0 RS1 irdy ido0 ido1 ido2 ido3]
++ [drst dstr dop0 dop1 dtc0 dtc1 dtc2 drr0 drr1 drr2 drr3 drs0 drs1 drdy ddo0 ddo1 ddo2 ddo3] seq_adc
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
-* one input and one output vector; delay 100 ps, about a sg13g2 flop's clock to output
-aseq [dclk drst dstr dop0 dop1 dec0 dec1 dec2 drdy ddo0 ddo1 ddo2 ddo3]
-+ [qramp qerase qrow0 qrow1 qrow2 qrow3 qwlen qpre_n qtilt_en qtap0 qtap1 qtap2 qpol qcol0 qcol1 qrd qwe
-+ qdin0 qdin1 qdin2 qdin3 qbusy qdone qerror qtest_fail] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/whisp_seq_cosim.vvp"] delay=100p
+* the sequencer as XSPICE gates, which ngspice backs up with a rejected step (d_cosim cannot)
+xseq dclk drst dstr dop0 dop1 dtc0 dtc1 dtc2 drr0 drr1 drr2 drr3 drs0 drs1 drdy ddo0 ddo1 ddo2 ddo3
++ qbusy qdone qerror qec0 qec1 qec2 qtest_fail qfb0 qfb1 qfb2 qfb3 qfb4 qfb5
++ qrd0 qrd1 qrd2 qrd3 qrd4 qrd5 qrd6 qrd7 qrd8 qrd9 qrd10 qrd11 qrd12 qrd13 qrd14 qrd15 qrvalid
++ qramp qerase qrow0 qrow1 qrow2 qrow3 qwlen qpre_n qtilt_en qtap0 qtap1 qtap2 qpol qcol0 qcol1 qrd qwe
++ qdin0 qdin1 qdin2 qdin3 whisp_seq_gates
 
 * 200 ps edges: at 80 ps the whole-macro run stopped at the first reads (design notes, 17)
 adac [qramp qerase qrow0 qrow1 qrow2 qrow3 qwlen qpre_n qtilt_en qtap0 qtap1 qtap2 qpol qcol0 qcol1 qrd qwe
-+ qdin0 qdin1 qdin2 qdin3 qbusy qdone qerror qtest_fail]
++ qdin0 qdin1 qdin2 qdin3]
 + [oramp oerase orow0 orow1 orow2 orow3 owlen opre_n otilt_en otap0 otap1 otap2 opol ocol0 ocol1 ord owe
-+ odin0 odin1 odin2 odin3 BUSY DONE ERROR TEST_FAIL] seq_dac
++ odin0 odin1 odin2 odin3] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p input_load=1f
 
-* buf_2 on every macro input; status outputs straight from the bridge
-xdramp  RAMP    oramp    VDD VSS sg13g2_buf_2
-xderase ERASE   oerase   VDD VSS sg13g2_buf_2
-xdrow0  ROW0    orow0    VDD VSS sg13g2_buf_2
-xdrow1  ROW1    orow1    VDD VSS sg13g2_buf_2
-xdrow2  ROW2    orow2    VDD VSS sg13g2_buf_2
-xdrow3  ROW3    orow3    VDD VSS sg13g2_buf_2
-xdwlen  WLEN    owlen    VDD VSS sg13g2_buf_2
-xdpre   PRE_N   opre_n   VDD VSS sg13g2_buf_2
-xdtilt  TILT_EN otilt_en VDD VSS sg13g2_buf_2
-xdtap0  TAP0    otap0    VDD VSS sg13g2_buf_2
-xdtap1  TAP1    otap1    VDD VSS sg13g2_buf_2
-xdtap2  TAP2    otap2    VDD VSS sg13g2_buf_2
-xdpol   POL     opol     VDD VSS sg13g2_buf_2
-xdcol0  COL0    ocol0    VDD VSS sg13g2_buf_2
-xdcol1  COL1    ocol1    VDD VSS sg13g2_buf_2
-xdrd    RD      ord      VDD VSS sg13g2_buf_2
-xdwe    WE      owe      VDD VSS sg13g2_buf_2
-xddin0  DIN0    odin0    VDD VSS sg13g2_buf_2
-xddin1  DIN1    odin1    VDD VSS sg13g2_buf_2
-xddin2  DIN2    odin2    VDD VSS sg13g2_buf_2
-xddin3  DIN3    odin3    VDD VSS sg13g2_buf_2
+* host status and read port, observed only
+ahost [qbusy qdone qerror qec0 qec1 qec2 qtest_fail qfb0 qfb1 qfb2 qfb3 qfb4 qfb5
++ qrd0 qrd1 qrd2 qrd3 qrd4 qrd5 qrd6 qrd7 qrd8 qrd9 qrd10 qrd11 qrd12 qrd13 qrd14 qrd15 qrvalid]
++ [BUSY DONE ERROR EC0 EC1 EC2 TEST_FAIL FB0 FB1 FB2 FB3 FB4 FB5
++ RDAT0 RDAT1 RDAT2 RDAT3 RDAT4 RDAT5 RDAT6 RDAT7 RDAT8 RDAT9 RDAT10 RDAT11 RDAT12 RDAT13 RDAT14 RDAT15 RVALID] seq_dac
+
+* source resistance of a flop's output: a bridge straight into a gate stopped the whole macro at its edges
+* (design notes, 27)
+rsramp  oramp    sramp    1k
+rserase oerase   serase   1k
+rsrow0  orow0    srow0    1k
+rsrow1  orow1    srow1    1k
+rsrow2  orow2    srow2    1k
+rsrow3  orow3    srow3    1k
+rswlen  owlen    swlen    1k
+rspre   opre_n   spre_n   1k
+rstilt  otilt_en stilt_en 1k
+rstap0  otap0    stap0    1k
+rstap1  otap1    stap1    1k
+rstap2  otap2    stap2    1k
+rspol   opol     spol     1k
+rscol0  ocol0    scol0    1k
+rscol1  ocol1    scol1    1k
+rsrd    ord      srd      1k
+rswe    owe      swe      1k
+rsdin0  odin0    sdin0    1k
+rsdin1  odin1    sdin1    1k
+rsdin2  odin2    sdin2    1k
+rsdin3  odin3    sdin3    1k
+
+* buf_2 on every macro input
+xdramp  RAMP    sramp    VDD VSS sg13g2_buf_2
+xderase ERASE   serase   VDD VSS sg13g2_buf_2
+xdrow0  ROW0    srow0    VDD VSS sg13g2_buf_2
+xdrow1  ROW1    srow1    VDD VSS sg13g2_buf_2
+xdrow2  ROW2    srow2    VDD VSS sg13g2_buf_2
+xdrow3  ROW3    srow3    VDD VSS sg13g2_buf_2
+xdwlen  WLEN    swlen    VDD VSS sg13g2_buf_2
+xdpre   PRE_N   spre_n   VDD VSS sg13g2_buf_2
+xdtilt  TILT_EN stilt_en VDD VSS sg13g2_buf_2
+xdtap0  TAP0    stap0    VDD VSS sg13g2_buf_2
+xdtap1  TAP1    stap1    VDD VSS sg13g2_buf_2
+xdtap2  TAP2    stap2    VDD VSS sg13g2_buf_2
+xdpol   POL     spol     VDD VSS sg13g2_buf_2
+xdcol0  COL0    scol0    VDD VSS sg13g2_buf_2
+xdcol1  COL1    scol1    VDD VSS sg13g2_buf_2
+xdrd    RD      srd      VDD VSS sg13g2_buf_2
+xdwe    WE      swe      VDD VSS sg13g2_buf_2
+xddin0  DIN0    sdin0    VDD VSS sg13g2_buf_2
+xddin1  DIN1    sdin1    VDD VSS sg13g2_buf_2
+xddin2  DIN2    sdin2    VDD VSS sg13g2_buf_2
+xddin3  DIN3    sdin3    VDD VSS sg13g2_buf_2
 .ends whisp_seq_io

@@ -4,19 +4,25 @@ SEQ_GOAL_BEFORE := $(.DEFAULT_GOAL)
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
+YOSYS    ?= yosys
 
 SEQ_RTL    := rtl/whisp_seq.sv
-SEQ_COSIM  := build/whisp_seq_cosim.vvp
+SEQ_BLIF   := build/whisp_seq.blif
+SEQ_GATES  := build/whisp_seq_gates.spice
 SEQ_TB_VVP := build/whisp_seq_tb.vvp
 SEQ_FLAGS  := -g2012
 
-.PHONY: seq-cosim seq-tb seq-clean
+.PHONY: seq-gates seq-tb seq-clean
 
-seq-cosim: $(SEQ_COSIM)
+seq-gates: $(SEQ_GATES)
 
-$(SEQ_COSIM): $(SEQ_RTL) rtl/whisp_seq_cosim.sv mk/rtl.mk
+# abc hangs where TERM is unset and TMPDIR is long
+$(SEQ_BLIF): $(SEQ_RTL) scripts/whisp_seq.ys
 	@mkdir -p $(@D)
-	$(IVERILOG) $(SEQ_FLAGS) -s whisp_seq_cosim -o $@ $(SEQ_RTL) rtl/whisp_seq_cosim.sv
+	TMPDIR=/tmp $(YOSYS) -q -l build/whisp_seq_synth.log scripts/whisp_seq.ys
+
+$(SEQ_GATES): $(SEQ_BLIF) scripts/gen_seq_gates.tcl
+	$(TCLSH) scripts/gen_seq_gates.tcl $< > $@.tmp && mv $@.tmp $@
 
 $(SEQ_TB_VVP): $(SEQ_RTL) tests/whisp_seq_tb.sv mk/rtl.mk
 	@mkdir -p $(@D)
@@ -27,6 +33,6 @@ seq-tb: $(SEQ_TB_VVP)
 	cd build && $(VVP) -n whisp_seq_tb.vvp
 
 seq-clean:
-	rm -f $(SEQ_COSIM) $(SEQ_TB_VVP)
+	rm -f $(SEQ_BLIF) $(SEQ_GATES) $(SEQ_TB_VVP)
 
 .DEFAULT_GOAL := $(SEQ_GOAL_BEFORE)

@@ -3,15 +3,25 @@ source [file join [file dirname [info script]] whisp_log.tcl]
 
 proc iref_off_figures {path} {
     set text [whisp::read_log $path]
-    set done [regexp -all -inline -line {^\s*WHISP_DONE op=(\w+) error=(\d)} $text]
-    if {[llength $done] != 3} { error "expected one WHISP_DONE line, found [expr {[llength $done] / 3}]" }
-    set code 0
-    if {[regexp -line {^\s*WHISP_ERROR code=(\d+)} $text -> c]} { set code $c }
-    if {[lindex $done 2] != ($code != 0)} { error "WHISP_DONE error=[lindex $done 2] disagrees with error code $code" }
-    set mask [llength [regexp -all -inline -line {^\s*WHISP_MASK } $text]]
-    incr mask [llength [regexp -all -inline -line {^\s*WHISP_ENROLLED } $text]]
+    if {![whisp::bit [whisp::figure $text done_flag] done_flag]} { error "the enrolment never ended" }
+    set flag [whisp::bit [whisp::figure $text error_flag] error_flag]
+    set code [whisp::figure $text error_code_read]
+    if {$flag != ($code != 0)} { error "error flag $flag disagrees with error code $code" }
+
+    # every row of the mask (select 1) and of the enrolled values (select 2) must be read
+    set seen [dict create]
+    set rows 0
+    foreach row [whisp::tagged $text whisp_hostread 3] {
+        lassign $row sel r valid
+        if {$sel ni {1 2} || $r < 0 || $r > 15} { error "whisp_hostread out of range: $row" }
+        set key [expr {int($sel)}],[expr {int($r)}]
+        if {[dict exists $seen $key]} { error "whisp_hostread printed twice for $key" }
+        dict set seen $key 1
+        incr rows [whisp::bit $valid "select $sel row $r"]
+    }
+    if {[dict size $seen] != 32} { error "expected 32 whisp_hostread lines, found [dict size $seen]" }
     whisp::put error_code $code
-    whisp::put mask_rows $mask
+    whisp::put mask_rows $rows
 }
 
 if {[info script] eq $::argv0} {

@@ -1,3 +1,4 @@
+# Tests of scripts/iref_off_figures.tcl on logs written by tests/cases/iref_off_cases.tcl.
 package require tcltest 2
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -19,14 +20,21 @@ test iref-off-1 {timeout error and no mask} -body {
 test iref-off-2 {a false enrolment counts its mask and enrolled rows} -body {
     lassign [run_on iref_off_masked.log] rc out
     list $rc [figure $out error_code] [figure $out mask_rows]
-} -result {0 0 3}
-test iref-off-3 {no WHISP_DONE fails} -body {
+} -result {0 0 32}
+test iref-off-3 {one valid enrolled row beside an error code} -body {
+    lassign [run_on iref_off_partial.log] rc out
+    list $rc [figure $out error_code] [figure $out mask_rows]
+} -result {0 4 1}
+test iref-off-4 {an enrolment that never ended fails} -body {
     lindex [run_on iref_off_unfinished.log] 0
 } -result 1
-test iref-off-4 {an error flag with no error line fails} -body {
+test iref-off-5 {an error flag with code 0 fails} -body {
     lindex [run_on iref_off_disagree.log] 0
 } -result 1
-test iref-off-5 {a missing log fails} -body {
+test iref-off-6 {a missing host read fails} -body {
+    lindex [run_on iref_off_short.log] 0
+} -result 1
+test iref-off-7 {a missing log fails} -body {
     lindex [run_on no_such.log] 0
 } -result 1
 cleanupTests

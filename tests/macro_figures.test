@@ -1,4 +1,4 @@
-# Tests of scripts/macro_figures.tcl on logs written for the tests (tests/cases/).
+# Tests of scripts/macro_figures.tcl on logs written by tests/cases/macro_cases.tcl.
 package require tcltest 2
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -35,8 +35,21 @@ test macro-figures-5 {a malformed read line is refused} -body {
 test macro-figures-6 {a missing cell node is refused} -body {
     lindex [run_on macro_run_no_node.log] 0
 } -result 1
-test macro-figures-7 {a cell unresolved at the read counts wrong} -body {
+test macro-figures-7 {cells under half the supply apart at the read count wrong} -body {
     lassign [run_on macro_run_unresolved.log] rc out
     list $rc [figure $out wrong_bits]
 } -result {0 2}
+test macro-figures-8 {an evaluation ended in error counts 16} -body {
+    lassign [run_on macro_run_eval_error.log] rc out
+    list $rc [figure $out wrong_bits] [figure $out rows_read]
+} -result {0 16 16}
+test macro-figures-9 {a missing read bit is refused} -body {
+    lindex [run_on macro_run_no_resp.log] 0
+} -result 1
+test macro-figures-10 {test_fail without failed bits is refused} -body {
+    lindex [run_on macro_run_disagree.log] 0
+} -result 1
+test macro-figures-11 {a missing log fails} -body {
+    lindex [run_on no_such.log] 0
+} -result 1
 cleanupTests

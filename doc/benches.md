@@ -2,17 +2,18 @@
 
 Every bench is a plain ngspice deck in benches/ that includes spice/whisp_macro.spice. The decks without the
 sequencer drive the pins from PWL sources through the bench's own two-inverter drivers (benches/drive.inc) and take
-the row timing from benches/timing.inc. macro and iref_off run the sequencer itself in d_cosim
-(benches/whisp_seq.inc, build/whisp_seq_cosim.vvp). A post script in scripts/ turns the printed lines into figures.
+the row timing from benches/timing.inc. macro and iref_off run the sequencer itself as XSPICE gates
+(benches/whisp_seq.inc, build/whisp_seq_gates.spice, below). A post script in scripts/ turns the printed lines into
+figures.
 
 | bench | circuit | what it runs | post script | figures |
 |---|---|---|---|---|
 | ramp | whisp_rowmacro | one untilted ramp, loop opened for the margin | none | phase margin, ramp time, VDDA at release, RDY level |
 | read | whisp_macro | both values written into a row and read back | none | read_access, read errors |
 | puf | whisp_rowmacro | the seven ramps of one row (below) | puf_figures.tcl | ones_pct, selected_pct, array_flips, flip-tilt spread |
-| macro | whisp_macro and the sequencer | an evaluation of all 16 rows, then a write and read of a pattern in row 0 | macro_figures.tcl | wrong_bits, rows_read, node_spread_min_v, energy |
+| macro | whisp_macro and the sequencer | an evaluation of all 16 rows, the response read at the host port, then a write and read of a pattern in row 0 | macro_figures.tcl | wrong_bits, rows_read, node_spread_min_v, energy |
 | standby | whisp_macro | gated standby | none | standby current |
-| iref_off | whisp_macro and the sequencer | an enrolment with the reference off | iref_off_figures.tcl | error_code, mask_rows |
+| iref_off | whisp_macro and the sequencer | an enrolment with the reference off, then the mask and enrolled values read at the host port | iref_off_figures.tcl | error_code, mask_rows |
 | tilt | whisp_rowmacro and a row leaning to 1 | tap 4 both ways and tap 0 both ways on each row | none | tilt at release, polarity mismatch, zero tilt, column spread (1 ns before TILT_EN falls), release-to-decision window, ones at TAP=0 for each POL |
 | release | whisp_rowmacro with a copy of its row whose cells carry no mismatch | tap 4 both ways and tap 0 both ways, to 40 ns past release | none | tilt, polarity mismatch, zero tilt and column spread 1 ns after the column gates' drive falls through a tenth of VDD |
 | sigma_d | whisp_rowmacro | tilted ramps at the four evaluation conditions (`make sigd-run`, outside CI) | sigma_d.tcl | sigma_d per condition |
@@ -50,22 +51,42 @@ bench's lines carry only the addressed row's wire estimate and the 15 rows' acce
 measures (1.13 mV rms at 125 C) is kT/C of about 9 fF a line, so the tilt path's and column I/O's junctions would
 lower it.
 
+## The sequencer in the benches
+
+make synthesises rtl/whisp_seq.sv with Yosys into generic gates and flip-flops (scripts/whisp_seq.ys) and
+scripts/gen_seq_gates.tcl writes them out as XSPICE digital instances, the subcircuit whisp_seq_gates in
+build/whisp_seq_gates.spice. ngspice backs these up with every rejected analog step, so the digital side never runs
+ahead of the circuit. benches/whisp_seq.inc wraps them for the macro.
+
+| path | elements |
+|---|---|
+| clock | d_osc at 1/tck, events only |
+| host pins, RDY and DOUT in | adc_bridge at VDD/2; RDY and DOUT through a sg13g2_buf_1 each |
+| gates | 20 ps a gate, 100 ps clock to output a flip-flop |
+| macro pins out | dac_bridge with 200 ps edges, 1 kOhm (a flip-flop's output resistance), sg13g2_buf_2 |
+| host outputs | dac_bridge, observed only: BUSY, DONE, ERROR, EC0-2, TEST_FAIL, FB0-5, RDAT0-15, RVALID |
+
 ## The macro figures
 
-macro_figures.tcl reads the deck's `whisp_node ROW COL BIT SPREAD` lines (Q > QB at the row's wordline fall, and
-|Q - QB|) and the sequencer's `WHISP_PASS`, `WHISP_DONE` and `WHISP_TEST_PASS` or `WHISP_TEST_FAIL` lines.
+The deck prints `whisp_node ROW COL BIT SPREAD` for every cell (Q > QB at its row's wordline fall, and |Q - QB|),
+then reads the response at the host port one row a slot after the evaluation (`whisp_valid ROW V` and
+`whisp_resp ROW COL BIT`, sampled three quarters into each 40 ns slot), and prints the status before the test and at
+the end (eval_done, eval_error, test_done, test_error, test_fail, fail_bits). macro_figures.tcl turns them into:
 
 | figure | meaning |
 |---|---|
-| wrong_bits | bits read that differ from their cell, a cell under VDD/2 apart at the read, 16 for each row never read, and the pattern bits read back wrong (16 if the test never ended) |
-| rows_read | rows of the untilted pass that the sequencer read |
+| wrong_bits | bits read that differ from their cell, a cell under VDD/2 apart at the read, 16 for a row with no valid response, 16 for an evaluation that did not end cleanly before the test, and the pattern bits read back wrong (16 if the test did not end cleanly) |
+| rows_read | rows with a valid response at the host port |
 | node_spread_min_v | the smallest \|Q - QB\| at wordline fall over the array |
 
-`-pass P` picks the pass compared, `-rows LIST` the rows ramped and `-log` the log (default $SIGNOFF_DIR/run.log).
+`-rows LIST` picks the rows ramped and `-log` the log (default $SIGNOFF_DIR/run.log). iref_off_figures.tcl reads
+`whisp_hostread SEL ROW V` for the mask (select 1) and enrolled values (select 2) of every row, with the error flag
+and code: mask_rows counts the rows read valid.
 
 ## Scripts outside the benches
 
 | script | use |
 |---|---|
 | gen_array.tcl | writes spice/whisp_array.spice (cell, row, array and the row load), one instance a cell so each has its own mismatch draw; `make` checks the committed file against it |
+| gen_seq_gates.tcl | writes build/whisp_seq_gates.spice from Yosys's netlist of the sequencer (`make`) |
 | demo.tcl | the main job's output (`make demo`): response, mask and enrolled values of the 16 typical puf samples, sample N as row N-1 |
