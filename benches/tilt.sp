@@ -2,7 +2,7 @@ WHISP tilt: the tilt driver holding row 0 through the ramp and its late release 
 .include spice/whisp_macro.spice
 .include benches/drive.inc
 .include benches/timing.inc
-.param tap=4 pol=1
+.param tap=3 pol=1
 * as in the puf bench (design notes, 18); an option set in .control is lost at reset
 .option chgtol=1e-16 reltol=1e-3
 
@@ -129,7 +129,7 @@ XCDS3 DOUTS3 0 cparasitic c=10.6f
 .control
 set num_threads=1
 option noinit
-save v(xm.xcore.xtilt.t4) v(xs.xcore.xtilt.t4)
+save v(xm.xcore.xtilt.t3) v(xs.xcore.xtilt.t3)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xm.bl$c) v(xm.blb$c) v(xs.bl$c) v(xs.blb$c)
   set nm = "xm.xrow.xc$c"
@@ -137,8 +137,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v({$nm}.q) v({$nm}.qb) v({$ns}.q) v({$ns}.qb)
 end
 
-* ramps: tap 4 toward 1 and toward 0, then tap 0 with pol 1 and pol 0
-compose tapv values 4 4 0 0
+* ramps: tap 3 toward 1 and toward 0, then tap 0 with pol 1 and pol 0
+* the enrolment tap; the ladder node read below must follow it
+compose tapv values 3 3 0 0
 compose polv values 1 0 1 0
 let trel = cs_t_rel - 1n
 
@@ -229,7 +230,7 @@ repeat 4
       let tmean[2*r + k] = csum/16
       let sp = 100*(cmax - cmin)/(csum/16)
       let spread[r] = spread[r]*(spread[r] ge sp) + sp*(spread[r] lt sp)
-      meas tran tl find v({$inst}.xcore.xtilt.t4) at=$&trel
+      meas tran tl find v({$inst}.xcore.xtilt.t3) at=$&trel
       let tladder[2*r + k] = tl
     end
     let r = r + 1
