@@ -13,10 +13,10 @@ the row timing from benches/timing.inc. macro and iref_off run the sequencer its
 | macro | whisp_macro and the sequencer | an evaluation of all 16 rows, then a write and read of a pattern in row 0 | macro_figures.tcl | wrong_bits, rows_read, node_spread_min_v, energy |
 | standby | whisp_macro | gated standby | none | standby current |
 | iref_off | whisp_macro and the sequencer | an enrolment with the reference off | iref_off_figures.tcl | error_code, mask_rows |
-| tilt | whisp_rowmacro and a row leaning to 1 | tap 4 both ways and tap 0 both ways on each row | none | tilt at release, polarity mismatch, zero tilt, column spread (1 ns before TILT_EN falls), release-to-decision window, ones at TAP=0 for each POL |
-| release | whisp_rowmacro with a copy of its row whose cells carry no mismatch | tap 4 both ways and tap 0 both ways, to 40 ns past release | none | tilt, polarity mismatch, zero tilt and column spread 1 ns after the column gates' drive falls through a tenth of VDD |
+| tilt | whisp_rowmacro and a row leaning to 1 | tap 3 both ways and tap 0 both ways on each row | none | tilt at release, polarity mismatch, zero tilt, column spread (1 ns before TILT_EN falls), release-to-decision window, ones at TAP=0 for each POL |
+| release | whisp_rowmacro with a copy of its row whose cells carry no mismatch and cannot regenerate (below) | tap 3 both ways and tap 0 both ways, to 40 ns past release | none | tilt, polarity mismatch, zero tilt and column spread 1 ns after the column gates' drive falls through a tenth of VDD |
 | sigma_d | whisp_rowmacro | tilted ramps at the four evaluation conditions (`make sigd-run`, outside CI) | sigma_d.tcl | sigma_d per condition |
-| noise | whisp_row and whisp_rowload | .dc trip and .noise of each cell in the held state, at the four evaluation conditions (below) | noise_figures.tcl | bit_error (an estimate), sigma_noise_mv, tap_over_sigma |
+| noise | whisp_row and whisp_rowload | .dc trip and .noise of each cell in the held state at the four evaluation conditions, .dc trip at enrolment (below) | noise_figures.tcl | bit_error (an estimate), selected_cells, sigma_noise_mv, margin_over_sigma, trip_sign_changes |
 
 ## The puf ramps
 
@@ -30,25 +30,48 @@ the row timing from benches/timing.inc. macro and iref_off run the sequencer its
 A cell is selected when ramps 1 and 2 agree; it flips when a selected cell's untilted decision in any of ramps 0 and
 3 to 6 differs from its enrolled value. The 16 samples of a corner make one array, a row each.
 
+## The release figures
+
+The release bench reads the tilt path's own offsets once the column gates have closed. Its row copy has cells
+without mismatch whose inverters take their inputs from VSS, so each storage node keeps its pull-up current and,
+through MOS dummies, the opposite inverter's gate load, but the cell has no gain. Cross-coupled cells, even without
+mismatch, amplify the pair at fast within 1 ns of the gates' closing, and a figure read on them holds that
+amplification as well. At slow, where cross-coupled cells do not move within the window, both rows give the same
+tilt within 0.03 mV and column spreads of 31.2 and 31.6 % at tap 3 (copies of the release deck, slow, sample 1). The
+pair is read 1 ns after the column gates' drive falls through a tenth of VDD, and the held figures 1 ns before
+TILT_EN falls.
+
 ## The noise estimate
 
 ngspice's devices are silent in transient, so the noise of a power-up is an estimate from .noise. The bench holds the
 row as it stands just before release: the rail at a quarter of VDD (the ramp bench's VDDA at release is 0.27 to
 0.35 V), the wordline high, each line of a pair driven through 1 kohm (the tilt path: tap, mux, swap and column
-gate). At each evaluation condition (1.08 and 1.32 V by -40 and 125 C):
+gate), noiseless so that the pair's noise is the cell's own. At each evaluation condition (1.08 and 1.32 V by -40 and
+125 C), and for the trips also at enrolment (1.2 V, 27 C):
 
 | step | analysis | result |
 |---|---|---|
-| trip | .dc of a tilt common to the 16 pairs, -20 to 20 mV | each cell's tilt where Q = QB (`whisp_trip`) |
-| noise | .noise of V(BL) - V(BLB) with each pair at its own trip, 10 kHz to 100 GHz | the tilt's rms noise sigma at release (`whisp_noise`) |
-| error | noise_figures.tcl | Q(T / sigma) for each cell, T the tap 3 tilt (13.4 mV at 1.2 V, 27 C) |
+| trip | .dc of a tilt common to the 16 pairs, -150 to 150 mV | each cell's flip tilt, the tilt at which the cell pushes its pair neither way (`whisp_trip`) |
+| noise | .noise of V(BL) - V(BLB) with each pair at its own trip, 10 Hz to 100 GHz | the noise referred to the pair's tilt source and the held gain over 1 at each frequency (`whisp_spectrum`) |
+| error | noise_figures.tcl | Q(\|flip tilt\| / sigma) for each selected cell |
 
-The tilt a pair holds at release is what the cell resolves, so its noise there is the noise that reaches the
-decision, and a selected cell's flip tilt is at least the tap at enrolment: each cell's error is taken with its flip
-tilt at the tap, an upper bound for a selected cell. bit_error is the mean over the row at the worst condition. The
-bench's lines carry only the addressed row's wire estimate and the 15 rows' access junctions; the noise it
-measures (1.13 mV rms at 125 C) is kT/C of about 9 fF a line, so the tilt path's and column I/O's junctions would
-lower it.
+Held through the source resistance rs, the pair's gain from its tilt is 1 / (1 - x), with x = rs gm, and its pole
+fp is set by rs and the line capacitance. Once released, the cell regenerates at fr = fp (gain - 1) and the tilt it
+must beat is its own noise current over gm. noise_figures.tcl therefore takes the referred noise density over x,
+weights it by a single pole at fr and integrates it to sigma. A cell is selected when its enrolment trip lies
+beyond the tap (13.4 mV, tap 3 at 1.2 V, 27 C), so that both enrolment tilts leave its value. bit_error is the mean
+over the selected cells at the worst condition, margin_over_sigma the smallest flip tilt over sigma among them, and
+trip_sign_changes counts the selected cells and conditions whose trip has turned over since enrolment (drift, which
+the puf bench counts as flips, not noise).
+
+The estimate leaves out the following:
+- The ramp and the race itself. A static held state at one rail level stands for the decision, with the
+  regeneration as a single pole, and a cold cell decides later in the ramp than that level.
+- The flip tilt that final bits give. The static trip stands for it, and a cell that decides after release can
+  differ (design review, M4).
+- Noise below 10 Hz, which acts between enrolment and an evaluation as drift.
+- The noise that the held lines carry at release (the tilt path's kT/C) and the junctions of the tilt path and the
+  column I/O, since the lines carry only the addressed row's wire estimate and the 15 rows' access junctions.
 
 ## The macro figures
 
