@@ -3,6 +3,8 @@ WHISP iref_off: an enrolment with the reference off must end in error (schematic
 .include benches/whisp_seq.inc
 .include benches/drive.inc
 .include benches/timing.inc
+* stopped at 0.67 us at the default charge floor with the sequencer as gates (design notes, 30)
+.option chgtol=1e-16
 VDDM VDDM 0 {vdd}
 VDDL VDDL 0 {vdd}
 * reference off: the source's output resistance and pin capacitance, no current

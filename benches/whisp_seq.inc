@@ -31,12 +31,12 @@ xseq dclk drst dstr dop0 dop1 dtc0 dtc1 dtc2 drr0 drr1 drr2 drr3 drs0 drs1 drdy 
 + qramp qerase qrow0 qrow1 qrow2 qrow3 qwlen qpre_n qtilt_en qtap0 qtap1 qtap2 qpol qcol0 qcol1 qrd qwe
 + qdin0 qdin1 qdin2 qdin3 whisp_seq_gates
 
-* 200 ps edges: at 80 ps the whole-macro run stopped at the first reads (design notes, 17)
+* 500 ps edges: at 200 ps three of three row-0 runs stopped at an edge, at 500 ps and 1 ns none of six (design notes, 30)
 adac [qramp qerase qrow0 qrow1 qrow2 qrow3 qwlen qpre_n qtilt_en qtap0 qtap1 qtap2 qpol qcol0 qcol1 qrd qwe
 + qdin0 qdin1 qdin2 qdin3]
 + [oramp oerase orow0 orow1 orow2 orow3 owlen opre_n otilt_en otap0 otap1 otap2 opol ocol0 ocol1 ord owe
 + odin0 odin1 odin2 odin3] seq_dac
-.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p input_load=1f
+.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=500p t_fall=500p input_load=1f
 
 * host status and read port, observed only
 ahost [qbusy qdone qerror qec0 qec1 qec2 qtest_fail qfb0 qfb1 qfb2 qfb3 qfb4 qfb5

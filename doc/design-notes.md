@@ -389,3 +389,45 @@ to 2.0 (slow), 0.7 to 1.5 mV (fast), polarity 0.3 to 5.9 %, column spread 10.2 t
 7.7 %, window 7.4 to 8.6 ns. puf at typical, 2 samples: ones 46.9 %, selected 46.9 % (the tilt the cells see is
 now the tap's, not two thirds of it), no flips.
 **Status:** release_zero and release_polarity met; release_column_spread still missed (signoff/pending).
+
+## 27. The release figures at the enrolment tap
+**Seen:** with the release and tilt benches at tap 3, the release bench's mismatch-free cross-coupled cells read 18.7
+to 21.8 mV at fast 1 ns after the column gates' drive fell, against 15.0 to 15.1 mV held (release, fast, 2
+samples). A dump of the row (scratch copy, fast, sample 1) shows the pair's difference growing by about 5 mV/ns
+from the moment the gates close.
+**Cause:** a cross-coupled cell amplifies its pair as soon as the pair floats, mismatch or not. At fast the gates
+close within 0.5 ns while the cells already act, so no read instant holds the tilt path alone.
+**Fix:** the bench's cells cannot regenerate. Their inverter inputs are at VSS, and MOS dummies put the opposite
+inverter's gate load back on each storage node, so each node keeps its pull-up current and loads. At slow, where
+cross-coupled cells do not move in the window, both rows give 11.094 and 11.097 mV and spreads of 31.6 and 31.2 %
+(scratch copies of the deck, slow, sample 1).
+**Found with it:** after release the pair keeps 74 to 77 % of its held tilt at fast, 94 to 96 % at typical and 90
+to 93 % at slow (release, 2 samples each). At fast the ladder enable (TEND) falls while TEN is still at 0.30 to
+0.37 V, where the column-gate NMOS still conduct below threshold at ff and 125 C; the tap lines collapse to VSS
+within 0.5 ns and each line follows them through its own gate, and the spread rises from 1.4 to 18 % between 2.25
+and 3.0 ns after TILT_EN falls (scratch copy, fast, sample 1). Holding the ladder about 2 ns longer (150 fF on TENX,
+scratch only) kept the spread near 7 % at the read point, but once the ladder went off the spread grew to 50 % within
+6 ns as the lines leaked through the closed gates, so it is no fix. At slow the spread forms 1.0 to 2.5 ns after
+TILT_EN falls, with the ladder still on: TEN's fall pulls both lines down by 10 to 30 mV, and each gate's threshold
+sets when its line stops being restored.
+**Status:** release_column_spread stays missed at 16.4 to 17.4 % (typical), 31.6 to 36.9 % (slow) and 8.9 to 25.9 %
+(fast). A cure must keep the gates' closing and the later leakage off the pair's difference, for example tap lines
+held at their levels until the decision; that is a change of the tilt driver and is not made.
+
+## 28. The noise estimate took the held line, not the deciding cell
+**Seen:** held through 1 kohm, the cells' Q = QB trips were 0.0 to 0.7 mV, and the gain from the tilt to Q - QB was
+1.00001 to 1.004 (noise, typical, 4 samples, before the change).
+**Cause:** through the tilt path a cell hardly moves its own nodes; its offset shows as the current it pushes into
+its pair.
+**Fix:** the trip is the tilt at which that current difference is zero. The pair's noise, with noiseless source
+resistors and referred to the tilt, is divided by rs·gm and weighted by the released cell's regeneration pole.
+Trips now span -78 to 68 mV. At typical sigma is at most 2.06 to 2.28 mV, the smallest margin 6.0 to 10.9 sigma,
+and bit_error 1.1e-28 to 9.0e-11, as an estimate (noise, typical, 4 samples; rerun with the same figures before the
+merge).
+
+## 29. The leaning row misses its polarity at the enrolment tap
+**Seen:** at tap 3 at fast, tilt_polarity_skew is 8.25 and 10.66 % (tilt, fast, 2 samples), against 7.5 to 7.7 % at
+tap 4.
+**Cause:** the row's one-sided current leaves a common offset of 0.65 to 0.86 mV through the column and shared gates
+(note 19). It does not scale with the tap.
+**Status:** open (signoff/pending); the tilt driver was not changed.
