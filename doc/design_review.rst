@@ -155,3 +155,46 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - Bench ``tilt`` prints window_ns at fast: 3.5 to 7.4 ns from release to the first cell past 0.2 V, in which the
        mux's 1.8 nA moves a 30 fF line about 0.4 mV (by hand). Its drift_mv holds the deciding cell's swing, so a
        drift figure for leakage alone is pending (tilt_drift).
+   * - M1
+     - The whole macro stopped at the sequencer's output events, and its one whole run printed d_cosim's 'time
+       reversal' lines, so signoff voided it.
+     - high
+     - The sequencer runs as XSPICE gates from its Yosys netlist, which ngspice backs up with a rejected step; the
+       bridges drive the buffers through 1 kOhm with 500 ps edges (design notes, 30).
+     - Bench ``macro`` (macro_typical, evaluation_energy), 2 samples at typical. RUNRESULT
+   * - M2
+     - Wire estimates were MIM capacitors, each a device that a layout would have to draw.
+     - medium
+     - Every wire estimate and bench load is the kit's cparasitic with the same value; the Miller, divider and delay
+       capacitors stay cap_cmim.
+     - ``grep cap_cmim spice benches scripts``: seven real capacitors in whisp_supply only. The array's drawn
+       comparison is not built yet (array_layout).
+   * - M3
+     - The sigma_d target read Q - QB 30 ns after release and counted the latch's speed as drift.
+     - high
+     - Each cell's flip tilt bracketed by final bits at enrolment and at each field condition; the old figures
+       withdrawn.
+     - ``make sigd-run``, typical and fast, 4 samples (outside CI). SIGDRESULT
+   * - M4
+     - The flip-tilt spread came from the same probe and read 14.9 mV beside a 60.9 % selection that needs about
+       26 mV.
+     - high
+     - sigma_ft, the mean flip tilt and T/sigma_ft from final bits: the selected fractions at two taps and each
+       cell's bracket.
+     - Bench ``puf``: FTRESULT
+   * - M5
+     - The puf deck stopped mid-ramp on draws other than the configuration's (2 of 16 slow samples).
+     - high
+     - M5CURE
+     - M5RESULT
+   * - Smaller points
+     - The tilt and release rows ran at tap 4, not the enrolment tap; the release figure held the cells'
+       regeneration at fast; an unresolved cell became a bit; the noise estimate took the held line's kT/C; stale
+       figures; ``make demo`` said nothing for minutes.
+     - medium
+     - Tilt and release at tap 3, the release row's cells unable to regenerate (design notes, 27); unresolved cells
+       counted in their own project row; the noise of the deciding cell at its trip against its own flip tilt
+       (design notes, 28); the demo says what it runs and how long it takes.
+     - Benches ``tilt``, ``release`` and ``noise`` (figures in the README); at tap 3 tilt_polarity_skew misses at
+       fast (8.25 to 10.66 %, design notes 29) and release_column_spread misses at every corner, both in
+       signoff/pending.

@@ -431,3 +431,33 @@ tap 4.
 **Cause:** the row's one-sided current leaves a common offset of 0.65 to 0.86 mV through the column and shared gates
 (note 19). It does not scale with the tap.
 **Status:** open (signoff/pending); the tilt driver was not changed.
+
+## 30. The whole-macro run: the sequencer as gates, and the stops at its edges
+**Seen:** the sequencer ran in d_cosim, which cannot abandon a step that ngspice rejects, so Icarus ran ahead of the
+circuit and printed 'time reversal' lines, and every stop of the whole macro outside a ramp fell at a clock edge
+plus the d_cosim delay (note 24, design review M1).
+**Change:** the sequencer now runs as XSPICE gates and flip-flops that ngspice backs up with every rejected step:
+Yosys synthesises rtl/whisp_seq.sv into generic cells (scripts/whisp_seq.ys) and scripts/gen_seq_gates.tcl writes
+them as one subcircuit (4,377 cells, 595 flip-flops), built by make. The bridges drive the buf_2 drivers through
+1 kOhm, a flip-flop's output resistance. The macro and iref_off decks read the response, mask and status at the
+sequencer's host port. No 'time reversal' line can occur, since no co-simulator runs.
+**The stops stayed:** with 200 ps bridge edges, row 0 (0 to 2.4 us, typical, hand runs of the deck signoff writes,
+one thread) stopped with 'timestep too small' at 1.6311 us (sample 1) and 1.6911 us (sample 2), 100 ps after a
+clock edge where RD and PRE_N rise together, the same in both signoff runs of the macro; sample 3 stopped at
+0.3111 us, where ERASE falls. With the clock from a gated XSPICE NAND instead of d_osc, samples 1 and 2 both stopped
+at 0.3112 us. Without the 1 kOhm resistors sample 1 stopped at 1.6511 us. The stops report 'cause unrecorded' or
+'trouble with node iref', the first node of the netlist; at the last accepted point every node stood within the
+rails and the two buffer inputs were at 0.47 V, about to switch (a dump of every node, sample 1, default charge
+floor).
+**Edges:** with 500 ps bridge edges samples 1, 2 and 4 ran the row 0 window to its end, and with 1 ns edges sample 1
+ran to 1.7 us (the end of its shorter window) and samples 2 and 3 to 2.4 us: none of six stopped, against three of
+three at 200 ps. The deck keeps 500 ps. At the default charge
+floor (500 ps) samples 1 and 2 stopped at 1.6313 and 1.6913 us, and with method=trap at 1.6313 and 1.69135 us; at
+chgtol 1e-15 sample 1 passed.
+**Where the time goes:** counted by stopping the row 0 window at its phase edges (500 ps, chgtol 1e-16, sample 1):
+13,656 iterations and 3,391 accepted points (942 rejected) for 2.4 us, of which 7,254 iterations in the four reads
+and the release and next erase (1.55 to 1.9 us), 1,215 from release to the decisions and 716 for the rest of the
+ramp at the 2 ns cap. An edge costs 30 to 60 accepted points. At chgtol 1e-15 the window took 10,383 iterations; the
+host port's bridges made no difference (13,653 without them). perf on the first 0.45 us put 43 % of the time in
+PSP's evaluation and 10 % in string compares inside ngspice's handling of the XSPICE digital instances. At 14 to
+20 ms an iteration the whole run (32.9 us) needs about 180,000 iterations, about 50 to 60 minutes of a core.
