@@ -1,8 +1,8 @@
 WHISP puf: one row's enrolment and field evaluations (schematic)
-* ramps: 0 untilted at the corner, 1 and 2 toward 1 and 0 at 1.2 V 27 C, 3 to 6 untilted at 1.08/1.32 V by -40/125 C
 .include spice/whisp_macro.spice
 .include benches/drive.inc
 .include benches/timing.inc
+.csparam cs_t_bias={t_bias}
 .param tap=0 pol=0
 * mid-ramp 'timestep too small' at the default charge floor, and with 5 ns steps (design notes, 18)
 .option chgtol=1e-16 reltol=1e-3
@@ -49,13 +49,17 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set nd = "xm.xrow.xc$c"
   save v({$nd}.q) v({$nd}.qb)
 end
-* ramp conditions, set one by one because compose reads '27 -40' as one expression
-let vsv = vector(7)
-let tsv = vector(7)
-let vsv[1] = 1.2
-let tsv[1] = 27
-let vsv[2] = 1.2
-let tsv[2] = 27
+
+* ramp 0 untilted at the corner, 1 and 2 the enrolment, 3 to 6 untilted in the field, 7 and 8 the second tap
+* conditions set one by one because compose reads '27 -40' as one expression
+let vsv = vector(9)
+let tsv = vector(9)
+let k = 1
+repeat 8
+  let vsv[k] = 1.2
+  let tsv[k] = 27
+  let k = k + 1
+end
 let vsv[3] = 1.08
 let tsv[3] = -40
 let vsv[4] = 1.08
@@ -64,74 +68,142 @@ let vsv[5] = 1.32
 let tsv[5] = -40
 let vsv[6] = 1.32
 let tsv[6] = 125
-* enrolment tap 3, 13.4 mV: half the flip-tilt spread at typical since the column gates widened (design notes, 19)
+
+* enrolment tap 3, 13.4 mV: about half the flip-tilt spread from final bits (design notes, the flip-tilt spread
+* from final bits)
 let tap_enrol = 3
-* flip-tilt probe, 30 ns after release
-let tprobe = cs_t_rel + 30n
-compose tapv values 0 1 1 0 0 0 0
-compose polv values 0 1 0 0 0 0 0
-let unres = 0
-let tilt1 = 0
-let tilt0 = 0
-let vown = 0
+* the ladder's top tap, a second bracket for the flip-tilt fit
+let tap_second = 7
+let tapv = 0*vector(9)
+let tapv[1] = tap_enrol
+let tapv[2] = tap_enrol
+let tapv[7] = tap_second
+let tapv[8] = tap_second
+compose polv values 0 1 0 0 0 0 0 1 0
+
+* A ramp pauses as VDDA passes each ratio of VDD below and ends at the first pause where every cell is resolved
+* (|Q - QB| at least 0.8 VDDA), since the rest of the ramp runs at the 2 ns step cap and decides nothing; a row
+* still undecided at the last pause runs to 2 us and is read at RDY + hold, where the sequencer drops the wordline.
+compose ratios values 0.5 0.7
+let stages = length(ratios)
 let k = 0
-repeat 7
+repeat 9
+
+* levels by alter, not alterparam and reset: reset parses the netlist again, about 5 s a ramp
   if k > 0
     let vnow = vsv[k]
     let tnow = tsv[k]
-    let tapnow = tapv[k]*tap_enrol
-    let polnow = polv[k]
-    alterparam vdd = $&vnow
-    alterparam tap = $&tapnow
-    alterparam pol = $&polnow
-    reset
+    let tapnow = tapv[k]
+    let tap0 = vnow*(tapnow - 2*floor(tapnow/2))
+    let tap1 = vnow*(floor(tapnow/2) - 2*floor(tapnow/4))
+    let tap2 = vnow*floor(tapnow/4)
+    let polnow = vnow*polv[k]
+    let tb = cs_t_bias
+    let tbe = cs_t_bias + 100p
+    let tr = cs_t_ramp
+    let tre = cs_t_ramp + 100p
+    let tl = cs_t_rel
+    let tle = cs_t_rel + 100p
+    alter VDD dc = $&vnow
+    alter VDDI dc = $&vnow
+    alter VHI dc = $&vnow
+    alter @VERA[pwl] = [ 0 $&vnow $&tb $&vnow $&tbe 0 ]
+    alter @VTEN[pwl] = [ 0 0 $&tb 0 $&tbe $&vnow $&tl $&vnow $&tle 0 ]
+    alter @VWLEN[pwl] = [ 0 0 $&tb 0 $&tbe $&vnow ]
+    alter @VRAMP[pwl] = [ 0 0 $&tr 0 $&tre $&vnow ]
+    alter VTAP0 dc = $&tap0
+    alter VTAP1 dc = $&tap1
+    alter VTAP2 dc = $&tap2
+    alter VPOL dc = $&polnow
     option temp = $&tnow
   end
+
+* ramp 0 runs at the corner's supply, known once the transient has begun
+  let vcheck = ratios[0]*vsv[k]
+  if k eq 0
+    let vcheck = 0
+  end
+  delete all
+  stop when v(xm.vdda) > $&vcheck when time > $&cs_t_rel
+* the log's next analysis temperature is this ramp's
+  echo "whisp_start $&k"
 * tstep caps the internal step; RDY plus the hold ends by 1.7 us at typical, so 0.3 us to spare
   tran 2n 2u
   let vsup = v(vdd)[0]
   if k eq 0
-    let vown = vsup
+    let vsv[0] = vsup
+    let vcheck = ratios[0]*vsup
+    delete all
+    stop when v(xm.vdda) > $&vcheck when time > $&cs_t_rel
+    resume
   end
-  let vhalf = vsup/2
-  meas tran trdy when v(rdy)=$&vhalf rise=1
-* decision read where the sequencer drops the wordline
-  let tsamp = trdy + cs_t_hold
-* tilt on column 0, 1 ns before release
-  let trel = cs_t_rel - 1n
-  if k eq 1
-    let dbl = v(xm.bl0) - v(xm.blb0)
-    meas tran tilt1 find dbl at=$&trel
-  end
-  if k eq 2
-    let dbl = v(xm.blb0) - v(xm.bl0)
-    meas tran tilt0 find dbl at=$&trel
-  end
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set nd = "xm.xrow.xc$c"
-    meas tran qv find v({$nd}.q) at=$&tsamp
-    meas tran qbv find v({$nd}.qb) at=$&tsamp
-    let bit = qv gt qbv
-    let spread = abs(qv - qbv)
-    if spread lt 0.8*vsup
-      let unres = unres + 1
-    end
-    echo "whisp_bit $&k $c $&bit"
-    if k ge 1
-      if k le 2
-        let dqv = v({$nd}.q) - v({$nd}.qb)
-        meas tran dq find dqv at=$&tprobe
-        echo "whisp_dq $&k $c $&dq"
+
+  let stage = 0
+  let early = 1
+  while stage lt stages
+    let last = length(time) - 1
+    let vdda_now = v(xm.vdda)[last]
+    let undecided = 0
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      set nd = "xm.xrow.xc$c"
+      let dqlast = abs(v({$nd}.q)[last] - v({$nd}.qb)[last])
+      if dqlast lt 0.8*vdda_now
+        let undecided = undecided + 1
       end
     end
+    if undecided eq 0
+      break
+    end
+    let stage = stage + 1
+    delete all
+    if stage lt stages
+      let vcheck = ratios[stage]*vsup
+      stop when v(xm.vdda) > $&vcheck when time > $&cs_t_rel
+    else
+      let early = 0
+    end
+    resume
+  end
+  let tread = time[last]
+* a ramp that never paused is read at RDY + hold like one still undecided
+  if tread gt 1.99u
+    let early = 0
+  end
+  if early eq 0
+    let vhalf = vsup/2
+    meas tran trdy when v(rdy)=$&vhalf rise=1
+    let tread = trdy + cs_t_hold
+  end
+
+* a ramp that ended early is read at its last point, where a find would fall outside the interval
+  if early
+    let vddar = v(xm.vdda)[last]
+  else
+    meas tran vddar find v(xm.vdda) at=$&tread
+  end
+
+* tilt on column 0, 1 ns before release, positive toward 1
+  let trel = cs_t_rel - 1n
+  let dbl = v(xm.bl0) - v(xm.blb0)
+  meas tran tilt find dbl at=$&trel
+  let tapcur = tapv[k]
+  let polcur = polv[k]
+  echo "whisp_ramp $&k $&vsup $&tapcur $&polcur $&tilt $&vddar $&tread $&early"
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    set nd = "xm.xrow.xc$c"
+    if early
+      let qv = v({$nd}.q)[last]
+      let qbv = v({$nd}.qb)[last]
+    else
+      meas tran qv find v({$nd}.q) at=$&tread
+      meas tran qbv find v({$nd}.qb) at=$&tread
+    end
+    let bit = qv gt qbv
+    let spread = abs(qv - qbv)
+    echo "whisp_bit $&k $c $&bit $&spread"
   end
   let k = k + 1
 end
-echo "netlist: schematic, spice/whisp_macro.spice whisp_rowmacro; enrolment at 1.2 V 27 C, tap $&tap_enrol"
-let unresolved = unres
-let vdd_own = vown
-let tilt_mv = 1000*tilt1
-let tilt0_mv = 1000*tilt0
-print unresolved vdd_own tilt_mv tilt0_mv
+echo "netlist: schematic, spice/whisp_macro.spice whisp_rowmacro; enrolment at 1.2 V 27 C, tap $&tap_enrol, second tap $&tap_second"
 .endc
 .end

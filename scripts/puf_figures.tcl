@@ -1,42 +1,104 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] whisp_log.tcl]
 
-# One run's raw results: a dict with bit(RAMP,CELL), dq(RAMP,CELL) and the two tilts in volts; an error for anything
-# missing, doubled or unreadable.
+namespace eval puf {
+    variable ramps 9
+    variable cells 16
+    variable field {0 3 4 5 6}
+    # supply, temperature, tap and polarity that the deck must have run, ramp by ramp (ramp 0 at the corner's own)
+    variable plan {
+        1 {1.2 27 3 1} 2 {1.2 27 3 0} 3 {1.08 -40 0 0} 4 {1.08 125 0 0}
+        5 {1.32 -40 0 0} 6 {1.32 125 0 0} 7 {1.2 27 7 1} 8 {1.2 27 7 0}
+    }
+}
+
+# One run's raw results: a dict with ramp(K) {vdd temp tap pol tilt vdda tread early}, bit(K,CELL) and
+# spread(K,CELL); an error for anything missing, doubled, unreadable or run at other conditions than the plan.
 proc puf_read {path} {
     set text [whisp::read_log $path]
-    set ramps 7
-    set cells 16
+    set ramps $puf::ramps
+    set cells $puf::cells
+
+    # each ramp's temperature is the first analysis temperature after its start line
+    set temps [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^whisp_start (\S+)$} $line -> k]} {
+            if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
+            if {![string is integer -strict $k] || $k != [dict size $temps]} { error "whisp_start out of order: '$line'" }
+            set current $k
+            continue
+        }
+        if {$current ne "" && [regexp {^Doing analysis at TEMP = (\S+)} $line -> t]} {
+            dict set temps $current $t
+            set current ""
+        }
+    }
+    if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
+    if {[dict size $temps] != $ramps} { error "expected $ramps ramps started, found [dict size $temps]" }
+
+    set ramp [dict create]
+    foreach row [whisp::tagged $text whisp_ramp 8] {
+        lassign $row k vdd tap pol tilt vdda tread early
+        if {$k < 0 || $k >= $ramps} { error "whisp_ramp out of range: $row" }
+        set k [expr {int($k)}]
+        if {[dict exists $ramp $k]} { error "whisp_ramp printed twice for ramp $k" }
+        if {$vdda <= 0} { error "ramp $k: VDDA at the read is $vdda V" }
+        dict set ramp $k [dict create vdd $vdd temp [dict get $temps $k] tap [expr {int($tap)}] \
+            pol [expr {int($pol)}] tilt $tilt vdda $vdda tread $tread early [expr {int($early)}]]
+    }
+    if {[dict size $ramp] != $ramps} { error "expected $ramps whisp_ramp lines, found [dict size $ramp]" }
+
+    dict for {k want} $puf::plan {
+        lassign $want vdd temp tap pol
+        set r [dict get $ramp $k]
+        if {abs([dict get $r vdd] - $vdd) > 1e-3 || abs([dict get $r temp] - $temp) > 1e-6 ||
+            [dict get $r tap] != $tap || [dict get $r pol] != $pol} {
+            error "ramp $k ran at [dict get $r vdd] V [dict get $r temp] C tap [dict get $r tap] pol [dict get $r pol],\
+                not $vdd V $temp C tap $tap pol $pol"
+        }
+    }
+    if {[dict get $ramp 0 tap] != 0} { error "ramp 0 is tilted" }
+
+    # a tilted ramp leans the way of its polarity
+    dict for {k r} $ramp {
+        if {[dict get $r tap] == 0} { continue }
+        set t [dict get $r tilt]
+        if {[dict get $r pol] ? $t <= 0 : $t >= 0} {
+            error "ramp $k: tilt [dict get $r tilt] V against its polarity [dict get $r pol]"
+        }
+    }
+
     set bit [dict create]
-    foreach row [whisp::tagged $text whisp_bit 3] {
-        lassign $row k c b
+    set spread [dict create]
+    foreach row [whisp::tagged $text whisp_bit 4] {
+        lassign $row k c b s
         if {$k < 0 || $k >= $ramps || $c < 0 || $c >= $cells} { error "whisp_bit out of range: $row" }
         set key [expr {int($k)}],[expr {int($c)}]
         if {[dict exists $bit $key]} { error "whisp_bit printed twice for ramp,cell $key" }
+        if {$s < 0} { error "ramp $k cell $c: negative spread $s" }
         dict set bit $key [whisp::bit $b "ramp $k cell $c"]
+        dict set spread $key $s
     }
     if {[dict size $bit] != $ramps * $cells} {
         error "expected [expr {$ramps * $cells}] whisp_bit lines, found [dict size $bit]"
     }
-    set dq [dict create]
-    foreach row [whisp::tagged $text whisp_dq 3] {
-        lassign $row k c v
-        if {($k != 1 && $k != 2) || $c < 0 || $c >= $cells} { error "whisp_dq out of range: $row" }
-        dict set dq [expr {int($k)}],[expr {int($c)}] $v
-    }
-    if {[dict size $dq] != 2 * $cells} { error "expected [expr {2 * $cells}] whisp_dq lines, found [dict size $dq]" }
-    set t1 [expr {[whisp::figure $text tilt_mv] / 1000.0}]
-    set t0 [expr {[whisp::figure $text tilt0_mv] / 1000.0}]
-    if {$t1 <= 0 || $t0 <= 0} { error "the enrolment tilts must be positive: $t1 V toward 1, $t0 V toward 0" }
-    return [dict create bit $bit dq $dq t1 $t1 t0 $t0]
+    return [dict create ramp $ramp bit $bit spread $spread]
 }
 
-# Mask, enrolled value and response of the row's 16 cells, as three lists (cell 0 first).
+# A cell is resolved in a ramp when |Q - QB| is at least 0.8 VDDA at the read.
+proc puf_resolved {run k c} {
+    expr {[dict get $run spread $k,$c] >= 0.8 * [dict get $run ramp $k vdda]}
+}
+
+# Mask, enrolled value and response of the row's 16 cells, as three lists (cell 0 first); an unresolved cell in an
+# enrolment ramp is not selected.
 proc puf_row {run} {
     set b [dict get $run bit]
     set mask {}; set enrolled {}; set response {}
-    for {set c 0} {$c < 16} {incr c} {
-        set s [expr {[dict get $b 1,$c] == [dict get $b 2,$c]}]
+    for {set c 0} {$c < $puf::cells} {incr c} {
+        set s [expr {[puf_resolved $run 1 $c] && [puf_resolved $run 2 $c] && [dict get $b 1,$c] == [dict get $b 2,$c]}]
         lappend mask $s
         lappend enrolled [expr {$s ? [dict get $b 1,$c] : 0}]
         lappend response [dict get $b 0,$c]
@@ -44,39 +106,115 @@ proc puf_row {run} {
     return [list $mask $enrolled $response]
 }
 
-proc puf_figures {path} {
-    set run [puf_read $path]
-    set cells 16
-    set t1 [dict get $run t1]
-    set t0 [dict get $run t0]
-    foreach k {bit dq} { foreach {key v} [dict get $run $k] { set ${k}($key) $v } }
-    set ones 0; set sel 0; set flips 0; set fsum 0.0; set fsq 0.0; set estimated 0
+# Ramps at the enrolment conditions, 1.2 V and 27 C: the tilted ones, and ramp 0 where the corner is that.
+proc puf_bracket_ramps {run} {
+    set ks {}
+    dict for {k r} [dict get $run ramp] {
+        if {abs([dict get $r vdd] - 1.2) <= 1e-3 && abs([dict get $r temp] - 27) <= 1e-6} { lappend ks $k }
+    }
+    return $ks
+}
+
+# Everything a run shows: counts, the enrolment and second taps' tilts (magnitudes, volts) and each cell's
+# selection, flip and flip-tilt bracket.
+proc puf_analyse {run} {
+    set cells $puf::cells
+    set b [dict get $run bit]
+    set unresolved 0
+    dict for {key s} [dict get $run spread] {
+        lassign [split $key ,] k c
+        if {![puf_resolved $run $k $c]} { incr unresolved }
+    }
+    set ones 0; set counted 0; set selected 0; set second 0; set flips 0
+    set table {}
+    set brackets {}
+    set bracket_ramps [puf_bracket_ramps $run]
     for {set c 0} {$c < $cells} {incr c} {
-        incr ones $bit(0,$c)
-        set enrolled $bit(1,$c)
-        set s [expr {$bit(1,$c) == $bit(2,$c)}]
-        incr sel $s
-        set miss 0
-        foreach k {0 3 4 5 6} { if {$bit($k,$c) != $enrolled} { set miss 1 } }
-        if {$s && $miss} { incr flips }
-        set ft [whisp::fliptilt $dq(1,$c) $dq(2,$c) $t1 $t0]
-        if {$ft eq "none"} {
-            puts [format "whisp_cell %d selected %d enrolled %d flipped %d fliptilt_mv none" $c $s $enrolled [expr {$s && $miss}]]
-            continue
+        if {[puf_resolved $run 0 $c]} {
+            incr counted
+            incr ones [dict get $b 0,$c]
         }
-        incr estimated
-        set fsum [expr {$fsum + $ft}]
-        set fsq [expr {$fsq + $ft * $ft}]
-        puts [format "whisp_cell %d selected %d enrolled %d flipped %d fliptilt_mv %.2f" $c $s $enrolled [expr {$s && $miss}] [expr {1000 * $ft}]]
+        set s [expr {[puf_resolved $run 1 $c] && [puf_resolved $run 2 $c] && [dict get $b 1,$c] == [dict get $b 2,$c]}]
+        incr selected $s
+        incr second [expr {[puf_resolved $run 7 $c] && [puf_resolved $run 8 $c] && [dict get $b 7,$c] == [dict get $b 8,$c]}]
+        set enrolled [expr {$s ? [dict get $b 1,$c] : 0}]
+
+        # an unresolved evaluation of a selected cell is a flip
+        set flipped 0
+        if {$s} {
+            foreach k $puf::field {
+                if {![puf_resolved $run $k $c] || [dict get $b $k,$c] != $enrolled} { set flipped 1 }
+            }
+        }
+        incr flips $flipped
+
+        set points {}
+        foreach k $bracket_ramps {
+            if {[puf_resolved $run $k $c]} { lappend points [list [dict get $run ramp $k tilt] [dict get $b $k,$c]] }
+        }
+        set bracket [whisp::bracket $points]
+        if {$bracket ne "inconsistent"} { lappend brackets $bracket }
+        lappend table [dict create cell $c selected $s enrolled $enrolled flipped $flipped bracket $bracket]
     }
-    whisp::put ones_pct [expr {100.0 * $ones / $cells}]
-    whisp::put selected_pct [expr {100.0 * $sel / $cells}]
-    whisp::put array_flips [expr {16 * $flips}]
-    whisp::put fliptilt_cells $estimated
-    if {$estimated > 0} {
-        whisp::put fliptilt_mean_mv [expr {1000 * $fsum / $estimated}]
-        whisp::put fliptilt_rms_mv [expr {1000 * sqrt($fsq / $estimated)}]
+    if {$counted == 0} { error "no cell resolved in the untilted ramp at the corner" }
+    return [dict create cells $cells ones $ones counted $counted selected $selected second $second flips $flips \
+        unresolved $unresolved table $table brackets $brackets \
+        tilt1 [dict get $run ramp 1 tilt] tilt0 [expr {-[dict get $run ramp 2 tilt]}] \
+        second1 [dict get $run ramp 7 tilt] second0 [expr {-[dict get $run ramp 8 tilt]}]]
+}
+
+# Counts of brackets closed on both sides, open on one (beyond the largest tap) and inconsistent.
+proc puf_bracket_counts {table} {
+    set closed 0; set open 0; set inconsistent 0
+    foreach row $table {
+        set bracket [dict get $row bracket]
+        if {$bracket eq "inconsistent"} { incr inconsistent; continue }
+        if {"-inf" in $bracket || "inf" in $bracket} { incr open } else { incr closed }
     }
+    return [list $closed $open $inconsistent]
+}
+
+proc puf_mv {v} {
+    if {$v in {-inf inf}} { return $v }
+    format %.2f [expr {1000 * $v}]
+}
+
+# The fit's figures, or a line saying why the brackets do not determine it; T is the enrolment tap's tilt.
+proc puf_put_fit {fit tap} {
+    if {[dict exists $fit reason]} {
+        puts "fliptilt_fit: not determined by these cells, [dict get $fit reason]"
+        return
+    }
+    set sigma [dict get $fit sigma]
+    whisp::put fliptilt_mean_mv [expr {1000 * [dict get $fit mu]}]
+    whisp::put sigma_ft_mv [expr {1000 * $sigma}]
+    whisp::put tap_over_sigma_ft [expr {$tap / $sigma}]
+}
+
+proc puf_figures {path} {
+    set a [puf_analyse [puf_read $path]]
+    set cells [dict get $a cells]
+    foreach row [dict get $a table] {
+        set bracket [dict get $row bracket]
+        set text [expr {$bracket eq "inconsistent" ? "inconsistent" : [lmap v $bracket { puf_mv $v }]}]
+        puts [format "whisp_cell %d selected %d enrolled %d flipped %d bracket_mv %s" [dict get $row cell] \
+            [dict get $row selected] [dict get $row enrolled] [dict get $row flipped] $text]
+    }
+    lassign [puf_bracket_counts [dict get $a table]] closed open inconsistent
+    set tap [expr {([dict get $a tilt1] + [dict get $a tilt0]) / 2.0}]
+    whisp::put ones_pct [expr {100.0 * [dict get $a ones] / [dict get $a counted]}]
+    whisp::put selected_pct [expr {100.0 * [dict get $a selected] / $cells}]
+    whisp::put selected_second_tap_pct [expr {100.0 * [dict get $a second] / $cells}]
+    whisp::put array_flips [expr {16 * [dict get $a flips]}]
+    whisp::put unresolved_cells [dict get $a unresolved]
+    whisp::put tilt_mv [expr {1000 * [dict get $a tilt1]}]
+    whisp::put tilt0_mv [expr {1000 * [dict get $a tilt0]}]
+    whisp::put second_tilt_mv [expr {1000 * [dict get $a second1]}]
+    whisp::put second_tilt0_mv [expr {1000 * [dict get $a second0]}]
+    whisp::put bracketed_cells $closed
+    whisp::put censored_cells $open
+    whisp::put inconsistent_cells $inconsistent
+    puf_put_fit [whisp::fit_brackets [dict get $a brackets]] $tap
 }
 
 if {[info script] eq $::argv0} {

@@ -2,169 +2,295 @@
 source [file join [file dirname [info script]] whisp_log.tcl]
 
 namespace eval sigd {
-    variable conditions 5
     variable cells 16
     variable budget 0.35
+    # supply and temperature of condition 0 (enrolment) and the four field conditions
+    variable conditions {{1.2 27} {1.08 -40} {1.08 125} {1.32 -40} {1.32 125}}
+    # points a cell's enrolment bracket is split into for the drift fit
+    variable grid 16
 }
 
-# One run: cond(N,SIDE) {vdd temp tilt vdda} and dq(N,SIDE,CELL); an error for anything missing, doubled or unreadable.
+# One run: ramp(N,K) {vdd temp tap pol tilt vdda}, bit(N,K,CELL), spread(N,K,CELL) and the sweep (the tap and
+# polarity of each ramp K, alike at every condition N); an error for anything missing, doubled, unreadable or run
+# at other conditions than condition N's.
 proc sigd::read_run {path} {
-    variable conditions
     variable cells
+    variable conditions
+    set nconditions [llength $conditions]
     set text [whisp::read_log $path]
-    set cond [dict create]
+
+    # each ramp's temperature is the first analysis temperature after its start line
+    set temps [dict create]
     set order {}
-    foreach row [whisp::tagged $text whisp_cond 6] {
-        lassign $row n side vdd temp tilt vdda
-        if {$n < 0 || $n >= $conditions || ($side != 0 && $side != 1)} { error "whisp_cond out of range: $row" }
-        set key [expr {int($n)}],[expr {int($side)}]
-        if {[dict exists $cond $key]} { error "whisp_cond printed twice for condition,side $key" }
-        if {$tilt <= 0} { error "condition $n side $side: the tilt must be positive, found $tilt V" }
-        dict set cond $key [list $vdd $temp $tilt $vdda]
-        lappend order $temp
-    }
-    if {[dict size $cond] != 2 * $conditions} {
-        error "expected [expr {2 * $conditions}] whisp_cond lines, found [dict size $cond]"
-    }
-    set c0 [dict get $cond 0,1]
-    if {abs([lindex $c0 0] - 1.2) > 1e-3 || [lindex $c0 1] != 27} {
-        error "enrolment ran at [lindex $c0 0] V [lindex $c0 1] C, not 1.2 V 27 C"
-    }
-
-    # the temperatures that ngspice reports must follow the ramps
-    set told [regexp -all -inline {Doing analysis at TEMP = (\S+)} $text]
-    set seen {}
-    foreach {- t} $told { lappend seen $t }
-    if {[llength $seen] != [llength $order]} {
-        error "the log reports [llength $seen] analysis temperatures for [llength $order] ramps"
-    }
-    foreach want $order got $seen {
-        if {abs($want - $got) > 1e-6} { error "a ramp meant for $want C ran at $got C" }
-    }
-
-    set dq [dict create]
-    foreach row [whisp::tagged $text whisp_dq 4] {
-        lassign $row n side c v
-        if {$n < 0 || $n >= $conditions || ($side != 0 && $side != 1) || $c < 0 || $c >= $cells} {
-            error "whisp_dq out of range: $row"
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^whisp_start (\S+) (\S+)$} $line -> n k]} {
+            if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
+            if {![string is integer -strict $n] || ![string is integer -strict $k]} { error "malformed line: '$line'" }
+            if {[dict exists $temps $n,$k]} { error "ramp $n,$k started twice" }
+            set current $n,$k
+            lappend order $current
+            continue
         }
-        set key [expr {int($n)}],[expr {int($side)}],[expr {int($c)}]
-        if {[dict exists $dq $key]} { error "whisp_dq printed twice for condition,side,cell $key" }
-        dict set dq $key $v
+        if {$current ne "" && [regexp {^Doing analysis at TEMP = (\S+)} $line -> t]} {
+            dict set temps $current $t
+            set current ""
+        }
     }
-    if {[dict size $dq] != 2 * $conditions * $cells} {
-        error "expected [expr {2 * $conditions * $cells}] whisp_dq lines, found [dict size $dq]"
+    if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
+
+    set ramp [dict create]
+    foreach row [whisp::tagged $text whisp_ramp 9] {
+        lassign $row n k vdd tap pol tilt vdda tread early
+        if {$n < 0 || $n >= $nconditions || $k < 0} { error "whisp_ramp out of range: $row" }
+        set key [expr {int($n)}],[expr {int($k)}]
+        if {[dict exists $ramp $key]} { error "whisp_ramp printed twice for condition,ramp $key" }
+        if {![dict exists $temps $key]} { error "ramp $key printed without its start line" }
+        if {$vdda <= 0} { error "ramp $key: VDDA at the read is $vdda V" }
+        set tap [expr {int($tap)}]
+        set pol [expr {int($pol)}]
+        if {$tap > 0 && ($pol ? $tilt <= 0 : $tilt >= 0)} { error "ramp $key: tilt $tilt V against its polarity $pol" }
+        lassign [lindex $conditions [expr {int($n)}]] want_vdd want_temp
+        set temp [dict get $temps $key]
+        if {abs($vdd - $want_vdd) > 1e-3 || abs($temp - $want_temp) > 1e-6} {
+            error "ramp $key ran at $vdd V $temp C, not $want_vdd V $want_temp C"
+        }
+        dict set ramp $key [dict create vdd $vdd temp $temp tap $tap pol $pol tilt $tilt vdda $vdda]
     }
-    return [dict create cond $cond dq $dq]
+    if {[dict size $ramp] != [llength $order]} {
+        error "[llength $order] ramps started and [dict size $ramp] whisp_ramp lines printed"
+    }
+
+    # the same sweep at every condition
+    set sweep {}
+    for {set k 0} {[dict exists $ramp 0,$k]} {incr k} {
+        lappend sweep [list [dict get $ramp 0,$k tap] [dict get $ramp 0,$k pol]]
+    }
+    if {![llength $sweep]} { error "no ramp at enrolment" }
+    if {[llength [lsearch -all -regexp $sweep {^[1-9]}]] < 2} { error "the sweep has fewer than two tilted ramps" }
+    for {set n 0} {$n < $nconditions} {incr n} {
+        for {set k 0} {$k < [llength $sweep]} {incr k} {
+            if {![dict exists $ramp $n,$k]} { error "condition $n has no ramp $k" }
+            set here [list [dict get $ramp $n,$k tap] [dict get $ramp $n,$k pol]]
+            if {$here ne [lindex $sweep $k]} { error "condition $n ramp $k runs tap and pol $here, enrolment [lindex $sweep $k]" }
+        }
+    }
+    if {[dict size $ramp] != $nconditions * [llength $sweep]} { error "ramps beyond the sweep" }
+
+    set bit [dict create]
+    set spread [dict create]
+    foreach row [whisp::tagged $text whisp_bit 5] {
+        lassign $row n k c b s
+        set key [expr {int($n)}],[expr {int($k)}]
+        if {![dict exists $ramp $key] || $c < 0 || $c >= $cells} { error "whisp_bit out of range: $row" }
+        append key ,[expr {int($c)}]
+        if {[dict exists $bit $key]} { error "whisp_bit printed twice for condition,ramp,cell $key" }
+        if {$s < 0} { error "ramp $n,$k cell $c: negative spread $s" }
+        dict set bit $key [whisp::bit $b "ramp $n,$k cell $c"]
+        dict set spread $key $s
+    }
+    if {[dict size $bit] != [dict size $ramp] * $cells} {
+        error "expected [expr {[dict size $ramp] * $cells}] whisp_bit lines, found [dict size $bit]"
+    }
+    return [dict create ramp $ramp bit $bit spread $spread sweep $sweep]
 }
 
-# Flip tilt in volts of every cell at every condition, "none" for a cell decided alike in both ramps; and the count
-# of cells at the rail (within 5% of VDDA at the probe) in one ramp or both, whose estimate is only a bound.
-proc sigd::fliptilts {run} {
-    variable conditions
+# Each cell's flip-tilt bracket at each condition, bracket(N,CELL), from its resolved ramps (|Q - QB| at least
+# 0.8 VDDA); and the count of unresolved cell-ramps.
+proc sigd::brackets {run} {
     variable cells
-    set cond [dict get $run cond]
-    set dq [dict get $run dq]
-    set ft [dict create]
-    set clipped [dict create]
-    for {set n 0} {$n < $conditions} {incr n} {
-        lassign [dict get $cond $n,1] - - t1 rail1
-        lassign [dict get $cond $n,0] - - t0 rail0
-        dict set clipped $n 0
+    variable conditions
+    set ramps [llength [dict get $run sweep]]
+    set result [dict create]
+    set unresolved 0
+    for {set n 0} {$n < [llength $conditions]} {incr n} {
         for {set c 0} {$c < $cells} {incr c} {
-            set dq1 [dict get $dq $n,1,$c]
-            set dq0 [dict get $dq $n,0,$c]
-            set at1 [expr {abs($dq1) >= 0.95 * $rail1}]
-            set at0 [expr {abs($dq0) >= 0.95 * $rail0}]
-            # at the rail the same way in both ramps leaves a slope of noise, with flip tilts of volts
-            set f [expr {$at1 && $at0 && $dq1 * $dq0 > 0 ? "none" : [whisp::fliptilt $dq1 $dq0 $t1 $t0]}]
-            dict set ft $n,$c $f
-            if {$f ne "none" && ($at1 || $at0)} { dict incr clipped $n }
+            set points {}
+            for {set k 0} {$k < $ramps} {incr k} {
+                if {[dict get $run spread $n,$k,$c] < 0.8 * [dict get $run ramp $n,$k vdda]} {
+                    incr unresolved
+                    continue
+                }
+                lappend points [list [dict get $run ramp $n,$k tilt] [dict get $run bit $n,$k,$c]]
+            }
+            dict set result $n,$c [whisp::bracket $points]
         }
     }
-    return [dict create ft $ft clipped $clipped]
+    return [dict create bracket $result unresolved $unresolved]
 }
 
-# Pooled figures of a group of runs: sigma_ft, the mean flip tilt at enrolment, and per field condition its supply,
-# temperature, cells, clipped cells, sigma_d and sigma_d / sigma_ft; the worst condition by that ratio.
+proc sigd::open_bracket {b} {
+    expr {"-inf" in $b || "inf" in $b}
+}
+
+# Drift of flip tilts between enrolment and a field condition: each pair is a cell's enrolment and field brackets,
+# the enrolment flip tilt normal (mu, sigma) within its bracket, and the change normal (mean, spread). Returns the
+# maximum-likelihood mean and spread, and the spread's upper bound where the log-likelihood has fallen by 1.92.
+proc sigd::drift_fit {pairs mu sigma} {
+    variable grid
+    set cells {}
+    foreach pair $pairs {
+        lassign $pair b0 b1
+        lassign $b0 lo hi
+        set u0 [expr {$lo eq "-inf" ? 0.0 : 1.0 - [whisp::upper_tail [expr {($lo - $mu) / $sigma}]]}]
+        set u1 [expr {$hi eq "inf" ? 1.0 : 1.0 - [whisp::upper_tail [expr {($hi - $mu) / $sigma}]]}]
+        set points {}
+        for {set j 0} {$j < $grid} {incr j} {
+            set u [expr {$u0 + ($j + 0.5) * ($u1 - $u0) / $grid}]
+            set f [expr {$mu + $sigma * [whisp::quantile $u]}]
+            # keep the point inside the bracket where the tail's rounding would push it out
+            if {$lo ne "-inf" && $f < $lo} { set f $lo }
+            if {$hi ne "inf" && $f > $hi} { set f $hi }
+            lappend points $f
+        }
+        lappend cells [list $points $b1]
+    }
+    set cost [list apply {{cells mean logspread} {
+        set spread [expr {exp($logspread)}]
+        set sum 0.0
+        foreach cell $cells {
+            lassign $cell points b1
+            lassign $b1 lo hi
+            set p 0.0
+            foreach f $points {
+                set p [expr {$p + [whisp::interval_probability $lo $hi [expr {$f + $mean}] $spread]}]
+            }
+            set p [expr {$p / [llength $points]}]
+            if {$p < 1e-300} { return 1e300 }
+            set sum [expr {$sum - log($p)}]
+        }
+        return $sum
+    }} $cells]
+    lassign [whisp::minimize $cost [list 0.0 [expr {log(0.1 * $sigma)}]] [list [expr {0.1 * $sigma}] 0.7] 300] \
+        mean logspread best
+    set spread [expr {exp($logspread)}]
+
+    # upper bound: the spread whose best mean costs 1.92 more, by bisection on the spread's logarithm
+    set lo $logspread
+    set hi [expr {log($sigma * 4)}]
+    if {[sigd::profile $cost $hi $mean $sigma] - $best < 1.92} {
+        set upper inf
+    } else {
+        for {set i 0} {$i < 14} {incr i} {
+            set mid [expr {($lo + $hi) / 2.0}]
+            if {[sigd::profile $cost $mid $mean $sigma] - $best < 1.92} { set lo $mid } else { set hi $mid }
+        }
+        set upper [expr {exp($hi)}]
+    }
+    return [dict create mean $mean spread $spread upper $upper]
+}
+
+# The cost at a given spread's logarithm, minimised over the mean by golden section around a start.
+proc sigd::profile {cost logspread start sigma} {
+    set a [expr {$start - $sigma}]
+    set b [expr {$start + $sigma}]
+    set g [expr {(sqrt(5.0) - 1) / 2}]
+    set c [expr {$b - $g * ($b - $a)}]
+    set d [expr {$a + $g * ($b - $a)}]
+    set fc [{*}$cost $c $logspread]
+    set fd [{*}$cost $d $logspread]
+    for {set i 0} {$i < 25} {incr i} {
+        if {$fc < $fd} {
+            set b $d; set d $c; set fd $fc
+            set c [expr {$b - $g * ($b - $a)}]
+            set fc [{*}$cost $c $logspread]
+        } else {
+            set a $c; set c $d; set fc $fd
+            set d [expr {$a + $g * ($b - $a)}]
+            set fd [{*}$cost $d $logspread]
+        }
+    }
+    return [expr {min($fc, $fd)}]
+}
+
+# Pooled figures of a group of runs: the enrolment fit (sigma_ft and mu), and per field condition its supply,
+# temperature, cells, cells censored there, mean change, spread, the spread's upper bound, sigma_d (the rms
+# change) and sigma_d / sigma_ft; the worst condition by that ratio.
 proc sigd::group {runs} {
-    variable conditions
     variable cells
-    set enrolled 0; set fsum 0.0; set fsq 0.0
-    for {set n 1} {$n < $conditions} {incr n} { set both($n) 0; set dsq($n) 0.0; set clip($n) 0 }
-    set where {}
+    variable conditions
+    set enrolment {}
+    set unresolved 0
+    set censored0 0
+    for {set n 1} {$n < [llength $conditions]} {incr n} { set pairs($n) {}; set censored($n) 0 }
     foreach run $runs {
-        set est [sigd::fliptilts $run]
-        set ft [dict get $est ft]
-        set here {}
-        for {set n 1} {$n < $conditions} {incr n} {
-            lassign [dict get $run cond $n,1] vdd temp
-            lappend here [format %.2f $vdd] [format %g $temp]
-            incr clip($n) [dict get $est clipped $n]
-        }
-        if {$where eq ""} { set where $here }
-        if {$here ne $where} { error "the runs of one group differ in their conditions: $where against $here" }
+        set br [sigd::brackets $run]
+        incr unresolved [dict get $br unresolved]
         for {set c 0} {$c < $cells} {incr c} {
-            set f0 [dict get $ft 0,$c]
-            if {$f0 eq "none"} { continue }
-            incr enrolled
-            set fsum [expr {$fsum + $f0}]
-            set fsq [expr {$fsq + $f0 * $f0}]
-            for {set n 1} {$n < $conditions} {incr n} {
-                set f [dict get $ft $n,$c]
-                if {$f eq "none"} { continue }
-                incr both($n)
-                set dsq($n) [expr {$dsq($n) + ($f - $f0) ** 2}]
+            set b0 [dict get $br bracket 0,$c]
+            if {$b0 eq "inconsistent"} { continue }
+            lappend enrolment $b0
+            incr censored0 [sigd::open_bracket $b0]
+            for {set n 1} {$n < [llength $conditions]} {incr n} {
+                set b [dict get $br bracket $n,$c]
+                if {$b eq "inconsistent"} { continue }
+                lappend pairs($n) [list $b0 $b]
+                incr censored($n) [sigd::open_bracket $b]
             }
         }
     }
-    if {$enrolled == 0} { error "no cell has a flip-tilt estimate at enrolment" }
-    set sigma_ft [expr {sqrt($fsq / $enrolled)}]
-    if {$sigma_ft <= 0} { error "the flip tilts at enrolment are all zero" }
-    set result [dict create runs [llength $runs] cells $enrolled sigma_ft $sigma_ft mean [expr {$fsum / $enrolled}]]
+    set fit [whisp::fit_brackets $enrolment]
+    if {[dict exists $fit reason]} { error "the enrolment brackets do not determine sigma_ft: [dict get $fit reason]" }
+    set mu [dict get $fit mu]
+    set sigma [dict get $fit sigma]
+    set result [dict create runs [llength $runs] cells [llength $enrolment] censored $censored0 \
+        unresolved $unresolved sigma_ft $sigma mean $mu]
     set worst 0
-    for {set n 1} {$n < $conditions} {incr n} {
-        if {$both($n) == 0} { error "condition $n: no cell has an estimate both there and at enrolment" }
-        set sd [expr {sqrt($dsq($n) / $both($n))}]
-        set ratio [expr {$sd / $sigma_ft}]
-        dict set result cond $n [dict create vdd [lindex $where [expr {2 * $n - 2}]] \
-            temp [lindex $where [expr {2 * $n - 1}]] cells $both($n) clipped $clip($n) sigma_d $sd ratio $ratio]
-        if {$worst == 0 || $ratio > [dict get $result cond $worst ratio]} { set worst $n }
+    for {set n 1} {$n < [llength $conditions]} {incr n} {
+        if {![llength $pairs($n)]} { error "condition $n: no cell bracketed both there and at enrolment" }
+        set d [sigd::drift_fit $pairs($n) $mu $sigma]
+        set rms [expr {hypot([dict get $d mean], [dict get $d spread])}]
+        lassign [lindex $conditions $n] vdd temp
+        dict set result cond $n [dict merge $d [dict create vdd $vdd temp $temp cells [llength $pairs($n)] \
+            censored $censored($n) sigma_d $rms ratio [expr {$rms / $sigma}]]]
+        if {$worst == 0 || $rms / $sigma > [dict get $result cond $worst ratio]} { set worst $n }
     }
     dict set result worst $worst
     return $result
 }
 
-# One group, as figures for signoff; with one run, each cell's flip tilts first.
+proc sigd::mv {v} {
+    if {$v in {-inf inf}} { return $v }
+    format %.2f [expr {1000 * $v}]
+}
+
+# One group, as figures for signoff; with one run, each cell's brackets first.
 proc sigd::figures {paths} {
-    variable conditions
     variable cells
+    variable conditions
     set runs {}
     foreach p $paths { lappend runs [sigd::read_run $p] }
     if {[llength $runs] == 1} {
-        set ft [dict get [sigd::fliptilts [lindex $runs 0]] ft]
+        set br [dict get [sigd::brackets [lindex $runs 0]] bracket]
         for {set c 0} {$c < $cells} {incr c} {
-            set line "whisp_cell $c fliptilt_mv"
-            for {set n 0} {$n < $conditions} {incr n} {
-                set f [dict get $ft $n,$c]
-                if {$f eq "none"} {
-                    append line " none"
-                } else {
-                    append line [format " %.2f" [expr {1000 * $f}]]
-                }
+            set line "whisp_cell $c bracket_mv"
+            for {set n 0} {$n < [llength $conditions]} {incr n} {
+                set b [dict get $br $n,$c]
+                append line " " [expr {$b eq "inconsistent" ? "inconsistent" : [join [lmap v $b { sigd::mv $v }] ..]}]
             }
             puts $line
         }
     }
     set g [sigd::group $runs]
     whisp::put fliptilt_cells [dict get $g cells]
+    whisp::put censored_cells [dict get $g censored]
+    whisp::put unresolved_cells [dict get $g unresolved]
     whisp::put fliptilt_mean_mv [expr {1000 * [dict get $g mean]}]
     whisp::put sigma_ft_mv [expr {1000 * [dict get $g sigma_ft]}]
-    for {set n 1} {$n < $conditions} {incr n} {
-        whisp::put sigma_d_cells_$n [dict get $g cond $n cells]
-        whisp::put sigma_d_clipped_$n [dict get $g cond $n clipped]
-        whisp::put sigma_d_mv_$n [expr {1000 * [dict get $g cond $n sigma_d]}]
-        whisp::put sigma_d_ratio_$n [dict get $g cond $n ratio]
+    for {set n 1} {$n < [llength $conditions]} {incr n} {
+        set r [dict get $g cond $n]
+        whisp::put sigma_d_cells_$n [dict get $r cells]
+        whisp::put sigma_d_censored_$n [dict get $r censored]
+        whisp::put drift_mean_mv_$n [expr {1000 * [dict get $r mean]}]
+        whisp::put drift_spread_mv_$n [expr {1000 * [dict get $r spread]}]
+        if {[dict get $r upper] eq "inf"} {
+            puts "drift_spread_upper_mv_$n: not bounded within 4 sigma_ft"
+        } else {
+            whisp::put drift_spread_upper_mv_$n [expr {1000 * [dict get $r upper]}]
+        }
+        whisp::put sigma_d_mv_$n [expr {1000 * [dict get $r sigma_d]}]
+        whisp::put sigma_d_ratio_$n [dict get $r ratio]
     }
     set w [dict get $g worst]
     whisp::put sigma_d_worst_condition $w
@@ -175,19 +301,21 @@ proc sigd::figures {paths} {
 proc sigd::table {groups} {
     variable conditions
     variable budget
-    puts "| corner | samples | enrolled cells | sigma_ft (mV) | condition | cells | clipped | sigma_d (mV) | sigma_d / sigma_ft | budget $budget |"
-    puts "|---|---|---|---|---|---|---|---|---|---|"
+    puts "| corner | samples | cells | censored | unresolved | mu (mV) | sigma_ft (mV) | condition | mean change (mV) | spread (mV) | spread bound (mV) | sigma_d (mV) | sigma_d / sigma_ft | budget $budget |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach {label paths} $groups {
         set runs {}
         foreach p $paths { lappend runs [sigd::read_run $p] }
         set g [sigd::group $runs]
-        for {set n 1} {$n < $conditions} {incr n} {
+        for {set n 1} {$n < [llength $conditions]} {incr n} {
             set r [dict get $g cond $n]
             set mark [expr {[dict get $r ratio] <= $budget ? "met" : "over"}]
             if {$n == [dict get $g worst]} { append mark ", worst" }
-            puts [format "| %s | %d | %d | %.2f | %s V %s C | %d | %d | %.2f | %.3f | %s |" $label \
-                [dict get $g runs] [dict get $g cells] [expr {1000 * [dict get $g sigma_ft]}] \
-                [dict get $r vdd] [dict get $r temp] [dict get $r cells] [dict get $r clipped] \
+            puts [format "| %s | %d | %d | %d | %d | %.2f | %.2f | %s V %s C | %.2f | %.2f | %s | %.2f | %.3f | %s |" $label \
+                [dict get $g runs] [dict get $g cells] [dict get $g censored] [dict get $g unresolved] \
+                [expr {1000 * [dict get $g mean]}] [expr {1000 * [dict get $g sigma_ft]}] \
+                [dict get $r vdd] [dict get $r temp] [expr {1000 * [dict get $r mean]}] \
+                [expr {1000 * [dict get $r spread]}] [sigd::mv [dict get $r upper]] \
                 [expr {1000 * [dict get $r sigma_d]}] [dict get $r ratio] $mark]
         }
     }
