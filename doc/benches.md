@@ -9,13 +9,13 @@ the row timing from benches/timing.inc. macro and iref_off run the sequencer its
 |---|---|---|---|---|
 | ramp | whisp_rowmacro | one untilted ramp, loop opened for the margin | none | phase margin, ramp time, VDDA at release, RDY level |
 | read | whisp_macro | both values written into a row and read back | none | read_access, read errors |
-| puf | whisp_rowmacro | the seven ramps of one row (below) | puf_figures.tcl | ones_pct, selected_pct, array_flips, flip-tilt spread |
+| puf | whisp_rowmacro | the nine ramps of one row (below) | puf_figures.tcl | ones_pct, selected_pct, array_flips, unresolved_cells, selected fraction at the second tap, flip-tilt fit |
 | macro | whisp_macro and the sequencer | an evaluation of all 16 rows, then a write and read of a pattern in row 0 | macro_figures.tcl | wrong_bits, rows_read, node_spread_min_v, energy |
 | standby | whisp_macro | gated standby | none | standby current |
 | iref_off | whisp_macro and the sequencer | an enrolment with the reference off | iref_off_figures.tcl | error_code, mask_rows |
 | tilt | whisp_rowmacro and a row leaning to 1 | tap 4 both ways and tap 0 both ways on each row | none | tilt at release, polarity mismatch, zero tilt, column spread (1 ns before TILT_EN falls), release-to-decision window, ones at TAP=0 for each POL |
 | release | whisp_rowmacro with a copy of its row whose cells carry no mismatch | tap 4 both ways and tap 0 both ways, to 40 ns past release | none | tilt, polarity mismatch, zero tilt and column spread 1 ns after the column gates' drive falls through a tenth of VDD |
-| sigma_d | whisp_rowmacro | tilted ramps at the four evaluation conditions (`make sigd-run`, outside CI) | sigma_d.tcl | sigma_d per condition |
+| sigma_d | whisp_rowmacro | a sweep of taps at both polarities at enrolment and at the four evaluation conditions (`make sigd-run`, outside CI) | sigma_d.tcl | sigma_ft, and per condition the flip tilts' mean change, spread and sigma_d |
 | noise | whisp_row and whisp_rowload | .dc trip and .noise of each cell in the held state, at the four evaluation conditions (below) | noise_figures.tcl | bit_error (an estimate), sigma_noise_mv, tap_over_sigma |
 
 ## The puf ramps
@@ -26,9 +26,72 @@ the row timing from benches/timing.inc. macro and iref_off run the sequencer its
 | 1 | tap 3 toward 1 | 1.2 V, 27 C |
 | 2 | tap 3 toward 0 | 1.2 V, 27 C |
 | 3 to 6 | none | 1.08 V and 1.32 V, each at -40 C and 125 C |
+| 7 | tap 7 toward 1 | 1.2 V, 27 C |
+| 8 | tap 7 toward 0 | 1.2 V, 27 C |
 
-A cell is selected when ramps 1 and 2 agree; it flips when a selected cell's untilted decision in any of ramps 0 and
-3 to 6 differs from its enrolled value. The 16 samples of a corner make one array, a row each.
+A cell is selected when ramps 1 and 2 agree, and it flips when its untilted decision in any of ramps 0 and 3 to 6
+differs from its enrolled value. Ramps 7 and 8 select at the ladder's top tap for the flip-tilt fit only. The 16
+samples of a corner make one array, a row each.
+
+A cell is resolved in a ramp when |Q - QB| is at least 0.8 VDDA at the read. Each ramp pauses as VDDA passes 0.5 and
+0.7 VDD, and it ends at the first pause where every cell of the row is resolved, because a resolved cell keeps its
+value for the rest of the ramp. A row still undecided at 0.7 VDD runs to 2 us and is read at RDY plus the hold,
+where the sequencer drops the wordline. An unresolved cell is never a bit. It is left out of the ones fraction, it
+is not selected when it is unresolved in an enrolment ramp, and a selected cell that is unresolved in an evaluation
+counts as a flip. Every unresolved cell-ramp counts in unresolved_cells, whose row allows none.
+
+A cell decides 1 when the tilt toward 1 (BL - BLB on column 0, 1 ns before release, signed) exceeds its flip tilt.
+Its flip tilt is bracketed by the ramps at 1.2 V and 27 C (ramps 1, 2, 7 and 8, and ramp 0 where the corner runs
+there): it lies at or above the largest tilt at which the cell decided 0 and below the smallest at which it decided
+1. A cell outside tap 7 has an open bracket. The flip tilts are fitted by a normal of mean mu and spread sigma_ft,
+as an interval-censored maximum-likelihood fit, and the selected fraction at a tap T follows as
+Q((T - mu)/sigma_ft) + Q((T + mu)/sigma_ft). The fit is not determined when no cell is bracketed on both sides, or
+when one tilt lies in every bracket.
+
+puf_figures.tcl prints, for each sample, a `whisp_cell` line per cell (selected, enrolled value, flipped, bracket
+in mV) and these figures:
+
+| figure | meaning |
+|---|---|
+| ones_pct | ones among the resolved cells of ramp 0 |
+| selected_pct | cells selected at the enrolment tap |
+| selected_second_tap_pct | cells that agree in ramps 7 and 8 |
+| array_flips | 16 times the row's flipped cells |
+| unresolved_cells | cell-ramps unresolved at the read, over the nine ramps |
+| tilt_mv, tilt0_mv, second_tilt_mv, second_tilt0_mv | tilts of ramps 1, 2, 7 and 8, as magnitudes |
+| bracketed_cells, censored_cells, inconsistent_cells | brackets closed on both sides, open on one, and with a 0 above a 1 (left out of the fit) |
+| fliptilt_mean_mv, sigma_ft_mv, tap_over_sigma_ft | the row's fit and the enrolment tilt over sigma_ft; where the row does not determine the fit a `fliptilt_fit:` line says why |
+
+`make puf-pool` (scripts/puf_pool.tcl) pools the 16 samples of one corner of a `signoff sim` run of the bench
+(PUF_RUN, default build/signoff/whisp.sim.puf; PUF_CORNER, default typical). It prints the array's selected
+fractions at both taps, the counts above, the fit over all 256 brackets, T/sigma_ft with T the mean enrolment tilt,
+and the selected fractions that the fit predicts at both taps.
+
+## The sigma_d sweep
+
+The sigma_d bench ramps one row at enrolment (the corner's process at 1.2 V, 27 C) and at each evaluation condition
+(1.08 V and 1.32 V, each at -40 C and 125 C). At each condition it runs the same nine ramps: untilted, and taps 1, 3,
+5 and 7, each toward 1 and toward 0. Each ramp ends and is read as in the puf bench, and each cell's flip tilt at
+each condition is bracketed by that condition's own tilts, which follow the supply.
+
+sigma_d.tcl fits the enrolment brackets of a group of runs as in the puf bench (mu, sigma_ft). At each evaluation
+condition it fits the change of every cell's flip tilt from enrolment as a normal (mean change, spread), by maximum
+likelihood over the pairs of brackets, with the enrolment flip tilt distributed as the enrolment fit within the
+cell's own bracket. A cell outside tap 7 enters with its open bracket, weighted by the enrolment fit's tail, so it
+bounds the change without a value of its own. sigma_d is the rms change, the square root of the mean change squared
+plus the spread squared, and it is judged against 0.35 sigma_ft. The spread's upper bound is where the
+log-likelihood falls by 1.92 from its best. Unresolved ramps are counted and left out of the brackets.
+
+| figure | meaning |
+|---|---|
+| fliptilt_cells, censored_cells, unresolved_cells | cells with a bracket at enrolment, those open on one side, unresolved cell-ramps |
+| fliptilt_mean_mv, sigma_ft_mv | the enrolment fit |
+| drift_mean_mv_N, drift_spread_mv_N, drift_spread_upper_mv_N | the change at condition N (1 to 4) |
+| sigma_d_mv_N, sigma_d_ratio_N | the rms change, and over sigma_ft |
+| sigma_d_worst_condition, sigma_d_ratio_worst | the condition with the largest ratio |
+
+`make sigd-run SIGD_JOBS=N` runs typical and fast with 4 samples each in one `signoff sim` of a copy of the
+configuration (build/whisp_sigma_d.toml) into build/sigma_d, and `make sigd-table` prints the table of both corners.
 
 ## The noise estimate
 
@@ -68,4 +131,5 @@ macro_figures.tcl reads the deck's `whisp_node ROW COL BIT SPREAD` lines (Q > QB
 | script | use |
 |---|---|
 | gen_array.tcl | writes spice/whisp_array.spice (cell, row, array and the row load), one instance a cell so each has its own mismatch draw; `make` checks the committed file against it |
+| puf_pool.tcl | the array's flip-tilt fit over one corner's puf samples (`make puf-pool`) |
 | demo.tcl | the main job's output (`make demo`): response, mask and enrolled values of the 16 typical puf samples, sample N as row N-1 |
