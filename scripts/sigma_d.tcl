@@ -126,7 +126,8 @@ proc sigd::open_bracket {b} {
 
 # Drift of flip tilts between enrolment and a field condition: each pair is a cell's enrolment and field brackets,
 # the enrolment flip tilt normal (mu, sigma) within its bracket, and the change normal (mean, spread). Returns the
-# maximum-likelihood mean and spread, and the spread's upper bound where the log-likelihood has fallen by 1.92.
+# maximum-likelihood mean and spread, and the spread's upper bound where the best log-likelihood at that spread has
+# fallen by 1.92 (inf when it does not within sigma).
 proc sigd::drift_fit {pairs mu sigma} {
     variable grid
     set cells {}
@@ -137,8 +138,7 @@ proc sigd::drift_fit {pairs mu sigma} {
         set u1 [expr {$hi eq "inf" ? 1.0 : 1.0 - [whisp::upper_tail [expr {($hi - $mu) / $sigma}]]}]
         set points {}
         for {set j 0} {$j < $grid} {incr j} {
-            set u [expr {$u0 + ($j + 0.5) * ($u1 - $u0) / $grid}]
-            set f [expr {$mu + $sigma * [whisp::quantile $u]}]
+            set f [expr {$mu + $sigma * [whisp::quantile [expr {$u0 + ($j + 0.5) * ($u1 - $u0) / $grid}]]}]
             # keep the point inside the bracket where the tail's rounding would push it out
             if {$lo ne "-inf" && $f < $lo} { set f $lo }
             if {$hi ne "inf" && $f > $hi} { set f $hi }
@@ -146,62 +146,72 @@ proc sigd::drift_fit {pairs mu sigma} {
         }
         lappend cells [list $points $b1]
     }
-    set cost [list apply {{cells mean logspread} {
-        set spread [expr {exp($logspread)}]
-        set sum 0.0
-        foreach cell $cells {
-            lassign $cell points b1
-            lassign $b1 lo hi
-            set p 0.0
-            foreach f $points {
-                set p [expr {$p + [whisp::interval_probability $lo $hi [expr {$f + $mean}] $spread]}]
-            }
-            set p [expr {$p / [llength $points]}]
-            if {$p < 1e-300} { return 1e300 }
-            set sum [expr {$sum - log($p)}]
-        }
-        return $sum
-    }} $cells]
-    lassign [whisp::minimize $cost [list 0.0 [expr {log(0.1 * $sigma)}]] [list [expr {0.1 * $sigma}] 0.7] 300] \
-        mean logspread best
+    set cost [list sigd::drift_cost $cells]
+
+    # A small spread makes the cost a staircase in the mean, which a local search can stall on, so the means are
+    # scanned on a grid at each spread of a logarithmic grid, and the best point is then refined.
+    set means {}
+    for {set i -20} {$i <= 20} {incr i} { lappend means [expr {0.01 * $i * $sigma}] }
+    set spreads {}
+    for {set i 0} {$i <= 16} {incr i} { lappend spreads [expr {0.01 * $sigma * pow(100, $i / 16.0)}] }
+    set profile {}
+    set best inf
+    foreach spread $spreads {
+        lassign [sigd::scan $cost $means $spread] mean value
+        lappend profile $value
+        if {$value < $best} { set best $value; set start [list $mean [expr {log($spread)}]] }
+    }
+    lassign [whisp::minimize $cost $start [list [expr {0.01 * $sigma}] 0.2] 200] mean logspread value
+    if {$value < $best} {
+        set best $value
+    } else {
+        lassign $start mean logspread
+    }
     set spread [expr {exp($logspread)}]
 
-    # upper bound: the spread whose best mean costs 1.92 more, by bisection on the spread's logarithm
-    set lo $logspread
-    set hi [expr {log($sigma * 4)}]
-    if {[sigd::profile $cost $hi $mean $sigma] - $best < 1.92} {
-        set upper inf
-    } else {
-        for {set i 0} {$i < 14} {incr i} {
+    # upper bound: the first spread of the grid above the best whose profile has risen by 1.92, then bisection
+    set upper inf
+    for {set i 0} {$i < [llength $spreads]} {incr i} {
+        if {[lindex $spreads $i] <= $spread || [lindex $profile $i] - $best < 1.92} { continue }
+        set lo [expr {log($i ? max([lindex $spreads [expr {$i - 1}]], $spread) : $spread)}]
+        set hi [expr {log([lindex $spreads $i])}]
+        for {set j 0} {$j < 8} {incr j} {
             set mid [expr {($lo + $hi) / 2.0}]
-            if {[sigd::profile $cost $mid $mean $sigma] - $best < 1.92} { set lo $mid } else { set hi $mid }
+            if {[lindex [sigd::scan $cost $means [expr {exp($mid)}]] 1] - $best < 1.92} { set lo $mid } else { set hi $mid }
         }
         set upper [expr {exp($hi)}]
+        break
     }
     return [dict create mean $mean spread $spread upper $upper]
 }
 
-# The cost at a given spread's logarithm, minimised over the mean by golden section around a start.
-proc sigd::profile {cost logspread start sigma} {
-    set a [expr {$start - $sigma}]
-    set b [expr {$start + $sigma}]
-    set g [expr {(sqrt(5.0) - 1) / 2}]
-    set c [expr {$b - $g * ($b - $a)}]
-    set d [expr {$a + $g * ($b - $a)}]
-    set fc [{*}$cost $c $logspread]
-    set fd [{*}$cost $d $logspread]
-    for {set i 0} {$i < 25} {incr i} {
-        if {$fc < $fd} {
-            set b $d; set d $c; set fd $fc
-            set c [expr {$b - $g * ($b - $a)}]
-            set fc [{*}$cost $c $logspread]
-        } else {
-            set a $c; set c $d; set fc $fd
-            set d [expr {$a + $g * ($b - $a)}]
-            set fd [{*}$cost $d $logspread]
+# Negative log-likelihood of a change (mean, spread's logarithm) for cells of {enrolment grid, field bracket}.
+proc sigd::drift_cost {cells mean logspread} {
+    set spread [expr {exp($logspread)}]
+    set sum 0.0
+    foreach cell $cells {
+        lassign $cell points b1
+        lassign $b1 lo hi
+        set p 0.0
+        foreach f $points {
+            set p [expr {$p + [whisp::interval_probability $lo $hi [expr {$f + $mean}] $spread]}]
         }
+        set p [expr {$p / [llength $points]}]
+        if {$p < 1e-300} { return 1e300 }
+        set sum [expr {$sum - log($p)}]
     }
-    return [expr {min($fc, $fd)}]
+    return $sum
+}
+
+# The best mean of a list at a given spread, and its cost.
+proc sigd::scan {cost means spread} {
+    set best inf
+    set at {}
+    foreach mean $means {
+        set value [{*}$cost $mean [expr {log($spread)}]]
+        if {$value < $best} { set best $value; set at $mean }
+    }
+    return [list $at $best]
 }
 
 # Pooled figures of a group of runs: the enrolment fit (sigma_ft and mu), and per field condition its supply,
@@ -241,13 +251,23 @@ proc sigd::group {runs} {
         if {![llength $pairs($n)]} { error "condition $n: no cell bracketed both there and at enrolment" }
         set d [sigd::drift_fit $pairs($n) $mu $sigma]
         set rms [expr {hypot([dict get $d mean], [dict get $d spread])}]
+        set bound [expr {[dict get $d upper] eq "inf" ? "inf" : hypot([dict get $d mean], [dict get $d upper])}]
         lassign [lindex $conditions $n] vdd temp
         dict set result cond $n [dict merge $d [dict create vdd $vdd temp $temp cells [llength $pairs($n)] \
-            censored $censored($n) sigma_d $rms ratio [expr {$rms / $sigma}]]]
-        if {$worst == 0 || $rms / $sigma > [dict get $result cond $worst ratio]} { set worst $n }
+            censored $censored($n) sigma_d $rms ratio [expr {$rms / $sigma}] bound $bound \
+            bound_ratio [expr {$bound eq "inf" ? "inf" : $bound / $sigma}]]]
+        if {$worst == 0 || [sigd::above [dict get $result cond $n] [dict get $result cond $worst]]} { set worst $n }
     }
     dict set result worst $worst
     return $result
+}
+
+# Whether condition A is worse than B: by the bound on sigma_d, an unbounded one the worst, then by sigma_d.
+proc sigd::above {a b} {
+    set x [dict get $a bound_ratio]
+    set y [dict get $b bound_ratio]
+    if {$x ne $y} { return [expr {$y eq "inf" ? 0 : ($x eq "inf" ? 1 : $x > $y)}] }
+    expr {[dict get $a ratio] > [dict get $b ratio]}
 }
 
 proc sigd::mv {v} {
@@ -291,32 +311,48 @@ proc sigd::figures {paths} {
         }
         whisp::put sigma_d_mv_$n [expr {1000 * [dict get $r sigma_d]}]
         whisp::put sigma_d_ratio_$n [dict get $r ratio]
+        if {[dict get $r bound] ne "inf"} {
+            whisp::put sigma_d_bound_mv_$n [expr {1000 * [dict get $r bound]}]
+            whisp::put sigma_d_bound_ratio_$n [dict get $r bound_ratio]
+        }
     }
     set w [dict get $g worst]
     whisp::put sigma_d_worst_condition $w
     whisp::put sigma_d_ratio_worst [dict get $g cond $w ratio]
+    if {[dict get $g cond $w bound] ne "inf"} { whisp::put sigma_d_bound_ratio_worst [dict get $g cond $w bound_ratio] }
 }
 
-# Labelled groups of runs as one table, a row per group and field condition.
+# Labelled groups of runs as one table, a row per group and field condition. The budget is met where the bound on
+# sigma_d is within it, over where sigma_d itself is not, and open between.
 proc sigd::table {groups} {
     variable conditions
     variable budget
-    puts "| corner | samples | cells | censored | unresolved | mu (mV) | sigma_ft (mV) | condition | mean change (mV) | spread (mV) | spread bound (mV) | sigma_d (mV) | sigma_d / sigma_ft | budget $budget |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    puts "| corner | samples | cells | censored | unresolved | mu (mV) | sigma_ft (mV) | condition | mean change (mV) | spread (mV) | spread bound (mV) | sigma_d (mV) | sigma_d bound (mV) | bound / sigma_ft | budget $budget |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach {label paths} $groups {
         set runs {}
         foreach p $paths { lappend runs [sigd::read_run $p] }
         set g [sigd::group $runs]
         for {set n 1} {$n < [llength $conditions]} {incr n} {
             set r [dict get $g cond $n]
-            set mark [expr {[dict get $r ratio] <= $budget ? "met" : "over"}]
+            set ratio [dict get $r bound_ratio]
+            if {$ratio ne "inf" && $ratio <= $budget} {
+                set mark met
+            } elseif {[dict get $r ratio] > $budget} {
+                set mark over
+            } else {
+                set mark open
+            }
             if {$n == [dict get $g worst]} { append mark ", worst" }
-            puts [format "| %s | %d | %d | %d | %d | %.2f | %.2f | %s V %s C | %.2f | %.2f | %s | %.2f | %.3f | %s |" $label \
+            set shown inf
+            if {$ratio ne "inf"} { set shown [format %.3f $ratio] }
+            puts [format "| %s | %d | %d | %d | %d | %.2f | %.2f | %s V %s C | %.2f | %.2f | %s | %.2f | %s | %s | %s |" $label \
                 [dict get $g runs] [dict get $g cells] [dict get $g censored] [dict get $g unresolved] \
                 [expr {1000 * [dict get $g mean]}] [expr {1000 * [dict get $g sigma_ft]}] \
                 [dict get $r vdd] [dict get $r temp] [expr {1000 * [dict get $r mean]}] \
                 [expr {1000 * [dict get $r spread]}] [sigd::mv [dict get $r upper]] \
-                [expr {1000 * [dict get $r sigma_d]}] [dict get $r ratio] $mark]
+                [expr {1000 * [dict get $r sigma_d]}] [sigd::mv [dict get $r bound]] \
+                $shown $mark]
         }
     }
 }

@@ -139,6 +139,13 @@ test sigma-d-5 {one run: each cell's signed brackets at every condition, the tap
 } -result {0 {-inf..-31.29 -inf..-28.16 -inf..-28.16 -inf..-34.42 -inf..-34.42}\
     {13.41..22.35 12.07..20.12 12.07..20.12 14.75..24.59 14.75..24.59}}
 
+test sigma-d-16 {no drift: a spread near zero, bounded above within a tap step} -body {
+    lassign [run_script [put_log one_again.log $one]] rc out
+    set bound [figure $out sigma_d_bound_mv_2]
+    list $rc [expr {[figure $out drift_spread_mv_2] < 0.5}] [expr {$bound > 0.2 && $bound < 4.47}] \
+        [expr {abs([figure $out drift_mean_mv_2]) < 2}]
+} -result {0 1 1 1}
+
 test sigma-d-6 {an unresolved ramp is counted and left out of the cell's bracket} -body {
     set text [run_text {-0.040 -0.020 -0.010 -0.005 0.002 0.008 0.015 0.025 0.035 -0.025 0.020 -0.015 0.005 -0.001 0.012 0.030} \
         [lrepeat 16 {0.0 0.0 0.0 0.0}] -unresolved {0,3,6 2,5,6}]
@@ -152,10 +159,11 @@ test sigma-d-7 {table: groups pooled, worst marked in each} -body {
     set rows [regexp -all -line -inline {^\| (?:typical|fast) .*$} $out]
     set typical3 [lsearch -inline -regexp $rows {^\| typical .* 1\.32 V -40 C }]
     set fast1 [lsearch -inline -regexp $rows {^\| fast .* 1\.08 V -40 C }]
+    set fast3 [lsearch -inline -regexp $rows {^\| fast .* 1\.32 V -40 C }]
     set fast4 [lsearch -inline -regexp $rows {^\| fast .* 1\.32 V 125 C }]
-    list $rc [llength $rows] [regexp {worst} $typical3] [regexp {worst} $fast1] [regexp {worst} $fast4] \
-        [string trim [lindex [split $fast1 |] 2]]
-} -result {0 8 1 1 0 4}
+    list $rc [llength $rows] [regexp {over, worst} $typical3] [regexp {worst} $fast1] [regexp {worst} $fast4] \
+        [string trim [lindex [split $fast1 |] 2]] [regexp {\| met \|$} $fast3]
+} -result {0 8 1 1 0 4 1}
 
 set good [run_text {-0.040 -0.020 -0.010 -0.005 0.002 0.008 0.015 0.025 0.035 -0.025 0.020 -0.015 0.005 -0.001 0.012 0.030} \
     [lrepeat 16 {0.001 -0.001 0.002 0.0}]]

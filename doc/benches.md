@@ -79,8 +79,11 @@ condition it fits the change of every cell's flip tilt from enrolment as a norma
 likelihood over the pairs of brackets, with the enrolment flip tilt distributed as the enrolment fit within the
 cell's own bracket. A cell outside tap 7 enters with its open bracket, weighted by the enrolment fit's tail, so it
 bounds the change without a value of its own. sigma_d is the rms change, the square root of the mean change squared
-plus the spread squared, and it is judged against 0.35 sigma_ft. The spread's upper bound is where the
-log-likelihood falls by 1.92 from its best. Unresolved ramps are counted and left out of the brackets.
+plus the spread squared. The spread's upper bound is the spread at which the best log-likelihood has fallen by 1.92,
+and the bound on sigma_d takes it in place of the spread. Where the brackets are coarse against the change the
+spread's best value is near zero, so the bound is the figure that carries. The budget, 0.35 sigma_ft, is met where
+the bound is within it and missed where sigma_d itself is not. Unresolved ramps are counted and left out of the
+brackets.
 
 | figure | meaning |
 |---|---|
@@ -88,7 +91,8 @@ log-likelihood falls by 1.92 from its best. Unresolved ramps are counted and lef
 | fliptilt_mean_mv, sigma_ft_mv | the enrolment fit |
 | drift_mean_mv_N, drift_spread_mv_N, drift_spread_upper_mv_N | the change at condition N (1 to 4) |
 | sigma_d_mv_N, sigma_d_ratio_N | the rms change, and over sigma_ft |
-| sigma_d_worst_condition, sigma_d_ratio_worst | the condition with the largest ratio |
+| sigma_d_bound_mv_N, sigma_d_bound_ratio_N | its bound, and over sigma_ft |
+| sigma_d_worst_condition, sigma_d_ratio_worst, sigma_d_bound_ratio_worst | the condition with the largest bound (then the largest sigma_d) and its ratios |
 
 `make sigd-run SIGD_JOBS=N` runs typical and fast with 4 samples each in one `signoff sim` of a copy of the
 configuration (build/whisp_sigma_d.toml) into build/sigma_d, and `make sigd-table` prints the table of both corners.
