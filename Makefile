@@ -38,6 +38,8 @@ pending:
 test: tests signoff pending
 
 demo: all
+	@echo "demo: the puf bench at typical, 16 mismatch samples (one a row of the array), then scripts/demo.tcl;"
+	@echo "demo: a sample (nine ramps) takes about 4 minutes of a core, so about 8 to 10 minutes on 8 free cores"
 	signoff sim signoff/whisp.toml puf --corner typical --samples 16
 	$(TCLSH) scripts/demo.tcl build/signoff/whisp.sim.puf/spec/puf
 

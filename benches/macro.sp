@@ -57,7 +57,8 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 * xtrtol: XSPICE lowers trtol to 1; 7 is ngspice's default
 set xtrtol=7
-tran 1n $&cs_t_end 0 2n
+* 1 ns cap: at 2 ns row 1's ramp stopped in a late cell's regeneration (design notes, 31)
+tran 1n $&cs_t_end 0 1n
 let vsup = v(vddm)[0]
 let vhalf = vsup/2
 

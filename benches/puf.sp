@@ -4,7 +4,7 @@ WHISP puf: one row's enrolment and field evaluations (schematic)
 .include benches/timing.inc
 .csparam cs_t_bias={t_bias}
 .param tap=0 pol=0
-* mid-ramp 'timestep too small' at the default charge floor, and with 5 ns steps (design notes, 18)
+* mid-ramp 'timestep too small' at the default charge floor (design notes, 18)
 .option chgtol=1e-16 reltol=1e-3
 * supply and reference
 VDD VDD 0 {vdd}
@@ -82,7 +82,7 @@ let tapv[8] = tap_second
 compose polv values 0 1 0 0 0 0 0 1 0
 
 * A ramp pauses as VDDA passes each ratio of VDD below and ends at the first pause where every cell is resolved
-* (|Q - QB| at least 0.8 VDDA), since the rest of the ramp runs at the 2 ns step cap and decides nothing; a row
+* (|Q - QB| at least 0.8 VDDA), since the rest of the ramp runs at the 1 ns step cap and decides nothing; a row
 * still undecided at the last pause runs to 2 us and is read at RDY + hold, where the sequencer drops the wordline.
 compose ratios values 0.5 0.7
 let stages = length(ratios)
@@ -128,7 +128,8 @@ repeat 9
 * the log's next analysis temperature is this ramp's
   echo "whisp_start $&k"
 * tstep caps the internal step; RDY plus the hold ends by 1.7 us at typical, so 0.3 us to spare
-  tran 2n 2u
+* 1 ns cap: at 2 ns more slow draws stopped in a late cell's regeneration (design notes, 31)
+  tran 1n 2u
   let vsup = v(vdd)[0]
   if k eq 0
     let vsv[0] = vsup

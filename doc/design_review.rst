@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed three times before the work it covers: the whole plan, the first landing, and the change to
-row rails with a late tilt release. The table holds every serious finding with its failing case, its severity, the
-fix or the reason for none, and the test or run that covers it. Severity is high where a locked row fails, medium
+The plan was reviewed four times before the work it covers: the whole plan, the first landing, the change to row
+rails with a late tilt release, and the three landings on the row rails. The table holds every serious finding with
+its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Severity is high where a locked row fails, medium
 where a figure loses margin or a check can pass a fault, and low otherwise. Figures are from the schematic, and each
 names its run. Rows whose test is not built or not met stand in signoff/pending as well.
 
@@ -33,8 +33,9 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - The ramp outlasts the row window, so reads meet cells at 0.5 to 0.8 V.
      - high
      - Header gate pre-bias, RDY at 0.97 VDD, hold counted from RDY.
-     - Bench ``ramp`` prints ramp time and VDDA at wordline fall at every corner (met, 0.97 / 1.09 / 1.07 us at
-       typical / slow / fast). Bench ``macro`` compares DOUT with Q/QB at wordline fall.
+     - Bench ``ramp`` prints ramp time and VDDA at wordline fall at every corner: ramp 0.92 / 1.03 / 0.85 us and
+       VDDA at wordline fall 0.996 to 0.997 VDD at typical / slow / fast (one sample each, current netlist). Bench
+       ``macro`` compares the host port's response with Q/QB at wordline fall (pending, M1).
    * - S4
      - A storage node holds 0.15 to 0.3 V after a 200 ns clamp at 27 and -40 C, so remanence looks like margin.
      - high
@@ -44,7 +45,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - A column group stayed tied to the sense amplifiers through each ramp, with 30 to 60 % more load.
      - medium
      - The column mux connects only while RD or WE.
-     - Bench ``tilt``: column spread at release 4.7 to 4.8 % at fast (project row tilt_column_spread, 10 %).
+     - Bench ``tilt`` at tap 3: column spread 1 ns before release 1.29 to 1.71 % at fast, 0.03 to 0.14 % at typical
+       (2 samples each; project row tilt_column_spread, 10 %).
    * - S6
      - With WL raised by WLEN and SAE started by RD, read access omits the wordline and bitline.
      - high
@@ -57,14 +59,16 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - RDY timeout of 100 cycles raises ERROR with no mask; an enrolment above 90 % selected or with ones outside
        10 to 90 % is refused. The replica pre-bias's detector sink is an IREF mirror unit, so with no reference the
        header stays off (design notes, 16).
-     - Icarus bench (met). Bench ``iref_off`` (project rows iref_off_error and iref_off_mask): ERROR cause
-       rdy_timeout at 2.44 us, no mask, VDDA at most 188 mV (typical, schematic, d_cosim).
+     - Icarus bench (met). Bench ``iref_off`` (project rows iref_off_error and iref_off_mask), the sequencer as gates
+       and the mask and enrolled rows read at the host port: ERROR code 1 (RDY timeout), no valid host read, VDDA at
+       most 190 mV (typical, one hand run of the deck signoff writes, 4.4 minutes).
    * - S8
      - Only the tilted line passed the tap mux, so zero tilt had a BL/BLB offset whose sign follows POL.
      - medium
      - Identical devices on both lines at every code: dummy tap mux and a swap stage.
-     - Bench ``tilt``: zero tilt at release 0.7 to 0.8 mV on the plain row and 1.6 mV on the leaning row at
-       fast (project rows tilt_zero, 3 mV); ones fraction at TAP=0 printed for both POL.
+     - Bench ``tilt`` at tap 3: zero tilt 1 ns before release 0.14 to 0.91 mV at fast and 0.004 to 0.10 mV at
+       typical over both rows (2 samples each; project row tilt_zero, 3 mV); ones fraction at TAP=0 printed for both
+       POL.
    * - S9
      - The model's short benches ran at the evaluation corner instead of enrolment conditions.
      - medium
@@ -133,27 +137,29 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - Correlation 0.86 between fast and typical flip tilts gives sigma_d = 0.53 sigma_ft, about one expected flip.
      - high
      - sigma_d <= 0.35 sigma_ft as the budget, measured by a make target; release level, ratios and tap set by it.
-     - ``make sigma-d`` (outside CI), selected_flips in CI. Pending (sigma_d).
+     - ``make sigd-run`` (outside CI), typical and fast, 4 samples: the bound on sigma_d is at most 0.107 sigma_ft
+       at typical and 0.160 at fast, met (design notes, 32); selected_flips in CI.
    * - A2
      - The shared tap-mux and swap gates (about 1 kOhm each) turn the row's BL/BLB current imbalance into 3.8 mV on
        every column, hot only.
      - high
      - Tap about 60 ohm; the shared tap-mux and swap NMOS at 10 um, about 0.15 kOhm a path; the column-gate NMOS
        at 1.0 um, which carried most of the rest (design notes, 19).
-     - Bench ``tilt`` (project rows tilt_settle, tilt_polarity and their _skew twins). At fast the leaning row is
-       5.6 to 6.7 % apart between polarities against 10 %; the plain row 0.16 to 0.98 %.
+     - Bench ``tilt`` at tap 3 (project rows tilt_settle, tilt_polarity and their _skew twins). At fast the leaning
+       row is 8.25 to 10.66 % apart between polarities against 10 %, missed (tilt_polarity_skew, pending; design
+       notes 29); the plain row 0.07 to 0.81 %.
    * - A3
      - The run caps summed to 382 CPU-minutes, over CI's budget.
      - medium
-     - Every bench re-priced at its measured time; chgtol=1e-16 with 2 ns steps where a deck stalls, reltol 1e-3 in
-       the puf deck; never fewer samples.
+     - Every bench re-priced at its measured time; chgtol=1e-16 where a deck stalls, reltol 1e-3 in the puf deck,
+       whose step cap is 1 ns since M5 (design notes, 31); never fewer samples.
      - CI's wall time and each bench's time in the README.
    * - A4
      - The off column mux leaks up to 1.8 nA between the lines of a pair at ff, 125 C, using S2's budget in 30 ns.
      - high
      - The mux in the leakage budget; the release-to-decision window and its drift printed at fast.
-     - Bench ``tilt`` prints window_ns at fast: 3.5 to 7.4 ns from release to the first cell past 0.2 V, in which the
-       mux's 1.8 nA moves a 30 fF line about 0.4 mV (by hand). Its drift_mv holds the deciding cell's swing, so a
+     - Bench ``tilt`` prints window_ns at fast: 7.7 to 9.7 ns at tap 3 from release to the first cell past 0.2 V, in
+       which the mux's 1.8 nA moves a 30 fF line about 0.6 mV (by hand). Its drift_mv holds the deciding cell's swing, so a
        drift figure for leakage alone is pending (tilt_drift).
    * - M1
      - The whole macro stopped at the sequencer's output events, and its one whole run printed d_cosim's 'time
@@ -161,7 +167,9 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - high
      - The sequencer runs as XSPICE gates from its Yosys netlist, which ngspice backs up with a rejected step; the
        bridges drive the buffers through 1 kOhm with 500 ps edges (design notes, 30).
-     - Bench ``macro`` (macro_typical, evaluation_energy), 2 samples at typical. RUNRESULT
+     - Bench ``macro`` (macro_typical, evaluation_energy), 2 samples at typical: not met. Row 0 ran in six of six
+       hand runs at 500 ps edges (three of three stopped at 200 ps); the whole run stopped at 2.5376 us (row 1's
+       ramp, M5's stop) and 7.769 us and needs about 70 minutes of a core (design notes, 30). MACROROW Pending.
    * - M2
      - Wire estimates were MIM capacitors, each a device that a layout would have to draw.
      - medium
@@ -174,7 +182,9 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - high
      - Each cell's flip tilt bracketed by final bits at enrolment and at each field condition; the old figures
        withdrawn.
-     - ``make sigd-run``, typical and fast, 4 samples (outside CI). SIGDRESULT
+     - ``make sigd-run``, typical and fast, 4 samples (outside CI): sigma_ft 27.1 and 28.2 mV, the bound on
+       sigma_d 0.042 to 0.107 sigma_ft at typical and 0.068 to 0.160 at fast, met; the 0.61 and 1.35 are withdrawn
+       (design notes, 32).
    * - M4
      - The flip-tilt spread came from the same probe and read 14.9 mV beside a 60.9 % selection that needs about
        26 mV.
@@ -185,8 +195,13 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
    * - M5
      - The puf deck stopped mid-ramp on draws other than the configuration's (2 of 16 slow samples).
      - high
-     - M5CURE
-     - M5RESULT
+     - The stop comes in a late cell's regeneration, where no shorter retry of the step converges; what fails there
+       is not found. The step cap is 1 ns in the puf and macro decks, with reltol 1e-3 kept (design notes, 31). Not
+       cured.
+     - Ramp 0 at slow, 64 samples on each of base seeds 31 and 32: 6 of 128 stopped at the 2 ns cap, 1 of 128 at
+       1 ns, for about 16 % more time a sample; reltol 1e-4 stopped 2 of 64 (2 ns) and 1 of 64 (1 ns). The
+       configuration's slow samples 4 and 15 stop at 1 ns, so ones_fraction, selected_flips and puf_unresolved are
+       not judged at slow. Pending (puf_stop_rate and those rows).
    * - Smaller points
      - The tilt and release rows ran at tap 4, not the enrolment tap; the release figure held the cells'
        regeneration at fast; an unresolved cell became a bit; the noise estimate took the held line's kT/C; stale

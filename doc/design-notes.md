@@ -461,3 +461,71 @@ ramp at the 2 ns cap. An edge costs 30 to 60 accepted points. At chgtol 1e-15 th
 host port's bridges made no difference (13,653 without them). perf on the first 0.45 us put 43 % of the time in
 PSP's evaluation and 10 % in string compares inside ngspice's handling of the XSPICE digital instances. At 14 to
 20 ms an iteration the whole run (32.9 us) needs about 180,000 iterations, about 50 to 60 minutes of a core.
+**The whole run:** through a copy of the configuration with a 110-minute cap (typical, 2 samples, schematic, 500 ps
+edges, chgtol 1e-16), sample 1 stopped at 2.5376 us in row 1's ramp with 'trouble with node iref', the stop of
+design review M5, and sample 2 at 7.769 us after 16.8 minutes (about 2.2 minutes of a core a microsecond). No
+'time reversal' line was printed. macro_typical and evaluation_energy stay open (signoff/pending); the configuration
+caps the bench at 15 minutes, which reaches about 6.5 us.
+
+## 31. The puf deck stopped in a late cell's regeneration
+**Seen:** on draws other than the configuration's the puf deck stopped mid-ramp at slow with 'trouble with node
+iref' (design review M5). A copy of the deck with ramp 0 only, at slow, stopped 2 of 64 samples from base seed 31
+(`signoff sim` of a copy of the configuration, `--seed 31`): sample 310006 at 0.8936 us and 310053 at 0.9896 us.
+**Cause:** dumps of every node up to both stops show the row's last-deciding cell (column 14 in both draws)
+regenerating at VDDA 0.66 to 0.67 V, QB rising from 0.45 to 0.55 to 0.57 V and Q falling from 0.09 to 0.066 to
+0.079 V, while the solver took 2 ns steps, the cap, at reltol 1e-3. The Q-side access device's drain-source voltage
+crossed zero two to three accepted points before the stop, and the step that failed follows a rise of QB by 44 to
+57 mV in about 1.1 ns, so a step was as long as the cell's own regeneration. The reference line held its level;
+'iref' is only the first node named. Every shorter retry of the stopping step failed as well, down to 1.25e-21 to
+2.5e-21 s. ngspice's debug lines (`set ngdebug`, sample 320013 of base seed 32) show the first Newton iteration of
+the operating point turning the solution NaN, recovered by gmin stepping, but they stop after ten, so whether the
+stopping step went NaN is not known; which device fails there was not found, and a trap on invalid floating-point
+operations fires inside PSP's evaluation from the start of the run, so it cannot single the step out.
+**Change:** the puf deck's step cap is 1 ns, with reltol 1e-3 kept; the macro deck's cap is 1 ns as well. Ramp 0 at
+slow, 64 samples a base seed, through a copy of the configuration (`signoff sim ... --seed N -j 2`, 8 runs on the
+8 cores; time is the mean wall time a sample):
+
+| deck | seed 31 | seed 32 | time a sample |
+|---|---|---|---|
+| reltol 1e-3, 2 ns cap (before) | 2 of 64 | 4 of 64 | 44 s |
+| reltol 1e-4, 2 ns cap | 2 of 64 | not run | 68 s |
+| reltol 1e-4, 1 ns cap | 1 of 64 | not run | 77 s |
+| reltol 1e-3, 1 ns cap (the deck) | 0 of 64 | 1 of 64 | 51 to 54 s |
+| reltol 1e-3, 0.5 ns cap | 1 of 64, at 6.45 ns, before the ramp | not run | 67 s |
+
+**Status:** over the two seeds the rate fell from 6 of 128 to 1 of 128 for about 16 % more time, but the
+configuration's own 16 slow samples at the 1 ns cap stopped twice in ramp 0 (samples 4 and 15, at 1.0325 and
+0.9918 us) and once in ramp 7 (sample 4, 0.3199 us, before release), and the 0.5 ns cap stopped one draw at 6.45 ns,
+before any ramp: every setting moves the stops among the draws, and none cures them. With the 1 ns cap, 3 of 144
+ramp-0 draws stopped against 6 of 128 at 2 ns. In CI the two voided slow samples leave ones_fraction,
+selected_flips and puf_unresolved unjudged at slow; the other 14 give 41.1 % ones, 0 flips and 0 unresolved cells
+(`signoff sim signoff/whisp.toml puf --corner slow --samples 16`, about 6 to 7 minutes a sample). All stay in
+signoff/pending with puf_stop_rate. MACROFULL
+
+## 32. The flip-tilt spread from final bits
+**Seen:** the puf bench's flip-tilt spread, read from Q - QB 30 ns after release, gave 14.9 mV beside a 60.9 %
+selection at tap 3 that needs about 26 mV, and the sigma_d target read the same probe, so the latch's speed counted
+as drift (design review M3 and M4). Its figures (sigma_ft 14.9 mV; sigma_d 0.61 and 1.35 sigma_ft) are withdrawn.
+**Change:** a cell's flip tilt is bracketed by its final bits: the puf bench adds ramps at tap 7 toward 1 and toward
+0, and the brackets of a row, or of the 16 rows of a corner (`make puf-pool`), are fitted by an interval-censored
+normal (mu, sigma_ft). The sigma_d target brackets every cell at enrolment and at each evaluation condition with taps
+1, 3, 5 and 7 at both polarities, and judges the budget on the profile-likelihood bound of the change's spread.
+**Figures:** POOLED
+sigma_d, 4 samples a corner (`make sigd-run SIGD_JOBS=4`, schematic, about 21 minutes a run with 4 at a time):
+
+| corner | sigma_ft | condition | sigma_d | bound | bound / sigma_ft |
+|---|---|---|---|---|---|
+| typical | 27.12 mV | 1.08 V -40 C | 0.42 mV | 1.15 mV | 0.042 |
+| typical | | 1.08 V 125 C | 1.49 mV | 2.92 mV | 0.107 |
+| typical | | 1.32 V -40 C | 1.08 mV | 2.33 mV | 0.086 |
+| typical | | 1.32 V 125 C | 0.99 mV | 2.00 mV | 0.074 |
+| fast | 28.21 mV | 1.08 V -40 C | 0.76 mV | 1.90 mV | 0.068 |
+| fast | | 1.08 V 125 C | 1.92 mV | 3.79 mV | 0.135 |
+| fast | | 1.32 V -40 C | 2.18 mV | 3.52 mV | 0.125 |
+| fast | | 1.32 V 125 C | 3.19 mV | 4.50 mV | 0.160 |
+
+Every bound is within the budget of 0.35 sigma_ft (16 of 64 cells censored at each corner, none unresolved).
+**The tap:** it stays at 3. At T/sigma_ft about 0.5 the fit predicts about 62 % selected, twice the 30 % the
+specification asks, while the worst bound on sigma_d (0.16 sigma_ft, fast, 1.32 V 125 C) leaves a selected cell at
+least T/sigma_d, about 3 sigma_d, from its flip; a higher tap selects fewer cells for margin that these figures do
+not ask for.
