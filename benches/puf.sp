@@ -69,8 +69,7 @@ let tsv[5] = -40
 let vsv[6] = 1.32
 let tsv[6] = 125
 
-* enrolment tap 3, 13.4 mV: 0.51 of the 26.4 mV flip-tilt spread from final bits at typical (design notes, the
-* flip-tilt spread from final bits)
+* enrolment tap 3, 13.4 mV: 0.51 of the 26.0 mV flip-tilt spread from final bits at typical (design notes, 32)
 let tap_enrol = 3
 * the ladder's top tap, a second bracket for the flip-tilt fit
 let tap_second = 7

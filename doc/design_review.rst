@@ -169,7 +169,9 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
        bridges drive the buffers through 1 kOhm with 500 ps edges (design notes, 30).
      - Bench ``macro`` (macro_typical, evaluation_energy), 2 samples at typical: not met. Row 0 ran in six of six
        hand runs at 500 ps edges (three of three stopped at 200 ps); the whole run stopped at 2.5376 us (row 1's
-       ramp, M5's stop) and 7.769 us and needs about 70 minutes of a core (design notes, 30). MACROROW Pending.
+       ramp, M5's stop) and 7.769 us and needs about 70 minutes of a core (design notes, 30). At the 1 ns cap sample 2 ran the whole job in 66.5
+       minutes with 0 wrong bits and 0.309 nJ, and sample 1 stopped at 30.10 us in the pattern test (design notes,
+       31). CI caps the run at 15 minutes. Pending.
    * - M2
      - Wire estimates were MIM capacitors, each a device that a layout would have to draw.
      - medium
@@ -191,7 +193,9 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - high
      - sigma_ft, the mean flip tilt and T/sigma_ft from final bits: the selected fractions at two taps and each
        cell's bracket.
-     - Bench ``puf``: FTRESULT
+     - Bench ``puf`` and ``make puf-pool``, the 16 typical samples of the configuration: sigma_ft 26.03 mV, mean
+       flip tilt 3.71 mV, T/sigma_ft 0.515; the fit predicts 61.0 % selected against 62.5 % counted (design notes,
+       32). The 14.9 mV is withdrawn.
    * - M5
      - The puf deck stopped mid-ramp on draws other than the configuration's (2 of 16 slow samples).
      - high

@@ -500,7 +500,13 @@ before any ramp: every setting moves the stops among the draws, and none cures t
 ramp-0 draws stopped against 6 of 128 at 2 ns. In CI the two voided slow samples leave ones_fraction,
 selected_flips and puf_unresolved unjudged at slow; the other 14 give 41.1 % ones, 0 flips and 0 unresolved cells
 (`signoff sim signoff/whisp.toml puf --corner slow --samples 16`, about 6 to 7 minutes a sample). All stay in
-signoff/pending with puf_stop_rate. MACROFULL
+signoff/pending with puf_stop_rate.
+**The whole macro at 1 ns:** through a copy of the configuration with a 110-minute cap (typical, 2 samples,
+schematic, the macro deck with the 1 ns cap), sample 2 ran the whole job with no error line in 66.5 minutes on a
+loaded machine: wrong_bits 0 over the 256 bits and 16 rows read, the pattern test passed, and the evaluation took
+0.309 nJ (VDD 0.276, IREF 0.033 nJ; 19.3 pJ a row) over 27.1 us. Sample 1 passed row 1's ramp, where it had
+stopped at 2 ns (2.5376 us), finished the evaluation at 26.4 us (0.318 nJ: VDD 0.287, IREF 0.032 nJ) and stopped
+at 30.10 us in the pattern test with 'timestep too small' (cause unrecorded), so signoff voids it.
 
 ## 32. The flip-tilt spread from final bits
 **Seen:** the puf bench's flip-tilt spread, read from Q - QB 30 ns after release, gave 14.9 mV beside a 60.9 %
@@ -510,7 +516,11 @@ as drift (design review M3 and M4). Its figures (sigma_ft 14.9 mV; sigma_d 0.61 
 0, and the brackets of a row, or of the 16 rows of a corner (`make puf-pool`), are fitted by an interval-censored
 normal (mu, sigma_ft). The sigma_d target brackets every cell at enrolment and at each evaluation condition with taps
 1, 3, 5 and 7 at both polarities, and judges the budget on the profile-likelihood bound of the change's spread.
-**Figures:** POOLED
+**Figures:** the 16 typical samples of the configuration pooled as one array (`signoff sim signoff/whisp.toml puf
+--corner typical,fast --samples 16`, then `make puf-pool`, schematic, about 4 minutes a sample): 197 of 256 cells
+bracketed on both sides and 59 on one, none inconsistent or unresolved; mu 3.71 mV, sigma_ft 26.03 mV, and the
+enrolment tilt of 13.41 mV is 0.515 sigma_ft. The fit predicts 61.0 % selected at tap 3 and 23.4 % at tap 7, where
+62.5 % and 23.0 % were counted; no selected cell flipped.
 sigma_d, 4 samples a corner (`make sigd-run SIGD_JOBS=4`, schematic, about 21 minutes a run with 4 at a time):
 
 | corner | sigma_ft | condition | sigma_d | bound | bound / sigma_ft |
@@ -524,8 +534,9 @@ sigma_d, 4 samples a corner (`make sigd-run SIGD_JOBS=4`, schematic, about 21 mi
 | fast | | 1.32 V -40 C | 2.18 mV | 3.52 mV | 0.125 |
 | fast | | 1.32 V 125 C | 3.19 mV | 4.50 mV | 0.160 |
 
-Every bound is within the budget of 0.35 sigma_ft (16 of 64 cells censored at each corner, none unresolved).
-**The tap:** it stays at 3. At T/sigma_ft about 0.5 the fit predicts about 62 % selected, twice the 30 % the
-specification asks, while the worst bound on sigma_d (0.16 sigma_ft, fast, 1.32 V 125 C) leaves a selected cell at
-least T/sigma_d, about 3 sigma_d, from its flip; a higher tap selects fewer cells for margin that these figures do
-not ask for.
+Every bound is within the budget of 0.35 sigma_ft (16 of 64 cells censored at each corner, none unresolved). The
+sweep's deck keeps the 2 ns step cap of note 31's 'before'; none of its 8 runs stopped.
+**The tap:** it stays at 3. At 0.515 sigma_ft the fit predicts 61 % selected, twice the 30 % the specification
+asks, and a selected cell's flip tilt lies at least T from zero, about 3.2 times the largest bound on sigma_d
+(0.160 sigma_ft, fast, 1.32 V 125 C); a higher tap would select fewer cells for a margin these figures do not ask
+for.
