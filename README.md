@@ -33,33 +33,34 @@ PRE_N TILT_EN ERASE TAP[2:0] POL +------------------+          |
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet), each from the `signoff sim signoff/whisp.toml BENCH` run
-named beside it, one ngspice thread a run, on a machine shared with other runs (times are wall times a run). Rows
-not met stand in signoff/pending, which CI prints.
+Figures are from the schematic (no block is drawn yet). "CI" marks a figure from the `signoff run` of .ci/run on a
+clean clone of this commit; the others name their run. One ngspice thread a run, 8 runs on the 8 cores; times are
+wall times a run on that loaded machine. Rows not met stand in signoff/pending, which CI prints.
 
 | row | limit | run | result | time a run |
 |---|---|---|---|---|
-| read_access | <= 4 ns (extracted) | read, slow, 8 samples (CI) | 1.59 to 1.65 ns, no read error, both values written into row 3 | about 2.5 min |
-| ramp_stability | >= 45 deg | ramp, typical and fast | 94.5 and 90.3 deg; ramp 0.92 and 0.85 us; RDY at 0.981 and 0.980 VDD; VDDA at release 0.350 and 0.278 V; discharge 20 ns | about 2 min |
-| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 50.0 / 50.0 / 49.6 %, every run ended | about 5 min on a loaded machine |
-| selected_fraction | >= 30 % | puf, typical, 16 samples (CI), tap 3 | 60.9 %; flip-tilt spread 14.9 mV rms pooled (it read 27.2 mV while the cells saw two thirds of the held tilt, design notes 26); tilt held at release 13.3 to 13.4 mV at tap 3 | as above |
-| selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples (CI) | 0 / 0 / 0 | as above |
-| evaluation_energy | <= 4 nJ | macro deck through a copy of the configuration with a 100-minute cap, typical, sample 1 (not CI) | 0.309 nJ for an evaluation of 16 rows (VDD 0.275 nJ, IREF 0.034 nJ), 19.3 pJ a row; not measured in CI, where the run is capped at 15 minutes (pending) | 65 min for the whole deck on an idle machine |
-| macro_typical | 0 bits | as above, 2 samples | sample 1: 0 wrong bits (all 256 read as the cells' nodes stood; pattern and complement read back right), by scripts/macro_figures.tcl on its log, since signoff voids the run for the d_cosim shim's 'time reversal' lines; sample 2 stopped with 'timestep too small' at 11.35 us; in CI on the current netlist the two samples stopped with 'timestep too small' at 3.61 us (after row 1) and 1.71 us (row 0's reads) (pending, design notes 22 and 24) | as above |
-| noise_error (stretch) | <= 1e-6 | noise, typical, 4 samples (CI) | an estimate: 0.97e-32 to 1.14e-32 at 1.08 V 125 C, tilt noise at release 1.13 mV rms, the tap 11.8 times that (plan 9.5) | seconds |
-| standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3294 nA, not met (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
-| iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical | ERROR cause rdy_timeout, no mask | about 3 min |
-| tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, fast, 2 samples | 101.0 to 101.6 %, 0.16 to 0.98 % | about 5 min |
-| tilt rows, leaning row (project) | as above | as above | 103.5 to 104.1 %, 5.6 to 6.7 % | as above |
-| tilt_zero, tilt_column_spread (project) | <= 3 mV, <= 10 % | as above | held, 1 ns before TILT_EN falls: 0.16 to 0.24 mV (leaning row 0.65 to 0.77 mV), 1.5 to 2.0 %; release to first decision 3.5 to 7.4 ns | as above |
-| release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI) | 1 ns after the column gates' drive falls: zero 1.1 / 1.5 to 2.0 / 0.7 to 1.5 mV, spread 10.2 to 10.6 / 22.3 to 22.6 / 12.0 to 14.6 % (missed, pending), polarity 0.3 to 5.9 %; tap 4 tilt 17.9 to 19.8 mV at typical against 17.9 held (design notes 26) | 1.4 to 2.3 min |
-| tilt rows at typical and slow | as above | tilt, typical and slow, 2 samples | settle 100.0 to 100.4 %, polarity under 0.8 %, column spread under 0.3 %, zero tilt under 0.07 mV | about 5 to 7 min |
-| sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | typical: 0.61 at 1.08 V -40 C, 0.14 and 0.13 at 1.08 V 125 C and 1.32 V -40 C, 1.35 at 1.32 V 125 C (sigma_ft 29.7 mV); fast: 0.47 to 0.82 with most cells clipped (the estimate does not hold there); not met | about 8 min |
-| rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
+| read_access | <= 4 ns (extracted) | read, slow, 8 samples (CI) | 1.62 to 1.66 ns on the schematic, no read error, both values written into row 3 | 2.2 to 2.4 min |
+| ramp_stability | >= 45 deg | ramp, typical / slow / fast (CI) | 94.5 / 100.8 / 90.3 deg (sf 117.2, fs 91.4); ramp 0.92 / 1.03 / 0.85 us; RDY at 0.981 / 0.981 / 0.980 VDD; VDDA at release 0.350 / 0.275 / 0.278 V | about 2 min |
+| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 43.8 / not judged (41.1 over 14 samples) / 44.9 %; slow samples 4 and 15 stop with 'timestep too small' (design review M5, pending) | 4.1 to 4.7 / 5.8 to 7.0 / 4.3 to 5.6 min |
+| selected_fraction | >= 30 % | puf, typical, 16 samples (CI), tap 3 | 62.5 %; from final bits (`make puf-pool` on CI's run) sigma_ft 26.03 mV, mean flip tilt 3.71 mV, T/sigma_ft 0.515, fit 61.0 % (fast: 63.7 %, 27.20 mV, 0.509) | as above |
+| selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples (CI) | 0 / not judged (0 over 14 samples) / 0 | as above |
+| puf_unresolved (project) | 0 cell-ramps | as above | 0 / not judged (0 over 14 samples) / 0 | as above |
+| evaluation_energy | <= 4 nJ | macro, through a copy of the configuration with a 110-minute cap, typical, 2 samples (not CI) | sample 2: 0.309 nJ (VDD 0.276, IREF 0.033 nJ), 19.3 pJ a row; sample 1: 0.318 nJ, then stopped at 30.10 us in the pattern test; in CI both runs reach the 15-minute cap (pending) | 66.5 min for the whole job |
+| macro_typical | 0 bits | as above | sample 2: 0 wrong bits over 256, 16 rows read, pattern test passed, no error line; sample 1 voided by its stop (pending) | as above |
+| noise_error (stretch) | <= 1e-6 | noise, typical, 4 samples (CI) | an estimate: 1.1e-28 to 9.0e-11 | about 10 s |
+| standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3294 nA, missed (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
+| iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical (CI) | error code 1 (RDY timeout), 0 mask rows, VDDA at most 190 mV | 3.3 min |
+| tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, typical / slow / fast, 2 samples (CI), tap 3 | 100.0 to 100.1 / 100.0 / 101.2 to 101.3 %; 0.08 / 0.00005 / 0.81 % at most | 5.2 to 5.7 / 7.7 to 8.3 / 4.5 min |
+| tilt_settle_skew, tilt_polarity_skew (project) | as above, leaning row | as above | 99.3 to 100.4 / 100.0 / 104.9 to 106.3 %; 1.45 / 0.006 / 8.25 to 10.66 % (missed at fast, pending) | as above |
+| tilt_zero, tilt_zero_skew, tilt_column_spread (project) | <= 3 mV, <= 3 mV, <= 10 % | as above | held, 1 ns before TILT_EN falls: 0.009 / 0.00002 / 0.16 mV; leaning row 0.10 / 0.0003 / 0.91 mV; 0.14 / 0.0003 / 1.71 % | as above |
+| release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI), tap 3 | 1 ns after the column gates' drive falls: 1.37 / 2.27 / 0.51 mV; 16.4 to 17.4 / 31.6 to 36.9 / 8.9 to 25.9 % (missed, pending); 2.5 / 3.2 / 0.96 % | 1.6 to 2.6 min |
+| sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | bound on sigma_d 0.042 to 0.107 sigma_ft at typical (sigma_ft 27.1 mV), 0.068 to 0.160 at fast (28.2 mV); met | about 21 min |
+| puf stop rate (design review M5, outside CI) | no stop | ramp 0 of the puf deck, slow, 64 samples on each of base seeds 31 and 32 | 6 of 128 stopped at the 2 ns step cap, 1 of 128 at the deck's 1 ns, which stops 2 of the configuration's 16 slow samples in CI; not cured (pending) | 44 s / 51 to 54 s |
+| rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical, on the netlist of design notes 13 (not rerun since) | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
 CI (.ci/run on a clean clone, 8 cores, this machine) ended SIGNOFF OPEN with every open item in signoff/pending and
-exit 0, in 37 minutes wall time (the spec item 2190 s); signoff starts the 48 puf runs first and the macro's two
-capped runs after them.
+exit 0, in 48 minutes wall time (the spec item 2803 s); signoff starts the two capped macro runs and the 48 puf
+runs first.
 
 ## Commands
 
@@ -68,7 +69,8 @@ capped runs after them.
     make test     # what CI runs (.ci/run): build from source, the script and logic tests, `signoff run` on each
                   # configuration in signoff/, then the pending list
 
-`make sigd-run` measures sigma_d at typical and fast, 4 samples each, outside CI (about 8 minutes a run; SIGD_JOBS=N runs N at a time).
+`make sigd-run` measures sigma_d at typical and fast, 4 samples each, outside CI (about 21 minutes a run; SIGD_JOBS=N
+runs N at a time); `make puf-pool` fits the flip tilts of one corner's 16 puf samples as one array.
 `make` alone builds everything from source: the array netlist from its generator (scripts/gen_array.tcl) and the
 sequencer as XSPICE gates for the benches (Yosys, then scripts/gen_seq_gates.tcl).
 
