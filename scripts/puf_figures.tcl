@@ -19,24 +19,9 @@ proc puf_read {path} {
     set ramps $puf::ramps
     set cells $puf::cells
 
-    # each ramp's temperature is the first analysis temperature after its start line
-    set temps [dict create]
-    set current ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^whisp_start (\S+)$} $line -> k]} {
-            if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
-            if {![string is integer -strict $k] || $k != [dict size $temps]} { error "whisp_start out of order: '$line'" }
-            set current $k
-            continue
-        }
-        if {$current ne "" && [regexp {^Doing analysis at TEMP = (\S+)} $line -> t]} {
-            dict set temps $current $t
-            set current ""
-        }
-    }
-    if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
-    if {[dict size $temps] != $ramps} { error "expected $ramps ramps started, found [dict size $temps]" }
+    set temps [whisp::ramp_temps $text 1]
+    for {set k 0} {$k < $ramps} {incr k} { lappend want $k }
+    if {[dict keys $temps] ne $want} { error "ramps started [dict keys $temps], not $want" }
 
     set ramp [dict create]
     foreach row [whisp::tagged $text whisp_ramp 8] {
@@ -87,9 +72,14 @@ proc puf_read {path} {
     return [dict create ramp $ramp bit $bit spread $spread]
 }
 
-# A cell is resolved in a ramp when |Q - QB| is at least 0.8 VDDA at the read.
 proc puf_resolved {run k c} {
-    expr {[dict get $run spread $k,$c] >= 0.8 * [dict get $run ramp $k vdda]}
+    whisp::resolved [dict get $run spread $k,$c] [dict get $run ramp $k vdda]
+}
+
+# Cell c resolved in ramps k1 and k2 and decided alike in both: selected by that pair of tilts.
+proc puf_agree {run k1 k2 c} {
+    expr {[puf_resolved $run $k1 $c] && [puf_resolved $run $k2 $c] &&
+        [dict get $run bit $k1,$c] == [dict get $run bit $k2,$c]}
 }
 
 # Mask, enrolled value and response of the row's 16 cells, as three lists (cell 0 first); an unresolved cell in an
@@ -98,7 +88,7 @@ proc puf_row {run} {
     set b [dict get $run bit]
     set mask {}; set enrolled {}; set response {}
     for {set c 0} {$c < $puf::cells} {incr c} {
-        set s [expr {[puf_resolved $run 1 $c] && [puf_resolved $run 2 $c] && [dict get $b 1,$c] == [dict get $b 2,$c]}]
+        set s [puf_agree $run 1 2 $c]
         lappend mask $s
         lappend enrolled [expr {$s ? [dict get $b 1,$c] : 0}]
         lappend response [dict get $b 0,$c]
@@ -134,9 +124,9 @@ proc puf_analyse {run} {
             incr counted
             incr ones [dict get $b 0,$c]
         }
-        set s [expr {[puf_resolved $run 1 $c] && [puf_resolved $run 2 $c] && [dict get $b 1,$c] == [dict get $b 2,$c]}]
+        set s [puf_agree $run 1 2 $c]
         incr selected $s
-        incr second [expr {[puf_resolved $run 7 $c] && [puf_resolved $run 8 $c] && [dict get $b 7,$c] == [dict get $b 8,$c]}]
+        incr second [puf_agree $run 7 8 $c]
         set enrolled [expr {$s ? [dict get $b 1,$c] : 0}]
 
         # an unresolved evaluation of a selected cell is a flip
@@ -169,7 +159,7 @@ proc puf_bracket_counts {table} {
     foreach row $table {
         set bracket [dict get $row bracket]
         if {$bracket eq "inconsistent"} { incr inconsistent; continue }
-        if {"-inf" in $bracket || "inf" in $bracket} { incr open } else { incr closed }
+        if {[whisp::open_bracket $bracket]} { incr open } else { incr closed }
     }
     return [list $closed $open $inconsistent]
 }

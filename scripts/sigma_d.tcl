@@ -19,26 +19,8 @@ proc sigd::read_run {path} {
     set nconditions [llength $conditions]
     set text [whisp::read_log $path]
 
-    # each ramp's temperature is the first analysis temperature after its start line
-    set temps [dict create]
-    set order {}
-    set current ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^whisp_start (\S+) (\S+)$} $line -> n k]} {
-            if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
-            if {![string is integer -strict $n] || ![string is integer -strict $k]} { error "malformed line: '$line'" }
-            if {[dict exists $temps $n,$k]} { error "ramp $n,$k started twice" }
-            set current $n,$k
-            lappend order $current
-            continue
-        }
-        if {$current ne "" && [regexp {^Doing analysis at TEMP = (\S+)} $line -> t]} {
-            dict set temps $current $t
-            set current ""
-        }
-    }
-    if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
+    set temps [whisp::ramp_temps $text 2]
+    set order [dict keys $temps]
 
     set ramp [dict create]
     foreach row [whisp::tagged $text whisp_ramp 9] {
@@ -108,7 +90,7 @@ proc sigd::brackets {run} {
         for {set c 0} {$c < $cells} {incr c} {
             set points {}
             for {set k 0} {$k < $ramps} {incr k} {
-                if {[dict get $run spread $n,$k,$c] < 0.8 * [dict get $run ramp $n,$k vdda]} {
+                if {![whisp::resolved [dict get $run spread $n,$k,$c] [dict get $run ramp $n,$k vdda]]} {
                     incr unresolved
                     continue
                 }
@@ -118,10 +100,6 @@ proc sigd::brackets {run} {
         }
     }
     return [dict create bracket $result unresolved $unresolved]
-}
-
-proc sigd::open_bracket {b} {
-    expr {"-inf" in $b || "inf" in $b}
 }
 
 # Drift of flip tilts between enrolment and a field condition: each pair is a cell's enrolment and field brackets,
@@ -231,12 +209,12 @@ proc sigd::group {runs} {
             set b0 [dict get $br bracket 0,$c]
             if {$b0 eq "inconsistent"} { continue }
             lappend enrolment $b0
-            incr censored0 [sigd::open_bracket $b0]
+            incr censored0 [whisp::open_bracket $b0]
             for {set n 1} {$n < [llength $conditions]} {incr n} {
                 set b [dict get $br bracket $n,$c]
                 if {$b eq "inconsistent"} { continue }
                 lappend pairs($n) [list $b0 $b]
-                incr censored($n) [sigd::open_bracket $b]
+                incr censored($n) [whisp::open_bracket $b]
             }
         }
     }

@@ -28,6 +28,46 @@ proc whisp::tagged {text tag nfields} {
     return $rows
 }
 
+# Each ramp's analysis temperature, keyed by its start line's NFIELDS integers joined by commas, in start order:
+# the first analysis temperature after 'whisp_start'. An error for a key that is not integers, a ramp started twice,
+# or one that reports no temperature before the next starts.
+proc whisp::ramp_temps {text nfields} {
+    set pattern ^whisp_start[string repeat { (\S+)} $nfields]$
+    set temps [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp $pattern $line]} {
+            if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
+            set fields [lrange [split $line] 1 end]
+            foreach v $fields {
+                if {![string is integer -strict $v]} { error "malformed line: '$line'" }
+            }
+            set key [join $fields ,]
+            if {[dict exists $temps $key]} { error "ramp $key started twice" }
+            dict set temps $key {}
+            set current $key
+            continue
+        }
+        if {$current ne "" && [regexp {^Doing analysis at TEMP = (\S+)} $line -> t]} {
+            dict set temps $current $t
+            set current ""
+        }
+    }
+    if {$current ne ""} { error "ramp $current started and reported no analysis temperature" }
+    return $temps
+}
+
+# A cell is resolved in a ramp when |Q - QB| is at least 0.8 VDDA at the read.
+proc whisp::resolved {spread vdda} {
+    expr {$spread >= 0.8 * $vdda}
+}
+
+# A bracket open at either end.
+proc whisp::open_bracket {b} {
+    expr {"-inf" in $b || "inf" in $b}
+}
+
 # The last value printed as 'name = number'; an error if there is none or it is not a number.
 proc whisp::figure {text name} {
     set found {}
