@@ -12,7 +12,7 @@ include mk/sigma_d.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists check-generated demo test tests signoff pending clean
+.PHONY: all netlists check-generated demo test tests signoff pending clean trace
 
 all: netlists seq-gates
 
@@ -42,6 +42,13 @@ demo: all
 	@echo "demo: a sample (nine ramps) takes about 4 minutes of a core, so about 8 to 10 minutes on 8 free cores"
 	signoff sim signoff/whisp.toml puf --corner typical --samples 16
 	$(TCLSH) scripts/demo.tcl build/signoff/whisp.sim.puf/spec/puf
+
+# a debugging aid for ngspice runs, outside CI (design notes, 33)
+trace: build/osdi_trace.so
+
+build/osdi_trace.so: tools/osdi_trace.c
+	@mkdir -p build
+	$(CC) -O2 -Wall -shared -fPIC -o $@ $< -ldl -lm
 
 clean: seq-clean
 	rm -rf build

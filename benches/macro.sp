@@ -5,7 +5,8 @@ WHISP macro: the whole macro and its sequencer at typical (schematic)
 .include benches/timing.inc
 .include benches/drive.inc
 * stalls at RAMP's fall at the default charge floor, and in the pattern test at 1e-15 (design notes, 22)
-.option chgtol=1e-16
+* trapezoidal: a third fewer points than gear at the edges, and both whole runs ended (design notes, 33)
+.option chgtol=1e-16 method=trap
 
 * supplies: macro, sequencer buffers, reference
 VDDM VDDM 0 {vdd}
@@ -57,7 +58,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 * xtrtol: XSPICE lowers trtol to 1; 7 is ngspice's default
 set xtrtol=7
-* 1 ns cap: at 2 ns row 1's ramp stopped in a late cell's regeneration (design notes, 31)
+* 1 ns cap: at 2 ns row 1's ramp stopped in a late cell's regeneration (design notes, 31 and 33)
 tran 1n $&cs_t_end 0 1n
 let vsup = v(vddm)[0]
 let vhalf = vsup/2

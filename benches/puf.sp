@@ -5,7 +5,9 @@ WHISP puf: one row's enrolment and field evaluations (schematic)
 .csparam cs_t_bias={t_bias}
 .param tap=0 pol=0
 * mid-ramp 'timestep too small' at the default charge floor (design notes, 18)
-.option chgtol=1e-16 reltol=1e-3
+* trapezoidal: a diverged Newton try leaves NaN that every retry starts from; trap and the 1 ns cap stopped none of
+* 128 slow ramps, gear at 1 ns one (design notes, 33)
+.option chgtol=1e-16 reltol=1e-3 method=trap
 * supply and reference
 VDD VDD 0 {vdd}
 VDDI VDDI 0 {vdd}
@@ -127,7 +129,7 @@ repeat 9
 * the log's next analysis temperature is this ramp's
   echo "whisp_start $&k"
 * tstep caps the internal step; RDY plus the hold ends by 1.7 us at typical, so 0.3 us to spare
-* 1 ns cap: at 2 ns more slow draws stopped in a late cell's regeneration (design notes, 31)
+* 1 ns cap: at 2 ns a late cell's regeneration still failed Newton (design notes, 33)
   tran 1n 2u
   let vsup = v(vdd)[0]
   if k eq 0

@@ -22,7 +22,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - high
      - Each pair is set to VSS plus the skew and released before any cell decides, so no cell current reaches the
        ladder after release.
-     - Bench ``macro`` (energy_nj) and bench ``tilt`` (tilt at release). Pending while the macro run is not met.
+     - Bench ``macro`` (energy_nj): 0.303 to 0.307 nJ an evaluation at typical, 2 samples (design notes, 33); bench
+       ``tilt`` (tilt at release).
    * - S2
      - Leakage of precharge devices and unaddressed access devices moves a floating pair by tens of mV at 125 C.
      - high
@@ -35,7 +36,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - Header gate pre-bias, RDY at 0.97 VDD, hold counted from RDY.
      - Bench ``ramp`` prints ramp time and VDDA at wordline fall at every corner: ramp 0.92 / 1.03 / 0.85 us and
        VDDA at wordline fall 0.996 to 0.997 VDD at typical / slow / fast (one sample each, current netlist). Bench
-       ``macro`` compares the host port's response with Q/QB at wordline fall (pending, M1).
+       ``macro`` compares the host port's response with Q/QB at wordline fall: 0 wrong bits over 256 on both
+       samples (M1).
    * - S4
      - A storage node holds 0.15 to 0.3 V after a 200 ns clamp at 27 and -40 C, so remanence looks like margin.
      - high
@@ -97,10 +99,11 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - high
      - The row rails remove the snapping unaddressed cores. The puf, tilt and sigma_d decks keep chgtol=1e-16 and
        take steps of at most 2 ns (design notes, 18); the sequencer holds ROW through the release cycle, so no row
-       is half powered by a falling VDDA (design notes, 21); the macro deck at chgtol=1e-16 and vntol 0.1 mV.
-     - puf at typical, slow and fast in CI (16 of 16 slow runs ended before CI on the current netlist). The whole
-       macro run is over its time cap; outside CI one of two samples ran the whole job with 0 wrong bits and the
-       other stopped at 11.35 us (design notes, 22; pending).
+       is half powered by a falling VDDA (design notes, 21); the macro deck at chgtol=1e-16 and vntol 0.1 mV. The
+       stops that remained were diverged Newton tries (M5); the puf and macro decks integrate by the trapezoidal
+       rule at a 1 ns cap (design notes, 33).
+     - puf at typical, slow and fast in CI (16 of 16 slow runs ended before CI on the current netlist); both
+       samples of the whole macro ran the job with 0 wrong bits (design notes, 33).
    * - R1
      - A read whose SAE never fires leaves DOUT at its old value and access_ns at 0, under the limit.
      - medium
@@ -152,7 +155,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - The run caps summed to 382 CPU-minutes, over CI's budget.
      - medium
      - Every bench re-priced at its measured time; chgtol=1e-16 where a deck stalls, reltol 1e-3 in the puf deck,
-       whose step cap is 1 ns since M5 (design notes, 31); never fewer samples.
+       which integrates by the trapezoidal rule at a 1 ns cap since M5 (design notes, 31 and 33); never fewer
+       samples.
      - CI's wall time and each bench's time in the README.
    * - A4
      - The off column mux leaks up to 1.8 nA between the lines of a pair at ff, 125 C, using S2's budget in 30 ns.
@@ -166,12 +170,13 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
        reversal' lines, so signoff voided it.
      - high
      - The sequencer runs as XSPICE gates from its Yosys netlist, which ngspice backs up with a rejected step; the
-       bridges drive the buffers through 1 kOhm with 500 ps edges (design notes, 30).
-     - Bench ``macro`` (macro_typical, evaluation_energy), 2 samples at typical: not met. Row 0 ran in six of six
-       hand runs at 500 ps edges (three of three stopped at 200 ps); the whole run stopped at 2.5376 us (row 1's
-       ramp, M5's stop) and 7.769 us and needs about 70 minutes of a core (design notes, 30). At the 1 ns cap sample 2 ran the whole job in 66.5
-       minutes with 0 wrong bits and 0.309 nJ, and sample 1 stopped at 30.10 us in the pattern test (design notes,
-       31). CI caps the run at 15 minutes. Pending.
+       bridges drive the buffers through 1 kOhm with 500 ps edges (design notes, 30); the deck integrates by the
+       trapezoidal rule at the 1 ns cap (design notes, 33).
+     - Bench ``macro`` (macro_typical, evaluation_energy), 2 samples at typical. Row 0 ran in six of six hand runs
+       at 500 ps edges (three of three stopped at 200 ps; design notes, 30). The remaining stops were M5's diverged
+       Newton tries; at the trapezoidal rule and the 1 ns cap both samples ran the whole job with no error line in
+       42.2 and 42.8 minutes, 0 wrong bits and 0.303 to 0.307 nJ (design notes, 33), and CI caps the run at 55
+       minutes.
    * - M2
      - Wire estimates were MIM capacitors, each a device that a layout would have to draw.
      - medium
@@ -199,13 +204,13 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
    * - M5
      - The puf deck stopped mid-ramp on draws other than the configuration's (2 of 16 slow samples).
      - high
-     - The stop comes in a late cell's regeneration, where no shorter retry of the step converges; what fails there
-       is not found. The step cap is 1 ns in the puf and macro decks, with reltol 1e-3 kept (design notes, 31). Not
-       cured.
-     - Ramp 0 at slow, 64 samples on each of base seeds 31 and 32: 6 of 128 stopped at the 2 ns cap, 1 of 128 at
-       1 ns, for about 16 % more time a sample; reltol 1e-4 stopped 2 of 64 (2 ns) and 1 of 64 (1 ns). The
-       configuration's slow samples 4 and 15 stop at 1 ns, so ones_fraction, selected_flips and puf_unresolved are
-       not judged at slow. Pending (puf_stop_rate and those rows).
+     - Cause found: a Newton try diverges (the kit's PSP has no limiting) in a regenerating latch or at a switching
+       stack's inner node, reaches NaN, and every shorter retry starts from that NaN, since an OSDI device is
+       evaluated at the last iterate (tools/osdi_trace.c; design notes, 33). The puf deck integrates by the
+       trapezoidal rule at the 1 ns cap.
+     - Ramp 0 at slow, 64 samples on each of base seeds 31 and 32: 6 of 128 stopped at gear and 2 ns, 1 of 128 at
+       gear and 1 ns, 3 of 128 at gear, trtol 1 and 2 ns, 1 of 128 at trapezoidal and 2 ns, none at trapezoidal and
+       1 ns, for a fifth less time a ramp (design notes, 33). A rate, not a proof: recovered failed tries remain.
    * - Smaller points
      - The tilt and release rows ran at tap 4, not the enrolment tap; the release figure held the cells'
        regeneration at fast; an unresolved cell became a bit; the noise estimate took the held line's kT/C; stale

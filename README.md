@@ -55,7 +55,7 @@ wall times a run on that loaded machine. Rows not met stand in signoff/pending, 
 | tilt_zero, tilt_zero_skew, tilt_column_spread (project) | <= 3 mV, <= 3 mV, <= 10 % | as above | held, 1 ns before TILT_EN falls: 0.009 / 0.00002 / 0.16 mV; leaning row 0.10 / 0.0003 / 0.91 mV; 0.14 / 0.0003 / 1.71 % | as above |
 | release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI), tap 3 | 1 ns after the column gates' drive falls: 1.37 / 2.27 / 0.51 mV; 16.4 to 17.4 / 31.6 to 36.9 / 8.9 to 25.9 % (missed, pending); 2.5 / 3.2 / 0.96 % | 1.6 to 2.6 min |
 | sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | bound on sigma_d 0.042 to 0.107 sigma_ft at typical (sigma_ft 27.1 mV), 0.068 to 0.160 at fast (28.2 mV); met | about 21 min |
-| puf stop rate (design review M5, outside CI) | no stop | ramp 0 of the puf deck, slow, 64 samples on each of base seeds 31 and 32 | 6 of 128 stopped at the 2 ns step cap, 1 of 128 at the deck's 1 ns, which stops 2 of the configuration's 16 slow samples in CI; not cured (pending) | 44 s / 51 to 54 s |
+| puf stop rate (design review M5, outside CI) | no stop | ramp 0 of the puf deck, slow, 64 samples on each of base seeds 31 and 32 | none of 128 at the deck's trapezoidal rule and 1 ns cap; 1 of 128 at gear and 1 ns, 6 of 128 at gear and 2 ns (design notes, 33) | 39 to 43 s |
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical, on the netlist of design notes 13 (not rerun since) | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
 CI (.ci/run on a clean clone, 8 cores, this machine) ended SIGNOFF OPEN with every open item in signoff/pending and
@@ -70,7 +70,9 @@ runs first.
                   # configuration in signoff/, then the pending list
 
 `make sigd-run` measures sigma_d at typical and fast, 4 samples each, outside CI (about 21 minutes a run; SIGD_JOBS=N
-runs N at a time); `make puf-pool` fits the flip tilts of one corner's 16 puf samples as one array.
+runs N at a time); `make puf-pool` fits the flip tilts of one corner's 16 puf samples as one array; `make trace`
+builds build/osdi_trace.so, which, preloaded into an ngspice run, prints its failed Newton tries and any device
+result that is not finite (design notes, 33).
 `make` alone builds everything from source: the array netlist from its generator (scripts/gen_array.tcl) and the
 sequencer as XSPICE gates for the benches (Yosys, then scripts/gen_seq_gates.tcl).
 
@@ -91,5 +93,6 @@ not built yet, stands in signoff/pending, which CI prints.
 | benches/ | plain ngspice decks, one per bench of signoff/whisp.toml; timing.inc carries the sequencer's row timing into the decks that run without it |
 | scripts/ | Tcl: the benches' post scripts that turn printed bits into figures, the demo, the array generator |
 | tests/ | tcltest tests of the scripts on logs written for them (tests/cases/), the sequencer's Icarus bench |
+| tools/ | osdi_trace.c, a debugging aid for ngspice runs of the kit's OSDI models (`make trace`, outside CI) |
 | doc/ | design_review.rst (the review table), design-notes.md (each design failure, cause and fix), blocks.md (block ports), benches.md (benches and their figures) |
 | signoff/ | whisp.toml, the locked limits, pending |

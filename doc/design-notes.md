@@ -540,3 +540,55 @@ sweep's deck keeps the 2 ns step cap of note 31's 'before'; none of its 8 runs s
 asks, and a selected cell's flip tilt lies at least T from zero, about 3.2 times the largest bound on sigma_d
 (0.160 sigma_ft, fast, 1.32 V 125 C); a higher tap would select fewer cells for a margin these figures do not ask
 for.
+
+## 33. The stops were diverged Newton tries that every retry started from
+**Seen:** the puf deck's mid-ramp stops at slow ('trouble with node iref', 1 of 128 ramp-0 draws at the 1 ns cap
+and 2 of the configuration's 16 slow samples, note 31) and the whole macro's stops at edges and in row 1's ramp
+(notes 24, 30 and 31), which no solver setting had cured.
+**Cause:** found with tools/osdi_trace.c (`make trace`), a wrapper of the kit's OSDI eval loaded into ngspice by
+LD_PRELOAD outside CI, which prints each transient try of 100 or more Newton iterations (ngspice's floor) and each
+device result that is not finite. On the stopped ramp of draw 320013 (slow, gear, 2 ns cap, stop at 0.98757 us)
+the 2 ns step converged in 30 iterations and the truncation test rejected it; the 1.1 ns retry cycled on the deciding
+cell (QB between 0.59 and 0.66 V, Q between 18 and 51 mV, period four) for twelve iterations, jumped to volts and
+then to 1e6 V, where PSP returned NaN. Every shorter retry started from that NaN solution, since an OSDI device is
+evaluated at the last iterate and not at a predicted point, so all of them failed down to 2.5e-21 s and the message
+named the netlist's first node. The kit's PSP has no limiting of its own, so nothing keeps an iterate near the rails.
+Newton failed this way in two places: in a regenerating latch (the deciding cell at slow; the column I/O's output
+latch, which the operating point leaves balanced, 6.6 ns into draw 310044 at a 0.5 ns cap), and at the inner node of
+a stack whose gate switches (the supply's RB4 stage and RDY NOR at RAMP's rise, 0.29 to 0.33 us; in the macro the
+row decoder's NAND3 stacks at ERASE's fall, 0.3116 us at a 5 ns cap, with iterates at 30 V). A failed try that stays
+finite is retried from a usable point: passing runs at gear and 2 ns held up to two such tries each.
+**Stop rates:** ramp 0 of the puf deck at slow, 64 draws on each base seed (`signoff sim` of a copy of the
+configuration, `--seed N`, six at a time; time is the mean wall time a run):
+
+| deck | seed 31 | seed 32 | time a ramp |
+|---|---|---|---|
+| gear, 2 ns cap (before note 31) | 2 of 64 | 4 of 64 | 45 s |
+| gear, 1 ns cap (the deck of note 31) | 0 of 64 | 1 of 64 | 51 to 54 s |
+| gear, trtol 1, 2 ns cap | 2 of 64 | 1 of 64 | 52 to 55 s |
+| trapezoidal, 2 ns cap | 1 of 64 | 0 of 64 | 30 to 32 s |
+| trapezoidal, 1 ns cap (the deck) | 0 of 64 | 0 of 64 | 39 to 43 s |
+
+Screens on fewer draws of seed 32, with the failed tries counted by the wrapper: trtol 1 at a 5 ns cap, 37 failed
+tries and 2 stops in 32 draws; trtol 3 at 2 ns, 27 and 1; trtol 1 at the default charge floor, 62 and 1; charge
+floors of 1e-17 and 1e-18 C at 5 ns, stops in 3 and 1 of 6; a 0.5 ns cap at gear, none in 8, for 58 to 70 s a ramp.
+`option nodedamping` changed nothing: ngspice applies it to operating points only.
+**Change:** the puf deck integrates by the trapezoidal rule at the 1 ns cap (charge floor 1e-16 C and reltol 1e-3
+kept). The sigma_d deck keeps gear at 2 ns, on which its 8 runs of note 32 ended. With the configuration's own 16
+slow samples (`signoff sim signoff/whisp.toml puf --corner slow --samples 16`, schematic) every run ended: 42.6 % ones,
+62.5 % selected, 0 flips and 0 unresolved cell-ramps.
+**The whole macro:** row 0 and its reads (0 to 2.1 us, typical, sample 1, one thread) took 4,154 accepted points and
+14,713 iterations in 271 s at gear and the 1 ns cap, 3,131 and 12,393 in 234 s at gear and 2 ns, and 2,187 and
+8,259 in 145 s at trapezoidal and 2 ns; most points fall in the first 4 ns after each clock edge of the reads (60 to
+170 points an edge), where the trapezoidal rule's smaller truncation error allows longer steps. At 5 ns the run stopped
+at ERASE's fall, 0.3111 us (sample 1, at gear and at trtol 1; the failed try went through the decoder stacks above),
+and at a read edge, 1.6711 us (sample 2, trtol 1); at trapezoidal and 2 ns the whole run stopped in row 1's ramp
+(2.5134 us, a late cell's regeneration). The macro deck now integrates by the
+trapezoidal rule at the 1 ns cap; through a copy of the configuration (typical, 2 samples, schematic, with six puf
+runs on the other cores) both samples ran the whole job with no error line in 42.2 and 42.8 minutes: 0 wrong bits
+over 256, 16 rows read, the pattern test passed, and 0.303 to 0.307 nJ for the evaluation (VDD 0.270 to 0.276, IREF
+0.032 to 0.033 nJ; 18.9 to 19.2 pJ a row). The configuration caps the bench at 55 minutes.
+**Status:** none of 128 draws stopped, against 1 of 128 before, for a fifth less time a ramp. That is a rate, not a
+proof: at trapezoidal and 1 ns, 5 of 8 draws picked for their stops elsewhere still held one or two failed tries,
+which recovered. What would close it, a retry from the last accepted point or limiting in the device model, lies in
+ngspice and the kit's model, not in this project.
