@@ -8,6 +8,10 @@ WHISP puf: one row's enrolment and field evaluations (schematic)
 * trapezoidal: a diverged Newton try leaves NaN that every retry starts from; trap and the 1 ns cap stopped none of
 * 128 slow ramps, gear at 1 ns one (design notes, 33)
 .option chgtol=1e-16 reltol=1e-3 method=trap
+* the output latches held at a 0 through each operating point: left balanced there, they regenerate tens of ns into
+* the ramp and stopped typical sample 7 (design notes, 33)
+.ic v(xm.xcore.xcio.xg0.q)=0 v(xm.xcore.xcio.xg0.qb)={vdd} v(xm.xcore.xcio.xg1.q)=0 v(xm.xcore.xcio.xg1.qb)={vdd}
+.ic v(xm.xcore.xcio.xg2.q)=0 v(xm.xcore.xcio.xg2.qb)={vdd} v(xm.xcore.xcio.xg3.q)=0 v(xm.xcore.xcio.xg3.qb)={vdd}
 * supply and reference
 VDD VDD 0 {vdd}
 VDDI VDDI 0 {vdd}

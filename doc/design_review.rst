@@ -207,7 +207,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - Cause found: a Newton try diverges (the kit's PSP has no limiting) in a regenerating latch or at a switching
        stack's inner node, reaches NaN, and every shorter retry starts from that NaN, since an OSDI device is
        evaluated at the last iterate (tools/osdi_trace.c; design notes, 33). The puf deck integrates by the
-       trapezoidal rule at the 1 ns cap.
+       trapezoidal rule at the 1 ns cap and holds the column I/O's output latches at a 0 through each operating
+       point, which otherwise leaves them balanced.
      - Ramp 0 at slow, 64 samples on each of base seeds 31 and 32: 6 of 128 stopped at gear and 2 ns, 1 of 128 at
        gear and 1 ns, 3 of 128 at gear, trtol 1 and 2 ns, 1 of 128 at trapezoidal and 2 ns, none at trapezoidal and
        1 ns, for a fifth less time a ramp (design notes, 33). A rate, not a proof: recovered failed tries remain.

@@ -576,7 +576,11 @@ floors of 1e-17 and 1e-18 C at 5 ns, stops in 3 and 1 of 6; a 0.5 ns cap at gear
 **Change:** the puf deck integrates by the trapezoidal rule at the 1 ns cap (charge floor 1e-16 C and reltol 1e-3
 kept). The sigma_d deck keeps gear at 2 ns, on which its 8 runs of note 32 ended. With the configuration's own 16
 slow samples (`signoff sim signoff/whisp.toml puf --corner slow --samples 16`, schematic) every run ended: 42.6 % ones,
-62.5 % selected, 0 flips and 0 unresolved cell-ramps.
+62.5 % selected, 0 flips and 0 unresolved cell-ramps. CI's first run of this deck then stopped typical sample 7 at
+46.8 ns into ramp 7 ('trouble with node ctll'): the operating point leaves the column I/O's output latches balanced,
+and one regenerated there. The deck now holds each latch at a 0 through every operating point (.ic, released at
+t = 0); a .nodeset left the latch near balance and a failed try remained, while with the .ic that sample ran its nine
+ramps with no failed try (hand runs of CI's deck, one thread).
 **The whole macro:** row 0 and its reads (0 to 2.1 us, typical, sample 1, one thread) took 4,154 accepted points and
 14,713 iterations in 271 s at gear and the 1 ns cap, 3,131 and 12,393 in 234 s at gear and 2 ns, and 2,187 and
 8,259 in 145 s at trapezoidal and 2 ns; most points fall in the first 4 ns after each clock edge of the reads (60 to
