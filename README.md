@@ -39,28 +39,28 @@ wall times a run on that loaded machine. Rows not met stand in signoff/pending, 
 
 | row | limit | run | result | time a run |
 |---|---|---|---|---|
-| read_access | <= 4 ns (extracted) | read, slow, 8 samples (CI) | 1.62 to 1.66 ns on the schematic, no read error, both values written into row 3 | 2.2 to 2.4 min |
+| read_access | <= 4 ns (extracted) | read, slow, 8 samples (CI) | 1.62 to 1.66 ns on the schematic, no read error, both values written into row 3 | 1.9 to 2.1 min |
 | ramp_stability | >= 45 deg | ramp, typical / slow / fast (CI) | 94.5 / 100.8 / 90.3 deg (sf 117.2, fs 91.4); ramp 0.92 / 1.03 / 0.85 us; RDY at 0.981 / 0.981 / 0.980 VDD; VDDA at release 0.350 / 0.275 / 0.278 V | about 2 min |
-| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 43.8 / not judged (41.1 over 14 samples) / 44.9 %; slow samples 4 and 15 stop with 'timestep too small' (design review M5, pending) | 4.1 to 4.7 / 5.8 to 7.0 / 4.3 to 5.6 min |
-| selected_fraction | >= 30 % | puf, typical, 16 samples (CI), tap 3 | 62.5 %; from final bits (`make puf-pool` on CI's run) sigma_ft 26.03 mV, mean flip tilt 3.71 mV, T/sigma_ft 0.515, fit 61.0 % (fast: 63.7 %, 27.20 mV, 0.509) | as above |
-| selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples (CI) | 0 / not judged (0 over 14 samples) / 0 | as above |
-| puf_unresolved (project) | 0 cell-ramps | as above | 0 / not judged (0 over 14 samples) / 0 | as above |
-| evaluation_energy | <= 4 nJ | macro, through a copy of the configuration with a 110-minute cap, typical, 2 samples (not CI) | sample 2: 0.309 nJ (VDD 0.276, IREF 0.033 nJ), 19.3 pJ a row; sample 1: 0.318 nJ, then stopped at 30.10 us in the pattern test; in CI both runs reach the 15-minute cap (pending) | 66.5 min for the whole job |
-| macro_typical | 0 bits | as above | sample 2: 0 wrong bits over 256, 16 rows read, pattern test passed, no error line; sample 1 voided by its stop (pending) | as above |
+| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 43.8 / 43.0 / 44.9 %; no run stopped (design review M5, design notes 33) | 3.4 to 3.8 / 4.1 to 5.2 / 2.9 to 3.3 min |
+| selected_fraction | >= 30 % | puf, typical, 16 samples (CI), tap 3 | 62.5 %; from final bits (`make puf-pool` on CI's run) sigma_ft 26.22 mV, mean flip tilt 3.63 mV, T/sigma_ft 0.511, fit 61.3 % (fast: 63.7 % counted, fit 61.2 %, 27.04 mV, 0.512) | as above |
+| selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples (CI) | 0 / 0 / 0 | as above |
+| puf_unresolved (project) | 0 cell-ramps | as above | 0 / 0 / 0 | as above |
+| evaluation_energy | <= 4 nJ | macro, typical, 2 samples (CI) | 0.307 / 0.303 nJ (VDD 0.276 / 0.270, IREF 0.032 / 0.033 nJ), 19.2 / 18.9 pJ a row, over an evaluation of 26.3 / 27.1 us | 42.5 to 42.6 min |
+| macro_typical | 0 bits | as above | 0 wrong bits over 256 on both samples, 16 rows read, the row pattern and its complement read back, no error line | as above |
 | noise_error (stretch) | <= 1e-6 | noise, typical, 4 samples (CI) | an estimate: 1.1e-28 to 9.0e-11 | about 10 s |
 | standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3294 nA, missed (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
-| iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical (CI) | error code 1 (RDY timeout), 0 mask rows, VDDA at most 190 mV | 3.3 min |
-| tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, typical / slow / fast, 2 samples (CI), tap 3 | 100.0 to 100.1 / 100.0 / 101.2 to 101.3 %; 0.08 / 0.00005 / 0.81 % at most | 5.2 to 5.7 / 7.7 to 8.3 / 4.5 min |
+| iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical (CI) | error code 1 (RDY timeout), 0 mask rows, VDDA at most 190 mV | 2.3 min |
+| tilt_settle, tilt_polarity (project) | 90-110 %, <= 10 % | tilt, typical / slow / fast, 2 samples (CI), tap 3 | 100.0 to 100.1 / 100.0 / 101.2 to 101.3 %; 0.08 / 0.00005 / 0.81 % at most | 4.2 to 5.0 / 7.0 to 7.5 / 3.9 to 4.0 min |
 | tilt_settle_skew, tilt_polarity_skew (project) | as above, leaning row | as above | 99.3 to 100.4 / 100.0 / 104.9 to 106.3 %; 1.45 / 0.006 / 8.25 to 10.66 % (missed at fast, pending) | as above |
 | tilt_zero, tilt_zero_skew, tilt_column_spread (project) | <= 3 mV, <= 3 mV, <= 10 % | as above | held, 1 ns before TILT_EN falls: 0.009 / 0.00002 / 0.16 mV; leaning row 0.10 / 0.0003 / 0.91 mV; 0.14 / 0.0003 / 1.71 % | as above |
-| release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI), tap 3 | 1 ns after the column gates' drive falls: 1.37 / 2.27 / 0.51 mV; 16.4 to 17.4 / 31.6 to 36.9 / 8.9 to 25.9 % (missed, pending); 2.5 / 3.2 / 0.96 % | 1.6 to 2.6 min |
+| release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI), tap 3 | 1 ns after the column gates' drive falls: 1.37 / 2.27 / 0.51 mV; 16.4 to 17.4 / 31.6 to 36.9 / 8.9 to 25.9 % (missed, pending); 2.5 / 3.2 / 0.96 % | 1.3 to 2.3 min |
 | sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | bound on sigma_d 0.042 to 0.107 sigma_ft at typical (sigma_ft 27.1 mV), 0.068 to 0.160 at fast (28.2 mV); met | about 21 min |
 | puf stop rate (design review M5, outside CI) | no stop | ramp 0 of the puf deck, slow, 64 samples on each of base seeds 31 and 32 | none of 128 at the deck's trapezoidal rule and 1 ns cap; 1 of 128 at gear and 1 ns, 6 of 128 at gear and 2 ns (design notes, 33) | 39 to 43 s |
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical, on the netlist of design notes 13 (not rerun since) | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
-CI (.ci/run on a clean clone, 8 cores, this machine) ended SIGNOFF OPEN with every open item in signoff/pending and
-exit 0, in 48 minutes wall time (the spec item 2803 s); signoff starts the two capped macro runs and the 48 puf
-runs first.
+CI (.ci/run on a clean clone of commit 77ef17e, 8 cores, this machine) ended SIGNOFF OPEN with every open item in
+signoff/pending and exit 0, in 44 minutes wall time (the spec item 2557 s); signoff starts the two macro runs and
+the 48 puf runs first.
 
 ## Commands
 

@@ -591,7 +591,9 @@ and at a read edge, 1.6711 us (sample 2, trtol 1); at trapezoidal and 2 ns the w
 trapezoidal rule at the 1 ns cap; through a copy of the configuration (typical, 2 samples, schematic, with six puf
 runs on the other cores) both samples ran the whole job with no error line in 42.2 and 42.8 minutes: 0 wrong bits
 over 256, 16 rows read, the pattern test passed, and 0.303 to 0.307 nJ for the evaluation (VDD 0.270 to 0.276, IREF
-0.032 to 0.033 nJ; 18.9 to 19.2 pJ a row). The configuration caps the bench at 55 minutes.
+0.032 to 0.033 nJ; 18.9 to 19.2 pJ a row). The configuration caps the bench at 55 minutes. In CI (clean clone
+of commit 77ef17e, 44 minutes wall time) both samples ran in 42.5 and 42.6 minutes with the same figures, and
+macro_typical, evaluation_energy and the puf rows at every corner were met; no puf run stopped.
 **Status:** none of 128 draws stopped, against 1 of 128 before, for a fifth less time a ramp. That is a rate, not a
 proof: at trapezoidal and 1 ns, 5 of 8 draws picked for their stops elsewhere still held one or two failed tries,
 which recovered. What would close it, a retry from the last accepted point or limiting in the device model, lies in
