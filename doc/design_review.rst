@@ -102,7 +102,7 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
        is half powered by a falling VDDA (design notes, 21); the macro deck at chgtol=1e-16 and vntol 0.1 mV. The
        stops that remained were diverged Newton tries (M5); the puf and macro decks integrate by the trapezoidal
        rule at a 1 ns cap (design notes, 33).
-     - puf at typical, slow and fast in CI (16 of 16 slow runs ended before CI on the current netlist); both
+     - puf at typical, slow and fast in CI (all 48 runs ended, 16 samples a corner); both
        samples of the whole macro ran the job with 0 wrong bits (design notes, 33).
    * - R1
      - A read whose SAE never fires leaves DOUT at its old value and access_ns at 0, under the limit.
@@ -211,8 +211,9 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
        point, which otherwise leaves them balanced.
      - Ramp 0 at slow, 64 samples on each of base seeds 31 and 32: 6 of 128 stopped at gear and 2 ns, 1 of 128 at
        gear and 1 ns, 3 of 128 at gear, trtol 1 and 2 ns, 1 of 128 at trapezoidal and 2 ns, none at trapezoidal and
-       1 ns, for a fifth less time a ramp (design notes, 33). A rate, not a proof: recovered failed tries remain.
-       In CI all 48 puf runs ended and the rows were met at every corner.
+       1 ns (before the latches' .ic, not rerun with it), for a fifth less time a ramp (design notes, 33). A rate,
+       not a proof: recovered failed tries remain. In CI all 48 puf runs ended and the rows were met at every
+       corner.
    * - Smaller points
      - The tilt and release rows ran at tap 4, not the enrolment tap; the release figure held the cells'
        regeneration at fast; an unresolved cell became a bit; the noise estimate took the held line's kT/C; stale

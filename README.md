@@ -55,7 +55,7 @@ wall times a run on that loaded machine. Rows not met stand in signoff/pending, 
 | tilt_zero, tilt_zero_skew, tilt_column_spread (project) | <= 3 mV, <= 3 mV, <= 10 % | as above | held, 1 ns before TILT_EN falls: 0.009 / 0.00002 / 0.16 mV; leaning row 0.10 / 0.0003 / 0.91 mV; 0.14 / 0.0003 / 1.71 % | as above |
 | release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI), tap 3 | 1 ns after the column gates' drive falls: 1.37 / 2.27 / 0.51 mV; 16.4 to 17.4 / 31.6 to 36.9 / 8.9 to 25.9 % (missed, pending); 2.5 / 3.2 / 0.96 % | 1.3 to 2.3 min |
 | sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | bound on sigma_d 0.042 to 0.107 sigma_ft at typical (sigma_ft 27.1 mV), 0.068 to 0.160 at fast (28.2 mV); met | about 21 min |
-| puf stop rate (design review M5, outside CI) | no stop | ramp 0 of the puf deck, slow, 64 samples on each of base seeds 31 and 32 | none of 128 at the deck's trapezoidal rule and 1 ns cap; 1 of 128 at gear and 1 ns, 6 of 128 at gear and 2 ns (design notes, 33) | 39 to 43 s |
+| puf stop rate (design review M5, outside CI) | no stop | ramp 0 of the puf deck, slow, 64 samples on each of base seeds 31 and 32 | none of 128 at the trapezoidal rule and 1 ns cap, before the deck held the output latches through the operating point (not rerun with that .ic); 1 of 128 at gear and 1 ns, 6 of 128 at gear and 2 ns (design notes, 33) | 39 to 43 s |
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical, on the netlist of design notes 13 (not rerun since) | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
 CI (.ci/run on a clean clone of commit 77ef17e, 8 cores, this machine) ended SIGNOFF OPEN with every open item in

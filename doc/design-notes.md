@@ -567,7 +567,7 @@ configuration, `--seed N`, six at a time; time is the mean wall time a run):
 | gear, 1 ns cap (the deck of note 31) | 0 of 64 | 1 of 64 | 51 to 54 s |
 | gear, trtol 1, 2 ns cap | 2 of 64 | 1 of 64 | 52 to 55 s |
 | trapezoidal, 2 ns cap | 1 of 64 | 0 of 64 | 30 to 32 s |
-| trapezoidal, 1 ns cap (the deck) | 0 of 64 | 0 of 64 | 39 to 43 s |
+| trapezoidal, 1 ns cap (the deck, before the latches' .ic below) | 0 of 64 | 0 of 64 | 39 to 43 s |
 
 Screens on fewer draws of seed 32, with the failed tries counted by the wrapper: trtol 1 at a 5 ns cap, 37 failed
 tries and 2 stops in 32 draws; trtol 3 at 2 ns, 27 and 1; trtol 1 at the default charge floor, 62 and 1; charge
@@ -594,7 +594,7 @@ over 256, 16 rows read, the pattern test passed, and 0.303 to 0.307 nJ for the e
 0.032 to 0.033 nJ; 18.9 to 19.2 pJ a row). The configuration caps the bench at 55 minutes. In CI (clean clone
 of commit 77ef17e, 44 minutes wall time) both samples ran in 42.5 and 42.6 minutes with the same figures, and
 macro_typical, evaluation_energy and the puf rows at every corner were met; no puf run stopped.
-**Status:** none of 128 draws stopped, against 1 of 128 before, for a fifth less time a ramp. That is a rate, not a
-proof: at trapezoidal and 1 ns, 5 of 8 draws picked for their stops elsewhere still held one or two failed tries,
-which recovered. What would close it, a retry from the last accepted point or limiting in the device model, lies in
+**Status:** none of 128 draws stopped, against 1 of 128 before, for a fifth less time a ramp (the latches' .ic came
+later and was not run over these draws). That is a rate, not a proof: at trapezoidal and 1 ns, 5 of 8 draws picked
+for their stops elsewhere still held one or two failed tries, which recovered. What would close it, a retry from the last accepted point or limiting in the device model, lies in
 ngspice and the kit's model, not in this project.
