@@ -178,6 +178,7 @@ XCBLBAC14 blbac14 0 cparasitic c=25.6f
 XCBLAC15 blac15 0 cparasitic c=25.6f
 XCBLBAC15 blbac15 0 cparasitic c=25.6f
 XROWAC blac0 blac1 blac2 blac3 blac4 blac5 blac6 blac7 blac8 blac9 blac10 blac11 blac12 blac13 blac14 blac15 blbac0 blbac1 blbac2 blbac3 blbac4 blbac5 blbac6 blbac7 blbac8 blbac9 blbac10 blbac11 blbac12 blbac13 blbac14 blbac15 wlac0 vddac vddac 0 whisp_row
+XRWAC blac0 blac1 blac2 blac3 blac4 blac5 blac6 blac7 blac8 blac9 blac10 blac11 blac12 blac13 blac14 blac15 blbac0 blbac1 blbac2 blbac3 blbac4 blbac5 blbac6 blbac7 blbac8 blbac9 blbac10 blbac11 blbac12 blbac13 blbac14 blbac15 wlac0 vddac 0 whisp_rowwire
 XLDAC blac0 blac1 blac2 blac3 blac4 blac5 blac6 blac7 blac8 blac9 blac10 blac11 blac12 blac13 blac14 blac15 blbac0 blbac1 blbac2 blbac3 blbac4 blbac5 blbac6 blbac7 blbac8 blbac9 blbac10 blbac11 blbac12 blbac13 blbac14 blbac15 0 whisp_rowload
 * State keepers for the AC copy's DC solution: a mismatch-free latch solved at DC lands on its symmetric point,
 * where it draws a crowbar current that the ramp's resolved cells do not. Bench resistors from each Q to VSS and

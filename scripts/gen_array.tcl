@@ -39,6 +39,11 @@ puts "* 16 cells on one wordline and one rail; each column's pair serves its cel
 for {set c 0} {$c < $N} {incr c} {
     puts "XC$c BL$c BLB$c WL VDDR VNW VSS whisp_cell"
 }
+puts ".ends whisp_row"
+puts ""
+
+# Wire estimates apart from the cells, so the drawn array's comparison sees devices only.
+puts ".subckt whisp_rowwire [ports BL $N] [ports BLB $N] WL VDDR VSS"
 puts "* Wire estimates, kit cparasitic: the wordline and the rail, each 16 cell pitches of Metal1 at"
 puts "* about 0.2 fF each (3.4 fF), and each bitline's Metal2 across one cell pitch, about 0.25 fF."
 puts "XCWL WL VSS cparasitic c=3.62f"
@@ -47,7 +52,7 @@ for {set c 0} {$c < $N} {incr c} {
     puts "XCB$c BL$c VSS cparasitic c=0.318f"
     puts "XCBB$c BLB$c VSS cparasitic c=0.318f"
 }
-puts ".ends whisp_row"
+puts ".ends whisp_rowwire"
 puts ""
 
 puts ".subckt whisp_array [ports BL $N] [ports BLB $N] [ports WL $N] [ports VDDR $N] VNW VSS"
@@ -56,6 +61,14 @@ for {set r 0} {$r < $N} {incr r} {
     puts "XR$r [ports BL $N] [ports BLB $N] WL$r VDDR$r VNW VSS whisp_row"
 }
 puts ".ends whisp_array"
+puts ""
+
+puts ".subckt whisp_arraywire [ports BL $N] [ports BLB $N] [ports WL $N] [ports VDDR $N] VSS"
+puts "* the schematic array's wire estimates, row by row"
+for {set r 0} {$r < $N} {incr r} {
+    puts "XW$r [ports BL $N] [ports BLB $N] WL$r VDDR$r VSS whisp_rowwire"
+}
+puts ".ends whisp_arraywire"
 puts ""
 
 # Row load: the 15 unaddressed rows as the bitlines see them during a ramp. Their rails are clamped and their cells
