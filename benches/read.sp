@@ -91,9 +91,17 @@ let acc = 0
 let saen = 0
 let diff = 10
 let edges = 0
+* a sense enable that never fires within RD is sampled at RD + 4 ns, and its stale DOUT counts as wrong
+let sae_missing = 0
 * read 1: row 3, column 0 of each group, expect DOUT3..0 = 0101
 meas tran trd when v(rd)=$&half rise=1
-meas tran tsae when v(x1.xcore.xcio.sae)=$&half rise=1
+let tsae = trd + 4n
+meas tran sae_top max v(x1.xcore.xcio.sae) from=$&trd to=$&tsae
+if sae_top > half
+  meas tran tsae when v(x1.xcore.xcio.sae)=$&half rise=1
+else
+  let sae_missing = sae_missing + 1
+end
 let saen = max(saen, tsae - trd)
 meas tran dv find v(x1.bl0) at=$&tsae
 meas tran dvb find v(x1.blb0) at=$&tsae
@@ -161,7 +169,13 @@ else
 end
 * read 2: row 3, column 1 of each group, expect DOUT3..0 = 1010
 meas tran trd when v(rd)=$&half rise=2
-meas tran tsae when v(x1.xcore.xcio.sae)=$&half rise=2
+let tsae = trd + 4n
+meas tran sae_top max v(x1.xcore.xcio.sae) from=$&trd to=$&tsae
+if sae_top > half
+  meas tran tsae when v(x1.xcore.xcio.sae)=$&half rise=2
+else
+  let sae_missing = sae_missing + 1
+end
 let saen = max(saen, tsae - trd)
 meas tran dv find v(x1.bl1) at=$&tsae
 meas tran dvb find v(x1.blb1) at=$&tsae
@@ -229,7 +243,13 @@ else
 end
 * read 3: row 3, column 3 of each group, expect DOUT3..0 = 0101
 meas tran trd when v(rd)=$&half rise=3
-meas tran tsae when v(x1.xcore.xcio.sae)=$&half rise=3
+let tsae = trd + 4n
+meas tran sae_top max v(x1.xcore.xcio.sae) from=$&trd to=$&tsae
+if sae_top > half
+  meas tran tsae when v(x1.xcore.xcio.sae)=$&half rise=3
+else
+  let sae_missing = sae_missing + 1
+end
 let saen = max(saen, tsae - trd)
 meas tran dv find v(x1.bl3) at=$&tsae
 meas tran dvb find v(x1.blb3) at=$&tsae
@@ -308,6 +328,6 @@ let sae_ns = saen * 1e9
 let sae_diff_mv = diff * 1e3
 let read_errors = errs
 echo "netlist: schematic, spice/whisp_macro.spice whisp_macro"
-print read_errors access_ns sae_diff_mv sae_ns edges vdda_v read_pj
+print read_errors access_ns sae_diff_mv sae_ns sae_missing edges vdda_v read_pj
 .endc
 .end
