@@ -9,12 +9,16 @@ TCLSH ?= tclsh
 
 include mk/rtl.mk
 include mk/sigma_d.mk
+include mk/layout.mk
+include mk/kitrules.mk
+include mk/crossings.mk
+include mk/function.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists check-generated demo test tests signoff pending clean trace
 
-all: netlists seq-gates
+all: netlists seq-gates layout
 
 # spice/whisp_array.spice is generated and committed; the build regenerates it and fails if it differs.
 netlists: build/whisp_array.spice
@@ -35,7 +39,7 @@ signoff: all
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: tests signoff pending
+test: tests kit-rules signoff pending
 
 demo: all
 	@echo "demo: the puf bench at typical, 16 mismatch samples (one a row of the array), then scripts/demo.tcl;"

@@ -29,7 +29,7 @@ VRR2 RR2 0 pulse(0 {vdd} {t_read+4*t_slot} 0.1n 0.1n {4*t_slot-0.1n} {8*t_slot} 
 VRR3 RR3 0 pulse(0 {vdd} {t_read+8*t_slot} 0.1n 0.1n {8*t_slot-0.1n} {16*t_slot} 2)
 VRS0 RS0 0 pwl(0 0 {t_read} 0 {t_read+0.1n} {vdd} {t_read+16*t_slot} {vdd} {t_read+16*t_slot+0.1n} 0)
 VRS1 RS1 0 pwl(0 0 {t_read+16*t_slot} 0 {t_read+16*t_slot+0.1n} {vdd})
-XS VDDL 0 RST_N START OP0 OP1 TC0 TC1 TC2 RR0 RR1 RR2 RR3 RS0 RS1 RDY DOUT0 DOUT1 DOUT2 DOUT3
+XS VDDL 0 RST_N START OP0 OP1 TC0 TC1 TC2 VDDL VDDL VDDL VDDL RR0 RR1 RR2 RR3 RS0 RS1 RDY DOUT0 DOUT1 DOUT2 DOUT3
 + RAMP ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3
 + BUSY DONE ERROR EC0 EC1 EC2 TEST_FAIL FB0 FB1 FB2 FB3 FB4 FB5
 + RDAT0 RDAT1 RDAT2 RDAT3 RDAT4 RDAT5 RDAT6 RDAT7 RDAT8 RDAT9 RDAT10 RDAT11 RDAT12 RDAT13 RDAT14 RDAT15 RVALID

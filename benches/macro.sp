@@ -32,7 +32,7 @@ VRR2 RR2 0 pulse(0 {vdd} {t_read+4*t_slot} 0.1n 0.1n {4*t_slot-0.1n} {8*t_slot} 
 VRR3 RR3 0 pulse(0 {vdd} {t_read+8*t_slot} 0.1n 0.1n {8*t_slot-0.1n} {16*t_slot} 1)
 VRS0 RS0 0 0
 VRS1 RS1 0 0
-XS VDDL 0 RST_N START OP0 OP1 TC0 TC1 TC2 RR0 RR1 RR2 RR3 RS0 RS1 RDY DOUT0 DOUT1 DOUT2 DOUT3
+XS VDDL 0 RST_N START OP0 OP1 TC0 TC1 TC2 VDDL VDDL VDDL VDDL RR0 RR1 RR2 RR3 RS0 RS1 RDY DOUT0 DOUT1 DOUT2 DOUT3
 + RAMP ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3
 + BUSY DONE ERROR EC0 EC1 EC2 TEST_FAIL FB0 FB1 FB2 FB3 FB4 FB5
 + RDAT0 RDAT1 RDAT2 RDAT3 RDAT4 RDAT5 RDAT6 RDAT7 RDAT8 RDAT9 RDAT10 RDAT11 RDAT12 RDAT13 RDAT14 RDAT15 RVALID
@@ -52,8 +52,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set nd = "xm.xarr.xr{$r}.xc{$c}"
-    save v({$nd}.q) v({$nd}.qb)
+    set nd = "xm.xarr.xr{$r}_xc{$c}"
+    save v({$nd}_q) v({$nd}_qb)
   end
 end
 * xtrtol: XSPICE lowers trtol to 1; 7 is ngspice's default
@@ -68,9 +68,9 @@ let n = 1
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran twl when v(wlen)=$&vhalf fall=$&n
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set nd = "xm.xarr.xr{$r}.xc{$c}"
-    meas tran qv find v({$nd}.q) at=$&twl
-    meas tran qbv find v({$nd}.qb) at=$&twl
+    set nd = "xm.xarr.xr{$r}_xc{$c}"
+    meas tran qv find v({$nd}_q) at=$&twl
+    meas tran qbv find v({$nd}_qb) at=$&twl
     let bit = qv gt qbv
     let spread = abs(qv - qbv)
     echo "whisp_node $r $c $&bit $&spread"
@@ -128,6 +128,6 @@ let energy_iref_nj = e_ref*1e9
 let energy_row_pj = energy_nj*1000/16
 let eval_us = (t_eval_done - t_eval_start)*1e6
 print energy_nj energy_vdd_nj energy_iref_nj energy_row_pj eval_us vsup
-echo "netlist: schematic, spice/whisp_macro.spice whisp_macro with rtl/whisp_seq.sv as XSPICE gates (build/whisp_seq_gates.spice)"
+echo "netlist: spice/whisp_macro.spice whisp_macro, the array as its extraction where whisp_array has a layout, with rtl/whisp_seq.sv as XSPICE gates (build/whisp_seq_gates.spice)"
 .endc
 .end

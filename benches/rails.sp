@@ -43,8 +43,8 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 foreach r 4 6
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set nd = "xm.xarr.xr{$r}.xc{$c}"
-    save v({$nd}.q) v({$nd}.qb)
+    set nd = "xm.xarr.xr{$r}_xc{$c}"
+    save v({$nd}_q) v({$nd}_qb)
   end
 end
 tran 5n 1.85u
@@ -71,12 +71,12 @@ end
 let railmax = off
 foreach r 4 6
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    set nd = "xm.xarr.xr{$r}.xc{$c}"
-    meas tran vmax max v({$nd}.q) from=$&tstart to=$&tend
+    set nd = "xm.xarr.xr{$r}_xc{$c}"
+    meas tran vmax max v({$nd}_q) from=$&tstart to=$&tend
     if vmax gt off
       let off = vmax
     end
-    meas tran vmax max v({$nd}.qb) from=$&tstart to=$&tend
+    meas tran vmax max v({$nd}_qb) from=$&tstart to=$&tend
     if vmax gt off
       let off = vmax
     end

@@ -218,7 +218,7 @@ RKQ15 xrowac.xc15.q 0 100k
 RKQB15 xrowac.xc15.qb vddac 100k
 .control
 set num_threads=1
-save v(xrowac.xc0.qb) v(vdda) v(ramp) v(rdy) v(vdds) i(vdds) i(vddi) @n.xsup.xcore.xmh.nsg13_lv_pmos[ids] v(xarr.xr0.xc0.q) v(xarr.xr0.xc0.qb) v(xarr.xr0.xc5.q) v(xarr.xr0.xc5.qb) v(xarr.xr0.xc10.q) v(xarr.xr0.xc10.qb) v(xarr.xr0.xc15.q) v(xarr.xr0.xc15.qb) v(gac) v(gmac) v(vddac) i(vz) @n.xsac.xmh.nsg13_lv_pmos[ids]
+save v(xrowac.xc0.qb) v(vdda) v(ramp) v(rdy) v(vdds) i(vdds) i(vddi) @n.xsup.xcore.xmh.nsg13_lv_pmos[ids] v(xarr.xr0_xc0_q) v(xarr.xr0_xc0_qb) v(xarr.xr0_xc5_q) v(xarr.xr0_xc5_qb) v(xarr.xr0_xc10_q) v(xarr.xr0_xc10_qb) v(xarr.xr0_xc15_q) v(xarr.xr0_xc15_qb) v(gac) v(gmac) v(vddac) i(vz) @n.xsac.xmh.nsg13_lv_pmos[ids]
 tran 1n 1.8u
 set trplot = $curplot
 meas tran vddv find v(vdds) at=10n
@@ -239,8 +239,8 @@ let discharge_ns = (t_dis - t_fall)*1e9
 * last time any probed storage node is above 20 mV after RAMP falls
 let tlast = t_fall
 foreach c 0 5 10 15
-  let tlast = max(tlast, vecmax((v(xarr.xr0.xc{$c}.q) gt 0.02)*(time gt t_fall)*time))
-  let tlast = max(tlast, vecmax((v(xarr.xr0.xc{$c}.qb) gt 0.02)*(time gt t_fall)*time))
+  let tlast = max(tlast, vecmax((v(xarr.xr0_xc{$c}_q) gt 0.02)*(time gt t_fall)*time))
+  let tlast = max(tlast, vecmax((v(xarr.xr0_xc{$c}_qb) gt 0.02)*(time gt t_fall)*time))
 end
 let node_discharge_ns = (tlast - t_fall)*1e9
 let trel_here = cs_trl

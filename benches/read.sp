@@ -64,28 +64,32 @@ XLD3 dl3 dout3 vddb vss sg13g2_inv_1
 * row 3 starts in a known state, or the operating point is metastable
 * rshunt gives the comparator's capacitor-only nodes a dc path; without it 3 of 8 slow samples failed the op
 .option klu rshunt=1e12
-.ic v(x1.xarr.xr3.xc0.q)=0 v(x1.xarr.xr3.xc0.qb)={vdd}
-.ic v(x1.xarr.xr3.xc1.q)={vdd} v(x1.xarr.xr3.xc1.qb)=0
-.ic v(x1.xarr.xr3.xc2.q)=0 v(x1.xarr.xr3.xc2.qb)={vdd}
-.ic v(x1.xarr.xr3.xc3.q)=0 v(x1.xarr.xr3.xc3.qb)={vdd}
-.ic v(x1.xarr.xr3.xc4.q)={vdd} v(x1.xarr.xr3.xc4.qb)=0
-.ic v(x1.xarr.xr3.xc5.q)=0 v(x1.xarr.xr3.xc5.qb)={vdd}
-.ic v(x1.xarr.xr3.xc6.q)=0 v(x1.xarr.xr3.xc6.qb)={vdd}
-.ic v(x1.xarr.xr3.xc7.q)={vdd} v(x1.xarr.xr3.xc7.qb)=0
-.ic v(x1.xarr.xr3.xc8.q)=0 v(x1.xarr.xr3.xc8.qb)={vdd}
-.ic v(x1.xarr.xr3.xc9.q)={vdd} v(x1.xarr.xr3.xc9.qb)=0
-.ic v(x1.xarr.xr3.xc10.q)=0 v(x1.xarr.xr3.xc10.qb)={vdd}
-.ic v(x1.xarr.xr3.xc11.q)=0 v(x1.xarr.xr3.xc11.qb)={vdd}
-.ic v(x1.xarr.xr3.xc12.q)={vdd} v(x1.xarr.xr3.xc12.qb)=0
-.ic v(x1.xarr.xr3.xc13.q)=0 v(x1.xarr.xr3.xc13.qb)={vdd}
-.ic v(x1.xarr.xr3.xc14.q)=0 v(x1.xarr.xr3.xc14.qb)={vdd}
-.ic v(x1.xarr.xr3.xc15.q)={vdd} v(x1.xarr.xr3.xc15.qb)=0
+.ic v(x1.xarr.xr3_xc0_q)=0 v(x1.xarr.xr3_xc0_qb)={vdd}
+.ic v(x1.xarr.xr3_xc1_q)={vdd} v(x1.xarr.xr3_xc1_qb)=0
+.ic v(x1.xarr.xr3_xc2_q)=0 v(x1.xarr.xr3_xc2_qb)={vdd}
+.ic v(x1.xarr.xr3_xc3_q)=0 v(x1.xarr.xr3_xc3_qb)={vdd}
+.ic v(x1.xarr.xr3_xc4_q)={vdd} v(x1.xarr.xr3_xc4_qb)=0
+.ic v(x1.xarr.xr3_xc5_q)=0 v(x1.xarr.xr3_xc5_qb)={vdd}
+.ic v(x1.xarr.xr3_xc6_q)=0 v(x1.xarr.xr3_xc6_qb)={vdd}
+.ic v(x1.xarr.xr3_xc7_q)={vdd} v(x1.xarr.xr3_xc7_qb)=0
+.ic v(x1.xarr.xr3_xc8_q)=0 v(x1.xarr.xr3_xc8_qb)={vdd}
+.ic v(x1.xarr.xr3_xc9_q)={vdd} v(x1.xarr.xr3_xc9_qb)=0
+.ic v(x1.xarr.xr3_xc10_q)=0 v(x1.xarr.xr3_xc10_qb)={vdd}
+.ic v(x1.xarr.xr3_xc11_q)=0 v(x1.xarr.xr3_xc11_qb)={vdd}
+.ic v(x1.xarr.xr3_xc12_q)={vdd} v(x1.xarr.xr3_xc12_qb)=0
+.ic v(x1.xarr.xr3_xc13_q)=0 v(x1.xarr.xr3_xc13_qb)={vdd}
+.ic v(x1.xarr.xr3_xc14_q)=0 v(x1.xarr.xr3_xc14_qb)={vdd}
+.ic v(x1.xarr.xr3_xc15_q)={vdd} v(x1.xarr.xr3_xc15_qb)=0
 .csparam vhalf={vdd/2}
 .control
 set num_threads=1
-save v(x1.vdda) i(vdd) v(rd) v(x1.xcore.xcio.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(x1.bl0) v(x1.blb0) v(x1.bl1) v(x1.blb1) v(x1.bl3) v(x1.blb3) v(x1.bl4) v(x1.blb4) v(x1.bl5) v(x1.blb5) v(x1.bl7) v(x1.blb7) v(x1.bl8) v(x1.blb8) v(x1.bl9) v(x1.blb9) v(x1.bl11) v(x1.blb11) v(x1.bl12) v(x1.blb12) v(x1.bl13) v(x1.blb13) v(x1.bl15) v(x1.blb15)
+save v(x1.xarr.xr3_xc0_q) v(x1.xarr.xr3_xc1_q) v(x1.vdda) i(vdd) v(rd) v(x1.xcore.xcio.sae) v(dout0) v(dout1) v(dout2) v(dout3) v(x1.bl0) v(x1.blb0) v(x1.bl1) v(x1.blb1) v(x1.bl3) v(x1.blb3) v(x1.bl4) v(x1.blb4) v(x1.bl5) v(x1.blb5) v(x1.bl7) v(x1.blb7) v(x1.bl8) v(x1.blb8) v(x1.bl9) v(x1.blb9) v(x1.bl11) v(x1.blb11) v(x1.bl12) v(x1.blb12) v(x1.bl13) v(x1.blb13) v(x1.bl15) v(x1.blb15)
 tran 200p 38n
 let half = vhalf
+* the starting state took, so the writes that follow are seen to flip cells
+meas tran q0 find v(x1.xarr.xr3_xc0_q) at=0.1n
+meas tran q1 find v(x1.xarr.xr3_xc1_q) at=0.1n
+let start_ok = (q0 lt half) * (q1 gt half)
 let errs = 0
 let acc = 0
 let saen = 0
@@ -327,7 +331,7 @@ let access_ns = acc * 1e9
 let sae_ns = saen * 1e9
 let sae_diff_mv = diff * 1e3
 let read_errors = errs
-echo "netlist: schematic, spice/whisp_macro.spice whisp_macro"
-print read_errors access_ns sae_diff_mv sae_ns sae_missing edges vdda_v read_pj
+echo "netlist: spice/whisp_macro.spice whisp_macro, the array as its extraction where whisp_array has a layout, else its schematic"
+print read_errors access_ns sae_diff_mv sae_ns sae_missing edges vdda_v read_pj start_ok
 .endc
 .end

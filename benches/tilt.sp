@@ -154,6 +154,9 @@ let wmin = vector(2)*0 + 1
 let dmax = vector(2)*0
 let ones = vector(2)*0
 let ones1 = vector(2)*0
+* the plain row's bits at TAP=0 with pol 1, against which pol 0 is compared cell by cell
+let zbit = vector(16)*0
+let zdiff = 0
 let undecided = 0
 let stalled = 0
 
@@ -223,6 +226,14 @@ repeat 4
         let ones[r] = ones[r] + (qe gt qbe)
         if k eq 2
           let ones1[r] = ones1[r] + (qe gt qbe)
+          if r eq 0
+            let zbit[$c] = qe gt qbe
+          end
+        end
+        if k eq 3
+          if r eq 0
+            let zdiff = zdiff + ((qe gt qbe) ne zbit[$c])
+          end
         end
       end
     end
@@ -260,7 +271,9 @@ let ones_zero_pol1_pct = 100*ones1[0]/16
 let ones_zero_pol0_pct = 100*(ones[0] - ones1[0])/16
 print tilt1_mv tilt0_mv tilt1_cols_mv tilt0_cols_mv tilt_mean_mv tilt_offset_mv tilt_pol_mismatch_pct
 print tilt_settle_pct tap_mv col_spread_pct zero_tilt_mv zero_tilt_dec_mv window_ns drift_mv ones_zero_pct
-print ones_zero_pol1_pct ones_zero_pol0_pct
+let ones_zero_pol_diff_pct = abs(ones_zero_pol1_pct - ones_zero_pol0_pct)
+let ones_zero_pol_cells = zdiff
+print ones_zero_pol1_pct ones_zero_pol0_pct ones_zero_pol_diff_pct ones_zero_pol_cells
 
 let s1 = 100*tmean[2]/tladder[2]
 let s0 = 100*tmean[3]/tladder[3]

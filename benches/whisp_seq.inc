@@ -2,7 +2,8 @@
 * VDD is the buffers' own supply; the clock period tck comes from benches/timing.inc
 .include ../build/whisp_seq_gates.spice
 
-.subckt whisp_seq_io VDD VSS RST_N START OP0 OP1 TC0 TC1 TC2 RR0 RR1 RR2 RR3 RS0 RS1 RDY DOUT0 DOUT1 DOUT2 DOUT3
+.subckt whisp_seq_io VDD VSS RST_N START OP0 OP1 TC0 TC1 TC2 LR0 LR1 LR2 LR3 RR0 RR1 RR2 RR3 RS0 RS1
++ RDY DOUT0 DOUT1 DOUT2 DOUT3
 + RAMP ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE DIN0 DIN1 DIN2 DIN3
 + BUSY DONE ERROR EC0 EC1 EC2 TEST_FAIL FB0 FB1 FB2 FB3 FB4 FB5
 + RDAT0 RDAT1 RDAT2 RDAT3 RDAT4 RDAT5 RDAT6 RDAT7 RDAT8 RDAT9 RDAT10 RDAT11 RDAT12 RDAT13 RDAT14 RDAT15 RVALID
@@ -20,12 +21,12 @@ aclk ckc dclk seq_clk
 .model seq_clk d_osc(cntl_array=[0 1] freq_array=[{1/tck} {1/tck}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 
 * to digital at half the supply, no undefined band
-aadc [RST_N START OP0 OP1 TC0 TC1 TC2 RR0 RR1 RR2 RR3 RS0 RS1 irdy ido0 ido1 ido2 ido3]
-+ [drst dstr dop0 dop1 dtc0 dtc1 dtc2 drr0 drr1 drr2 drr3 drs0 drs1 drdy ddo0 ddo1 ddo2 ddo3] seq_adc
+aadc [RST_N START OP0 OP1 TC0 TC1 TC2 LR0 LR1 LR2 LR3 RR0 RR1 RR2 RR3 RS0 RS1 irdy ido0 ido1 ido2 ido3]
++ [drst dstr dop0 dop1 dtc0 dtc1 dtc2 dlr0 dlr1 dlr2 dlr3 drr0 drr1 drr2 drr3 drs0 drs1 drdy ddo0 ddo1 ddo2 ddo3] seq_adc
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * the sequencer as XSPICE gates, which ngspice backs up with a rejected step (d_cosim cannot)
-xseq dclk drst dstr dop0 dop1 dtc0 dtc1 dtc2 drr0 drr1 drr2 drr3 drs0 drs1 drdy ddo0 ddo1 ddo2 ddo3
+xseq dclk drst dstr dop0 dop1 dtc0 dtc1 dtc2 dlr0 dlr1 dlr2 dlr3 drr0 drr1 drr2 drr3 drs0 drs1 drdy ddo0 ddo1 ddo2 ddo3
 + qbusy qdone qerror qec0 qec1 qec2 qtest_fail qfb0 qfb1 qfb2 qfb3 qfb4 qfb5
 + qrd0 qrd1 qrd2 qrd3 qrd4 qrd5 qrd6 qrd7 qrd8 qrd9 qrd10 qrd11 qrd12 qrd13 qrd14 qrd15 qrvalid
 + qramp qerase qrow0 qrow1 qrow2 qrow3 qwlen qpre_n qtilt_en qtap0 qtap1 qtap2 qpol qcol0 qcol1 qrd qwe

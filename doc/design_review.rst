@@ -42,7 +42,10 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - A storage node holds 0.15 to 0.3 V after a 200 ns clamp at 27 and -40 C, so remanence looks like margin.
      - high
      - Every discharge is an erase: all wordlines high, all bitlines and rails at VSS.
-     - Bench ``ramp``: storage-node discharge. The forced-previous-state run at -40 C is pending (remanence_test).
+     - Bench ``ramp``: storage-node discharge. Bench ``remanence`` at slow (ss, 1.08 V, -40 C), 2 samples: each
+       cell forced to the value opposite its own decision on a powered rail, then the erase and a ramp; 16 of 16
+       cells forced, 0 decisions changed, storage nodes within 0.015 mV of VSS at the erase's end (project rows
+       remanence_changed and remanence_forced; `signoff sim` run of this commit's deck).
    * - S5
      - A column group stayed tied to the sense amplifiers through each ramp, with 30 to 60 % more load.
      - medium
@@ -53,7 +56,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - With WL raised by WLEN and SAE started by RD, read access omits the wordline and bitline.
      - high
      - WL = decoded ROW and (WLEN or RD); SAE from a replica.
-     - Bench ``read`` with WLEN low, precharge before each RD, both values written. Met on the schematic at slow.
+     - Bench ``read`` with WLEN low, precharge before each RD, both values written. Met at slow on the extracted
+       array, 1.68 and 1.72 ns (2 samples, `signoff sim signoff/whisp_array.toml read`); 1.63 ns on the schematic.
    * - S7
      - With IREF off the sense amplifiers read their own offsets, both passes agree and nearly every cell is
        selected, with no error.
@@ -69,8 +73,10 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - medium
      - Identical devices on both lines at every code: dummy tap mux and a swap stage.
      - Bench ``tilt`` at tap 3: zero tilt 1 ns before release 0.14 to 0.91 mV at fast and 0.004 to 0.10 mV at
-       typical over both rows (2 samples each; project row tilt_zero, 3 mV); ones fraction at TAP=0 printed for both
-       POL.
+       typical over both rows (2 samples each; project row tilt_zero, 3 mV). The same bench compares the ones
+       fraction at TAP=0 with POL=1 and POL=0, cell by cell (project row tilt_zero_ones_pol, 4 %, about 0.1 sigma of
+       the cells' offsets near one half): at fast no cell of either sample differed (`signoff sim` run of this
+       commit's deck); in CI's run of the commit before, the two fractions were equal on all six runs.
    * - S9
      - The model's short benches ran at the evaluation corner instead of enrolment conditions.
      - medium
@@ -108,7 +114,10 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - A read whose SAE never fires leaves DOUT at its old value and access_ns at 0, under the limit.
      - medium
      - A wrong or missing DOUT sets access_ns to the slot length.
-     - Bench ``read``: a wrong DOUT sets access_ns to 7 ns. The planted late-SAE fault is not built yet.
+     - Bench ``read``: a wrong DOUT sets access_ns to 7 ns, and an SAE that never rises within RD is counted
+       (sae_missing) and sampled at RD + 4 ns. Planted fault replica_pulldown_off (the replica's dummy cells with
+       their pull-down gates on VSS, so SAE never fires): 7 ns at slow on both samples, read_access fails; CI
+       plants it as a [[fault]] of signoff/whisp.toml.
    * - R2
      - Zero tilt and column spread were taken while the lines were still driven.
      - medium
@@ -182,8 +191,9 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - medium
      - Every wire estimate and bench load is the kit's cparasitic with the same value; the Miller, divider and delay
        capacitors stay cap_cmim.
-     - ``grep cap_cmim spice benches scripts``: seven real capacitors in whisp_supply only. The array's drawn
-       comparison is not built yet (array_layout).
+     - ``grep cap_cmim spice benches scripts``: seven real capacitors in whisp_supply only. The drawn array
+       (layout/whisp_array.tcl) matches its schematic with no wire estimate in it: 1944 devices and 66 ports
+       (signoff/whisp_array.toml, lvs); the estimates sit apart in whisp_rowwire for the statistics benches.
    * - M3
      - The sigma_d target read Q - QB 30 ns after release and counted the latch's speed as drift.
      - high

@@ -7,6 +7,7 @@ module whisp_seq (
     input  logic         start,       // rising edge starts op when idle
     input  logic [1:0]   op,          // 0 evaluate, 1 enrol, 2 test
     input  logic [2:0]   tap_code,    // enrolment tap code, nonzero
+    input  logic [3:0]   last_row,    // last row of a pass, 15 for the whole array
     output logic         busy,
     output logic         done,        // level: the last operation has ended (cleared by start)
     output logic         error,       // level: the last operation ended in error
@@ -74,6 +75,7 @@ module whisp_seq (
   state_t       state_q;
   logic [6:0]   cnt_q;          // phase cycles; in a ramp, cycles since RAMP rose
   logic [3:0]   row_q;
+  logic [3:0]   last_q;
   logic [1:0]   col_q;
   logic [1:0]   pass_q;
   logic         inv_q;          // test: writing and reading the complement
@@ -108,7 +110,7 @@ module whisp_seq (
   // next state
   state_t     state_d;
   logic [6:0] cnt_d;
-  logic [3:0] row_d;
+  logic [3:0] row_d, last_d;
   logic [1:0] col_d, pass_d, op_d;
   logic       inv_d;
   logic [2:0] code_d;
@@ -120,17 +122,22 @@ module whisp_seq (
   // A missing reference makes both passes read the sense amplifiers' own offsets and agree, hence the 90 % bound; the
   // ones are counted among the agreeing cells because the toward-1 pass reads 1 in every unselected cell.
   logic [8:0]  sel_cnt_d, ones_cnt_d;
-  logic [11:0] ones_x10, sel_x9;
+  logic [11:0] ones_x10, sel_x9, sel_x10, cells_x9;
+  logic [4:0]  rows_run;
   logic        refuse_sel, refuse_ones;
   assign ones_x10    = {ones_cnt_d, 3'b000} + {2'b00, ones_cnt_d, 1'b0};
   assign sel_x9      = {sel_cnt_d, 3'b000} + {3'b000, sel_cnt_d};
-  assign refuse_sel  = sel_cnt_d >= 9'd231;                                   // > 90 % of 256
+  assign sel_x10     = {sel_cnt_d, 3'b000} + {2'b00, sel_cnt_d, 1'b0};
+  assign rows_run    = {1'b0, last_q} + 5'd1;
+  assign cells_x9    = {rows_run, 7'b0} + {3'b000, rows_run, 4'b0};
+  assign refuse_sel  = sel_x10 > cells_x9;                                    // > 90 % of the cells run
   assign refuse_ones = (sel_cnt_d == 9'd0) || (ones_x10 < {3'b000, sel_cnt_d}) || (ones_x10 > sel_x9);
 
   always_comb begin
     state_d   = state_q;
     cnt_d     = cnt_q + 7'd1;
     row_d     = row_q;
+    last_d    = last_q;
     col_d     = col_q;
     pass_d    = pass_q;
     inv_d     = inv_q;
@@ -147,6 +154,7 @@ module whisp_seq (
           op_d   = op;
           code_d = tap_code;
           row_d  = (op == OP_TEST) ? rd_row : 4'd0;
+          last_d = last_row;
           col_d  = '0;
           inv_d  = 1'b0;
           pass_d = (op == OP_ENROL) ? P_ONE : P_UNTILT;
@@ -195,7 +203,7 @@ module whisp_seq (
           col_d = col_q + 2'd1; state_d = S_RDA;
         end else begin
           col_d = '0;
-          if (row_q != 4'd15) begin
+          if (row_q != last_q) begin
             row_d = row_q + 4'd1; state_d = S_ERASE;
           end else if (pass_q == P_ONE) begin
             row_d = '0; pass_d = P_ZERO; state_d = S_ERASE;
@@ -253,9 +261,11 @@ module whisp_seq (
   end
 
   // pass-2 agreement of this read
+  // A pass of rows 0 to last_q fills the top 16 (last_q + 1) bits of the shift registers, so the first pass's oldest
+  // word sits at the bottom of that window and the second pass rotates the window alone.
   logic [3:0] p1_bits, agree, agree_ones;
   logic [2:0] n_agree, n_agree_ones;
-  assign p1_bits      = resp_q[3:0];
+  assign p1_bits      = resp_q[{~last_q, 4'b0} +: 4];
   assign agree        = ~(p1_bits ^ DOUT);
   assign agree_ones   = agree & DOUT;
   assign n_agree      = 3'(agree[0]) + 3'(agree[1]) + 3'(agree[2]) + 3'(agree[3]);
@@ -317,6 +327,7 @@ module whisp_seq (
       state_q      <= S_IDLE;
       cnt_q        <= '0;
       row_q        <= '0;
+      last_q       <= 4'd15;
       col_q        <= '0;
       pass_q       <= P_UNTILT;
       inv_q        <= 1'b0;
@@ -339,6 +350,7 @@ module whisp_seq (
       state_q  <= state_d;
       cnt_q    <= cnt_d;
       row_q    <= row_d;
+      last_q   <= last_d;
       col_q    <= col_d;
       pass_q   <= pass_d;
       inv_q    <= inv_d;
@@ -388,7 +400,7 @@ module whisp_seq (
       mask_q <= '0;
     end else if (sample_pass) begin
       if (pass_q == P_ZERO) begin
-        resp_q <= {resp_q[3:0], resp_q[255:4]};
+        resp_q <= {p1_bits, resp_q[255:4]};
         mask_q <= {agree, mask_q[255:4]};
       end else begin
         resp_q <= {DOUT, resp_q[255:4]};
@@ -397,10 +409,15 @@ module whisp_seq (
   end
 
   // host read port
+  // Row r of a pass sits at slice r + 15 - last_q; rows beyond the pass read 0.
   logic [15:0] resp_row, mask_row;
   logic [15:0] resp_sr_row, mask_sr_row;   // bit 4c+j of a row's slice is column 4j+c
-  assign resp_sr_row = resp_q[{rd_row, 4'b0} +: 16];
-  assign mask_sr_row = mask_q[{rd_row, 4'b0} +: 16];
+  logic [3:0]  slot;
+  logic        beyond;
+  assign slot        = rd_row + ~last_q;
+  assign beyond      = rd_row > last_q;
+  assign resp_sr_row = beyond ? 16'd0 : resp_q[{slot, 4'b0} +: 16];
+  assign mask_sr_row = beyond ? 16'd0 : mask_q[{slot, 4'b0} +: 16];
   always_comb begin
     for (int c = 0; c < 4; c++)
       for (int j = 0; j < 4; j++) begin

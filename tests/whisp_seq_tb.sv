@@ -15,6 +15,8 @@ module whisp_seq_tb;
   logic        start = 1'b0;
   logic [1:0]  op = 2'd0;
   logic [2:0]  tap_code = 3'd0;
+  logic [3:0]  last_row = 4'd15;
+  logic [3:0]  pass_last = 4'd15;          // last_row as latched by the last start
   logic        busy, done, error, test_fail;
   logic [2:0]  error_code;
   logic [5:0]  fail_bits;
@@ -31,7 +33,7 @@ module whisp_seq_tb;
   logic [3:0]  DOUT = 4'd0;
 
   whisp_seq dut (
-      .clk, .rst_n, .start, .op, .tap_code, .busy, .done, .error, .error_code, .test_fail, .fail_bits,
+      .clk, .rst_n, .start, .op, .tap_code, .last_row, .busy, .done, .error, .error_code, .test_fail, .fail_bits,
       .rd_row, .rd_sel, .rd_data, .rd_valid,
       .RAMP, .ERASE, .ROW, .WLEN, .PRE_N, .TILT_EN, .TAP, .POL, .COL, .RD, .WE, .DIN, .RDY, .DOUT);
 
@@ -281,7 +283,7 @@ module whisp_seq_tb;
     bit ended;
     watch_start("start of a pass operation");
     for (int p = 0; p < npass; p++)
-      for (int r = 0; r < 16; r++) begin
+      for (int r = 0; r <= int'(pass_last); r++) begin
         watch_row(r, p ? tap1 : tap0, p ? pol1 : pol0, ended);
         if (ended) begin
           pcheck(p == 0 && r == end_row, $sformatf("a ramp of row %0d ended early", r));
@@ -359,7 +361,7 @@ module whisp_seq_tb;
   // start an operation; returns at the falling edge in its first cycle
   task automatic start_op(input logic [1:0] o, input logic [2:0] code);
     @(negedge clk);
-    op = o; tap_code = code; start = 1'b1;
+    op = o; tap_code = code; start = 1'b1; pass_last = last_row;
     @(negedge clk);
     start = 1'b0;
   endtask
@@ -388,6 +390,12 @@ module whisp_seq_tb;
     chk(bad == 0, $sformatf("%s read through the port (%0d rows wrong)", what, bad));
   endtask
 
+  // the cells of rows 0 to last
+  function automatic logic [255:0] rows_upto(input logic [3:0] last);
+    rows_upto = '0;
+    for (int r = 0; r <= int'(last); r++) rows_upto[r * 16 +: 16] = 16'hffff;
+  endfunction
+
   function automatic int popcount(input logic [255:0] v);
     int n = 0;
     for (int i = 0; i < 256; i++) n += v[i];
@@ -402,7 +410,7 @@ module whisp_seq_tb;
     watch_passes(1, 3'd0, 1'b0, 3'd0, 1'b0, -1, 0, ERR_NONE);
     chk(perr == 0, {what, ": phase order and counts of an untilted pass"});
     chk(!error && error_code == ERR_NONE, {what, ": no error"});
-    check_port(2'd0, 1'b1, d_untilt, {what, ": response"});
+    check_port(2'd0, 1'b1, d_untilt & rows_upto(pass_last), {what, ": response"});
     check_port(2'd1, 1'b0, '0, {what, ": no mask after an evaluation"});
   endtask
 
@@ -413,12 +421,12 @@ module whisp_seq_tb;
     start_op(OP_ENROL, code);
     watch_passes(2, code, 1'b1, code, 1'b0, -1, 0, ERR_NONE);
     chk(perr == 0, {what, ": phase order and counts of two tilted passes (toward 1, then toward 0)"});
-    mask = ~(d_one ^ d_zero);
+    mask = ~(d_one ^ d_zero) & rows_upto(pass_last);
     if (want_err == ERR_NONE) begin
       chk(!error && error_code == ERR_NONE, {what, ": accepted"});
       check_port(2'd1, 1'b1, mask, {what, ": mask"});
       check_port(2'd2, 1'b1, d_one & mask, {what, ": enrolled values"});
-      check_port(2'd0, 1'b1, d_one, {what, ": response (tilt-toward-1 pass)"});
+      check_port(2'd0, 1'b1, d_one & rows_upto(pass_last), {what, ": response (tilt-toward-1 pass)"});
     end else begin
       chk(error && error_code == want_err, $sformatf("%s: refused with code %0d (got error=%b code=%0d)", what, want_err,
                                                      error, error_code));
@@ -452,6 +460,25 @@ module whisp_seq_tb;
       else          begin d_one[k] = 1'b1;        d_zero[k] = 1'b0; end
       d_untilt[k] = d_one[k];
     end
+  endtask
+
+  // nsel agreeing cells in rows 0 to last, nones of them ones; every cell beyond agrees at beyond_value, or none does
+  task automatic make_row_counts(input logic [3:0] last, input int nsel, input int nones, input bit beyond_agree,
+                                 input bit beyond_value);
+    int ncells, k;
+    ncells = 16 * (int'(last) + 1);
+    for (int i = 0; i < 256; i++) begin
+      if (i < ncells) begin
+        k = (i * 97) % ncells;
+        if (i < nsel) begin d_one[k] = (i < nones); d_zero[k] = (i < nones); end
+        else          begin d_one[k] = 1'b1;        d_zero[k] = 1'b0; end
+      end else if (beyond_agree) begin
+        d_one[i] = beyond_value; d_zero[i] = beyond_value;
+      end else begin
+        d_one[i] = 1'b1; d_zero[i] = 1'b0;
+      end
+    end
+    d_untilt = d_one;
   endtask
 
   // no reference: every read returns its sense amplifier's own offset
@@ -669,6 +696,60 @@ module whisp_seq_tb;
     check_port(2'd0, 1'b1, d_untilt, "the evaluation started from reset: response");
     start = 1'b0;
     repeat (3) @(negedge clk);
+
+    // 13. passes of fewer rows
+    make_offsets(31);
+    last_row = 4'd0;
+    n = powerups;
+    do_evaluate("evaluate, last row 0");
+    chk(powerups == n + 1, $sformatf("evaluate, last row 0: one ramp (%0d)", powerups - n));
+    n = popcount(~(d_one ^ d_zero) & rows_upto(4'd0));
+    chk(n > 1 && n < 15, $sformatf("data set: %0d selected cells in row 0", n));
+    n = powerups;
+    do_enrol(3'd3, ERR_NONE, "enrol, last row 0");
+    chk(powerups == n + 2, $sformatf("enrol, last row 0: two ramps (%0d)", powerups - n));
+
+    last_row = 4'd1;
+    n = popcount(~(d_one ^ d_zero) & rows_upto(4'd1));
+    chk(n > 3 && n < 29, $sformatf("data set: %0d selected cells in rows 0 and 1", n));
+    n = powerups;
+    do_enrol(3'd3, ERR_NONE, "enrol, last row 1");
+    chk(powerups == n + 4, $sformatf("enrol, last row 1: four ramps (%0d)", powerups - n));
+    n = powerups;
+    do_evaluate("evaluate, last row 1");
+    chk(powerups == n + 2, $sformatf("evaluate, last row 1: two ramps (%0d)", powerups - n));
+
+    // latched at start: a change during the pass moves neither the pass nor the port
+    perr = 0;
+    n = powerups;
+    start_op(OP_ENROL, 3'd3);
+    last_row = 4'd9;
+    watch_passes(2, 3'd3, 1'b1, 3'd3, 1'b0, -1, 0, ERR_NONE);
+    chk(perr == 0 && powerups == n + 4 && !error, "last row latched at start: four ramps");
+    check_port(2'd1, 1'b1, ~(d_one ^ d_zero) & rows_upto(4'd1), "last row latched at start: mask");
+
+    // refusal on the rows run: 32 cells, 28 selected accepted and 29 refused; 224 agreeing cells beyond do not count
+    last_row = 4'd1;
+    make_row_counts(4'd1, 28, 14, 1'b1, 1'b0); do_enrol(3'd2, ERR_NONE,     "enrol rows 0 and 1, 28 of 32 selected");
+    make_row_counts(4'd1, 29, 14, 1'b0, 1'b0); do_enrol(3'd2, ERR_SELECTED, "enrol rows 0 and 1, 29 of 32 selected");
+    make_row_counts(4'd1, 20, 2,  1'b1, 1'b1); do_enrol(3'd2, ERR_NONE,     "enrol rows 0 and 1, 10 % ones");
+    make_row_counts(4'd1, 20, 1,  1'b0, 1'b0); do_enrol(3'd2, ERR_ONES,     "enrol rows 0 and 1, 5 % ones");
+    make_row_counts(4'd1, 20, 19, 1'b0, 1'b0); do_enrol(3'd2, ERR_ONES,     "enrol rows 0 and 1, 95 % ones");
+    make_row_counts(4'd0, 14, 7,  1'b1, 1'b1); last_row = 4'd0;
+    do_enrol(3'd2, ERR_NONE, "enrol row 0, 14 of 16 selected");
+    make_row_counts(4'd0, 15, 7,  1'b0, 1'b0);
+    do_enrol(3'd2, ERR_SELECTED, "enrol row 0, 15 of 16 selected");
+
+    // the whole array again after a pass of one row
+    make_offsets(37);
+    last_row = 4'd15;
+    n = powerups;
+    do_enrol(3'd3, ERR_NONE, "enrol, last row 15 after a pass of one row");
+    chk(powerups == n + 32, $sformatf("enrol, last row 15: 32 ramps (%0d)", powerups - n));
+    last_row = 4'd0;
+    do_evaluate("evaluate, last row 0 after a whole enrolment");
+    last_row = 4'd15;
+    do_evaluate("evaluate, last row 15");
 
     chk(xz_errs == 0, $sformatf("no output x or z after reset (%0d cycles with one)", xz_errs));
     chk(rel_errs == 0, $sformatf("header release over the whole run: ERASE never with RAMP nor on its falling edge, ERASE right after the release, every ERASE after a cycle of RAMP=0 ERASE=0, ROW moving only under ERASE (%0d errors)", rel_errs));

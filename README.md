@@ -33,13 +33,16 @@ PRE_N TILT_EN ERASE TAP[2:0] POL +------------------+          |
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet). "CI" marks a figure from the `signoff run` of .ci/run on a
-clean clone of this commit; the others name their run. One ngspice thread a run, 8 runs on the 8 cores; times are
+Figures are from the schematic unless marked extracted: the array is drawn (layout/whisp_array.tcl) and
+signoff/whisp_array.toml judges read access on its extraction, while signoff/whisp.toml still simulates its
+schematic (design notes, 37). "CI" marks a figure from the `signoff run` of .ci/run on a clean clone of this
+commit; the others name their run. One ngspice thread a run, 8 runs on the 8 cores; times are
 wall times a run on that loaded machine. Rows not met stand in signoff/pending, which CI prints.
 
 | row | limit | run | result | time a run |
 |---|---|---|---|---|
-| read_access | <= 4 ns (extracted) | read, slow, 8 samples (CI) | 1.62 to 1.66 ns on the schematic, no read error, both values written into row 3 | 1.9 to 2.1 min |
+| read_access | <= 4 ns (extracted) | read, slow, 8 samples, extracted array (CI, whisp_array.toml) | CI_READ_EXT | CI_READ_EXT_T |
+| read_access (schematic) | <= 4 ns | read, slow, 8 samples (CI, whisp.toml) | CI_READ_SCH | as above |
 | ramp_stability | >= 45 deg | ramp, typical / slow / fast (CI) | 94.5 / 100.8 / 90.3 deg (sf 117.2, fs 91.4); ramp 0.92 / 1.03 / 0.85 us; RDY at 0.981 / 0.981 / 0.980 VDD; VDDA at release 0.350 / 0.275 / 0.278 V | about 2 min |
 | ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 43.8 / 43.0 / 44.9 %; no run stopped (design review M5, design notes 33) | 3.4 to 3.8 / 4.1 to 5.2 / 2.9 to 3.3 min |
 | selected_fraction | >= 30 % | puf, typical, 16 samples (CI), tap 3 | 62.5 %; from final bits (`make puf-pool` on CI's run) sigma_ft 26.22 mV, mean flip tilt 3.63 mV, T/sigma_ft 0.511, fit 61.3 % (fast: 63.7 % counted, fit 61.2 %, 27.04 mV, 0.512) | as above |
@@ -56,6 +59,13 @@ wall times a run on that loaded machine. Rows not met stand in signoff/pending, 
 | release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI), tap 3 | 1 ns after the column gates' drive falls: 1.37 / 2.27 / 0.51 mV; 16.4 to 17.4 / 31.6 to 36.9 / 8.9 to 25.9 % (missed, pending); 2.5 / 3.2 / 0.96 % | 1.3 to 2.3 min |
 | sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | bound on sigma_d 0.042 to 0.107 sigma_ft at typical (sigma_ft 27.1 mV), 0.068 to 0.160 at fast (28.2 mV); met | about 21 min |
 | puf stop rate (design review M5, outside CI) | no stop | ramp 0 of the puf deck, slow, 64 samples on each of base seeds 31 and 32 | none of 128 at the trapezoidal rule and 1 ns cap, before the deck held the output latches through the operating point (not rerun with that .ic); 1 of 128 at gear and 1 ns, 6 of 128 at gear and 2 ns (design notes, 33) | 39 to 43 s |
+| remanence_changed, remanence_forced (project) | 0 bits, 16 cells | remanence, slow (ss, 1.08 V, -40 C), 2 samples (CI) | CI_REM | CI_REM_T |
+| tilt_zero_ones_pol (project) | <= 4 % | tilt, typical / slow / fast, 2 samples (CI) | CI_S8 | as tilt |
+| function_every_corner | 0 bits | function, five corners, 2 samples (`make function-run`, outside CI) | FUNC_RES | FUNC_T |
+| drawn array (whisp_array.toml) | no DRC error, LVS match | drc, lvs, pex (CI) | no violation; 1944 devices and 66 ports match; 2475.6 um2, 897.8 fF of wiring | seconds |
+| kit rules LU.b and wide-line spacing | 20 um; 0.22 / 0.24 um | `make kit-rules` on the drawn array (CI) | farthest N+ point 15.63 um from a tie; 0.240 um beside a wide Metal1 line, no wide line on Metal2 to TopMetal2 | about 1 s |
+| planted faults | each caught | replica_pulldown_off (read, whisp.toml), crossing_via_dropped (lvs, whisp_array.toml) (CI) | CI_FAULTS | as their checks |
+| corner crossings (outside CI) | every row | `make cross-run`: ramp, read, release at four crossings, puf at two (doc/corner-crossings.md) | every figure met; read 0.74 to 1.65 ns, phase margin 90.5 to 105.4 deg, puf 0 flips | 2 to 7 min |
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical, on the netlist of design notes 13 (not rerun since) | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
 CI (.ci/run on a clean clone of commit 77ef17e, 8 cores, this machine) ended SIGNOFF OPEN with every open item in
@@ -69,6 +79,9 @@ the 48 puf runs first.
     make test     # what CI runs (.ci/run): build from source, the script and logic tests, `signoff run` on each
                   # configuration in signoff/, then the pending list
 
+`make layout` draws the array (Magic) and `make kit-rules` measures LU.b and the wide-line spacing on it; both run
+in CI. `make cross-run` runs the ramp, read and release benches at the corner crossings and `make function-run`
+the function bench at the five corners, both outside CI.
 `make sigd-run` measures sigma_d at typical and fast, 4 samples each, outside CI (about 21 minutes a run; SIGD_JOBS=N
 runs N at a time); `make puf-pool` fits the flip tilts of one corner's 16 puf samples as one array; `make trace`
 builds build/osdi_trace.so, which, preloaded into an ngspice run, prints its failed Newton tries and any device
@@ -89,10 +102,11 @@ not built yet, stands in signoff/pending, which CI prints.
 | folder | what |
 |---|---|
 | spice/ | the five blocks, one a file, hand-written SPICE on sg13_lv devices, the kit's rppd and cap_cmim, and the kit's cparasitic for wire estimates (whisp_array.spice is generated by scripts/gen_array.tcl), and whisp_macro.spice, which wires them and is the only file benches include |
+| layout/ | whisp_array.tcl, the Magic Tcl script that draws the cell and tiles the array with its dummy ring and ties (`make layout`, GDS in build/layout/), and whisp_array_png.py, which renders doc/whisp_array.png |
 | rtl/ | the sequencer (whisp_seq.sv); make synthesises it with Yosys into the benches' XSPICE gates (build/whisp_seq_gates.spice) |
 | benches/ | plain ngspice decks, one per bench of signoff/whisp.toml; timing.inc carries the sequencer's row timing into the decks that run without it |
-| scripts/ | Tcl: the benches' post scripts that turn printed bits into figures, the demo, the array generator |
+| scripts/ | Tcl: the benches' post scripts that turn printed bits into figures, the demo, the array generator, and kit_rules.tcl, which measures the kit's LU.b and wide-line spacing on a GDS (its geometry in kit_rules.py, on KLayout's module) |
 | tests/ | tcltest tests of the scripts on logs written for them (tests/cases/), the sequencer's Icarus bench |
 | tools/ | osdi_trace.c, a debugging aid for ngspice runs of the kit's OSDI models (`make trace`, outside CI) |
-| doc/ | design_review.rst (the review table), design-notes.md (each design failure, cause and fix), blocks.md (block ports), benches.md (benches and their figures) |
-| signoff/ | whisp.toml, the locked limits, pending |
+| doc/ | design_review.rst (the review table), design-notes.md (each design failure, cause and fix), blocks.md (block ports, the drawn array), benches.md (benches and their figures), corner-crossings.md (the crossings' runs) |
+| signoff/ | whisp.toml (kind models, every bench), whisp_array.toml (kind analog, the drawn array), the locked limits, pending |

@@ -2,19 +2,21 @@
 
 Every bench is a plain ngspice deck in benches/ that includes spice/whisp_macro.spice. The decks without the
 sequencer drive the pins from PWL sources through the bench's own two-inverter drivers (benches/drive.inc) and take
-the row timing from benches/timing.inc. macro and iref_off run the sequencer itself as XSPICE gates
+the row timing from benches/timing.inc. macro, function and iref_off run the sequencer itself as XSPICE gates
 (benches/whisp_seq.inc, build/whisp_seq_gates.spice, below). A post script in scripts/ turns the printed lines into
 figures.
 
 | bench | circuit | what it runs | post script | figures |
 |---|---|---|---|---|
 | ramp | whisp_rowmacro | one untilted ramp, loop opened for the margin | none | phase margin, ramp time, VDDA at release, RDY level |
-| read | whisp_macro | both values written into a row and read back | none | read_access, read errors |
+| read | whisp_macro, the array extracted | both values written into a row and read back | none | read_access, read errors, sense enables that never fired |
 | puf | whisp_rowmacro | the nine ramps of one row (below) | puf_figures.tcl | ones_pct, selected_pct, array_flips, unresolved_cells, selected fraction at the second tap, flip-tilt fit |
 | macro | whisp_macro and the sequencer | an evaluation of all 16 rows, the response read at the host port, then a write and read of a pattern in row 0 | macro_figures.tcl | wrong_bits, rows_read, node_spread_min_v, energy |
 | standby | whisp_macro | gated standby | none | standby current |
+| remanence | whisp_rowmacro | one ramp, then each cell forced to the other value on its powered rail, an erase and a second ramp | none | changed_bits, forced_cells, storage nodes at the erase's end |
+| function | whisp_macro, the array extracted, and the sequencer | an enrolment and an evaluation of rows 0 and 1, then a write and read of a pattern in row 1 (`make function-run`, outside CI) | function_figures.tcl | wrong_bits, selected cells, node_spread_min_v |
 | iref_off | whisp_macro and the sequencer | an enrolment with the reference off, then the mask and enrolled values read at the host port | iref_off_figures.tcl | error_code, mask_rows |
-| tilt | whisp_rowmacro and a row leaning to 1 | tap 3 both ways and tap 0 both ways on each row | none | tilt at release, polarity mismatch, zero tilt, column spread (1 ns before TILT_EN falls), release-to-decision window, ones at TAP=0 for each POL |
+| tilt | whisp_rowmacro and a row leaning to 1 | tap 3 both ways and tap 0 both ways on each row | none | tilt at release, polarity mismatch, zero tilt, column spread (1 ns before TILT_EN falls), release-to-decision window, ones at TAP=0 for each POL and the cells whose bit differs between them |
 | release | whisp_rowmacro with a copy of its row whose cells carry no mismatch and cannot regenerate (below) | tap 3 both ways and tap 0 both ways, to 40 ns past release | none | tilt, polarity mismatch, zero tilt and column spread 1 ns after the column gates' drive falls through a tenth of VDD |
 | sigma_d | whisp_rowmacro | a sweep of taps at both polarities at enrolment and at the four evaluation conditions (`make sigd-run`, outside CI) | sigma_d.tcl | sigma_ft, and per condition the flip tilts' mean change, spread and sigma_d |
 | noise | whisp_row and whisp_rowload | .dc trip and .noise of each cell in the held state at the four evaluation conditions, .dc trip at enrolment (below) | noise_figures.tcl | bit_error (an estimate), selected_cells, sigma_noise_mv, margin_over_sigma, trip_sign_changes |

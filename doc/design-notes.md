@@ -598,3 +598,50 @@ macro_typical, evaluation_energy and the puf rows at every corner were met; no p
 later and was not run over these draws). That is a rate, not a proof: at trapezoidal and 1 ns, 5 of 8 draws picked
 for their stops elsewhere still held one or two failed tries, which recovered. What would close it, a retry from the last accepted point or limiting in the device model, lies in
 ngspice and the kit's model, not in this project.
+
+## 34. The read figure could not see a sense enable that never fired
+**Seen:** with the planted fault replica_pulldown_off (the replica's dummy pull-downs gated by VSS, so the dummy
+bitline never falls and SAE never rises) signoff gave read_access no value at all: 'the measure tsae, dv, dvb found
+nothing' (`signoff sim signoff/whisp.toml read --corner slow --samples 2` on a patched copy). A run with no value is
+a failed run, not a caught fault.
+**Cause:** the deck timed each read from SAE's rise with a `meas ... when`, which fails when SAE never crosses, and
+every later measure of that read rests on it.
+**Fix:** each read first takes SAE's peak within RD; only when it passes VDD/2 is its rise timed, otherwise the read
+counts in sae_missing and is sampled at RD + 4 ns, where its stale DOUT is wrong and costs the 7 ns slot. With the
+fault both slow samples gave 7 ns (read_access fails); without it 1.628 and 1.631 ns on the schematic, as before.
+
+## 35. The extracted array renames every cell's nodes
+**Seen:** the drawn array (layout/whisp_array.tcl) extracts flat: row 3, column 0's Q is xr3_xc0_q, not xr3.xc0.q.
+The read deck's `.ic` on the hierarchical names would then be ignored without a word (a scratch deck with an `.ic`
+on a missing node ran clean), so the row would start at the values it is about to be written and a write that
+failed would still read back right.
+**Fix:** the read, macro, ramp and rails decks name the cells as the extraction does, and the read deck checks that
+the starting state took (start_ok, from two cells at 0.1 ns), so a wrong name fails on a missing vector instead. The
+array's extraction has 1944 devices (the 256 cells and a ring of 68 dummy cells) and 8742 capacitors
+(`signoff extract signoff/whisp_array.toml whisp_array`).
+
+## 36. The remanence bench forced nothing on its first run
+**Seen:** the first runs of benches/remanence.sp at slow reported no changed decision, but no cell had held the
+opposite value before the erase (forced_cells 0 of 16), and storage nodes reached 1.84 V during the push.
+**Cause:** the forcing current's sign: a SPICE current source drives its current into its second node, so the push
+pressed each cell further into its own state.
+**Fix:** the push is reversed and lasts 5 ns, after which each cell holds the forced value on its own rail until RAMP
+falls. Both samples then held 16 of 16 cells forced, and after the erase and ramp 0 decisions changed, with the
+storage nodes within 0.015 mV of VSS at the erase's end. The row remanence_forced keeps the bench from passing
+on a push that does not take.
+
+## 37. The whole macro on the extracted array did not finish
+**Seen:** with the drawn array's layout key in signoff/whisp.toml, so that the macro bench simulated the extraction
+(1944 devices and 8742 capacitors in place of the schematic's 1536 devices), sample 2 stopped at 25.899 us ('timestep
+too small', named at node iref; row 15's ramp, 44 minutes in) and sample 1 had not finished when the bench's
+55-minute cap ended it (`signoff sim signoff/whisp.toml macro --corner typical --samples 2`, typical, with up to
+seven other runs on the machine). On the schematic both samples had ended in 42.5 and 42.6 minutes in CI.
+**Cause:** not traced. The stop lies where note 33's stops lay, in a deciding row's ramp; the extraction adds the
+dummy ring's 408 devices and the coupling capacitors between every pair of neighbouring nets, which make each
+time point dearer and change the Newton path. One stop in 31 ramps says little about a rate (note 33).
+**Status:** signoff/whisp.toml keeps the array's schematic (with the dummy ring, without wire estimates, which the
+drawn comparison forbids), and signoff/whisp_array.toml judges read access on the extraction: 1.68 and 1.72 ns at
+slow on 2 samples (`signoff sim signoff/whisp_array.toml read --corner slow --samples 2`). The array's schematic is
+typed out flat by scripts/gen_array.tcl with the extraction's node names (xr3_xc0_q), so every deck probes both
+netlists alike. The macro on the extraction stays open in signoff/pending (array_extracted_macro) until its stop
+rate and run time are measured and cut.
