@@ -77,7 +77,7 @@ proc crossing {} {
 }
 
 # one 6T cell, BL on the left and VSS at the bottom before flipping
-proc cell {col row} {
+proc cell {col row dummy} {
     global ox oy fx fy mx W H
     set ox [expr {$col * $W}]
     set oy [expr {$row * $H}]
@@ -89,6 +89,14 @@ proc cell {col row} {
     half
     set mx [expr {($col + $row) % 2}]
     crossing
+
+    # A dummy's storage nodes are strapped to VSS over its rail segment, which is VSS too. Left floating behind off
+    # devices they had no path but leakage, and at -40 C the simulator's Newton steps ran away on them.
+    if {$dummy} {
+        foreach mx {0 1} {
+            shape m1 340 80 500 990
+        }
+    }
 
     # wordline poly, continuous along the row
     rect poly 0 1340 $W 1470
@@ -103,7 +111,7 @@ proc cell {col row} {
 # cells, with the dummy ring
 for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $cols} {incr col} {
-        cell $col $row
+        cell $col $row [expr {$row == 0 || $row == $rows - 1 || $col == 0 || $col == $cols - 1}]
     }
 }
 
@@ -137,21 +145,6 @@ for {set row 0} {$row < $rows} {incr row} {
         label_at VDDR[expr {$row - 1}] m1 [expr {$W + 300}] [expr {($y0 + $y1) / 2}]
     }
 }
-
-# dummy columns: rail segments to the VSS line below them
-for {set row 1} {$row < $rows - 1} {incr row} {
-    foreach col [list 0 [expr {$cols - 1}]] {
-        set ox [expr {$col * $W}]
-        set oy [expr {$row * $H}]
-        set fx [expr {$col % 2}]
-        set fy [expr {$row % 2}]
-        rect m1 100 0 300 300
-    }
-}
-set fx 0
-set fy 0
-set ox 0
-set oy 0
 
 # wordline ends: poly contact and a Metal1 pad at the left edge, the dummy rows' pads joined to VSS
 for {set row 0} {$row < $rows} {incr row} {

@@ -57,9 +57,9 @@ puts ""
 
 # The array is typed out flat, as whisp_cell's six devices a cell, so its storage nodes carry the names that the
 # extraction of the drawn array gives them (xr3_xc0_q) and a deck probes either netlist alike.
-proc flat_cell {name bl blb wl vddc} {
-    set q ${name}_q
-    set qb ${name}_qb
+proc flat_cell {name bl blb wl vddc {q ""} {qb ""}} {
+    if {$q eq ""} { set q ${name}_q }
+    if {$qb eq ""} { set qb ${name}_qb }
     puts "X${name}_PL $q $qb $vddc VNW sg13_lv_pmos w=0.15u l=0.13u"
     puts "X${name}_PR $qb $q $vddc VNW sg13_lv_pmos w=0.15u l=0.13u"
     puts "X${name}_NL $q $qb VSS VSS sg13_lv_nmos w=0.30u l=0.13u"
@@ -77,21 +77,30 @@ for {set r 0} {$r < $N} {incr r} {
 }
 puts "* Dummy ring of the drawn array, so every cell has the same neighbours. The dummy rows sit on the real"
 puts "* bitlines with wordline and rail at VSS, loading each line as an erased row does. The dummy columns share"
-puts "* their row's wordline, with bitlines and rail at VSS, so no node of theirs ever leaves VSS."
+puts "* their row's wordline, with bitlines and rail at VSS. Every dummy's storage nodes are strapped to VSS, since"
+puts "* floating behind off devices they made the transient's Newton steps run away at -40 C."
 for {set c 0} {$c < $N} {incr c} {
-    flat_cell xdb$c BL$c BLB$c VSS VSS
-    flat_cell xdt$c BL$c BLB$c VSS VSS
+    flat_cell xdb$c BL$c BLB$c VSS VSS VSS VSS
+    flat_cell xdt$c BL$c BLB$c VSS VSS VSS VSS
 }
 for {set r 0} {$r < $N} {incr r} {
-    flat_cell xdl$r VSS VSS WL$r VSS
-    flat_cell xdr$r VSS VSS WL$r VSS
+    flat_cell xdl$r VSS VSS WL$r VSS VSS VSS
+    flat_cell xdr$r VSS VSS WL$r VSS VSS VSS
 }
 foreach corner {0 1 2 3} {
-    flat_cell xdc$corner VSS VSS VSS VSS
+    flat_cell xdc$corner VSS VSS VSS VSS VSS VSS
 }
 puts ".ends whisp_array"
 puts ""
 
+
+puts ".subckt whisp_arraywire [ports BL $N] [ports BLB $N] [ports WL $N] [ports VDDR $N] VSS"
+puts "* the schematic array's wire estimates, row by row, for the whole-macro decks"
+for {set r 0} {$r < $N} {incr r} {
+    puts "XW$r [ports BL $N] [ports BLB $N] WL$r VDDR$r VSS whisp_rowwire"
+}
+puts ".ends whisp_arraywire"
+puts ""
 
 # Row load: the 15 unaddressed rows as the bitlines see them during a ramp. Their rails are clamped and their cells
 # erased, so each access device has gate, source and storage node at VSS; one kit device a line, m=15, carries the

@@ -69,16 +69,7 @@ proc macro_figures {path {rows {}}} {
         puts "whisp_wrong the evaluation did not end cleanly before the test"
         incr wrong 16
     }
-    set fail_bits [whisp::figure $text fail_bits]
-    set test_fail [whisp::bit [whisp::figure $text test_fail] test_fail]
-    if {![whisp::bit [whisp::figure $text test_done] test_done] || [whisp::bit [whisp::figure $text test_error] test_error]} {
-        puts "whisp_wrong the pattern test did not end cleanly"
-        incr wrong 16
-    } elseif {$test_fail != ($fail_bits > 0)} {
-        error "test_fail $test_fail disagrees with fail_bits $fail_bits"
-    } else {
-        incr wrong [expr {int($fail_bits)}]
-    }
+    incr wrong [whisp::test_wrong $text]
 
     whisp::put wrong_bits $wrong
     whisp::put rows_read $nread

@@ -255,6 +255,20 @@ proc whisp::selected_fraction {tap mu sigma} {
     expr {[whisp::upper_tail [expr {($tap - $mu) / $sigma}]] + [whisp::upper_tail [expr {($tap + $mu) / $sigma}]]}
 }
 
+# wrong bits of the sequencer's pattern test; one that did not end cleanly costs a row's 16
+proc whisp::test_wrong {text} {
+    set fail_bits [figure $text fail_bits]
+    set test_fail [bit [figure $text test_fail] test_fail]
+    if {![bit [figure $text test_done] test_done] || [bit [figure $text test_error] test_error]} {
+        puts "whisp_wrong the pattern test did not end cleanly"
+        return 16
+    }
+    if {$test_fail != ($fail_bits > 0)} {
+        error "test_fail $test_fail disagrees with fail_bits $fail_bits"
+    }
+    return [expr {int($fail_bits)}]
+}
+
 # Print a figure as 'name = value' for signoff.
 proc whisp::put {name value} {
     puts [format "%s = %.6g" $name $value]

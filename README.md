@@ -62,7 +62,7 @@ wall times a run on that loaded machine. Rows not met stand in signoff/pending, 
 | remanence_changed, remanence_forced (project) | 0 bits, 16 cells | remanence, slow (ss, 1.08 V, -40 C), 2 samples (CI) | CI_REM | CI_REM_T |
 | tilt_zero_ones_pol (project) | <= 4 % | tilt, typical / slow / fast, 2 samples (CI) | CI_S8 | as tilt |
 | function_every_corner | 0 bits | function, five corners, 2 samples (`make function-run`, outside CI) | FUNC_RES | FUNC_T |
-| drawn array (whisp_array.toml) | no DRC error, LVS match | drc, lvs, pex (CI) | no violation; 1944 devices and 66 ports match; 2475.6 um2, 897.8 fF of wiring | seconds |
+| drawn array (whisp_array.toml) | no DRC error, LVS match | drc, lvs, pex (CI) | no violation; 1944 devices and 66 ports match; 2475.6 um2, 829.7 fF of wiring | seconds |
 | kit rules LU.b and wide-line spacing | 20 um; 0.22 / 0.24 um | `make kit-rules` on the drawn array (CI) | farthest N+ point 15.63 um from a tie; 0.240 um beside a wide Metal1 line, no wide line on Metal2 to TopMetal2 | about 1 s |
 | planted faults | each caught | replica_pulldown_off (read, whisp.toml), crossing_via_dropped (lvs, whisp_array.toml) (CI) | CI_FAULTS | as their checks |
 | corner crossings (outside CI) | every row | `make cross-run`: ramp, read, release at four crossings, puf at two (doc/corner-crossings.md) | every figure met; read 0.74 to 1.65 ns, phase margin 90.5 to 105.4 deg, puf 0 flips | 2 to 7 min |

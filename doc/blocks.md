@@ -48,7 +48,8 @@ leaves every bitline pair with the same load. Neighbouring columns are mirrored,
 share a VSS line, never a rail.
 
 The dummy rows sit on the real bitlines with wordline and rail at VSS, so each line carries two more erased cells.
-The dummy columns share their row's wordline, so each wordline drives 18 cells. Rows of substrate ties (VSS) and
+The dummy columns share their row's wordline, so each wordline drives 18 cells. Every dummy's storage nodes are
+strapped to VSS in Metal1 (design notes, 38). Rows of substrate ties (VSS) and
 n-well ties (VNW) run above and below the ring, and Metal2 VSS straps run down both sides. Every port is labelled on
 metal in the top cell.
 
@@ -58,7 +59,7 @@ metal in the top cell.
 | 16 x 16 cells | 64.00 x 27.04 um |
 | with the dummy ring | 72.00 x 30.42 um |
 | whole array with tie rows and straps (area_um2) | 2475.6 um2 |
-| wiring capacitance, all nets (wiring_fF) | 897.8 fF |
+| wiring capacitance, all nets (wiring_fF) | 829.7 fF |
 | one bitline, wire only | 5.35 fF (0.47 fF of it to VSS) |
 | one wordline, wire only | 8.03 fF |
 | one row rail, wire only | 22.1 fF (14.9 fF of it to VSS) |

@@ -645,3 +645,31 @@ slow on 2 samples (`signoff sim signoff/whisp_array.toml read --corner slow --sa
 typed out flat by scripts/gen_array.tcl with the extraction's node names (xr3_xc0_q), so every deck probes both
 netlists alike. The macro on the extraction stays open in signoff/pending (array_extracted_macro) until its stop
 rate and run time are measured and cut.
+
+## 38. The dummy cells' floating storage nodes stopped the whole macro at sf and slow
+**Seen:** with the dummy ring in the array's netlist, the function bench stopped ('timestep too small', named at node
+iref or 'cause unrecorded') in both sf samples at 0.465 and 0.466 us, as RAMP rose in the first ramp, and in both
+slow samples at 1.87 and 1.94 us (`make function-run`, schematic); typical and fast ran.
+**Cause:** tools/osdi_trace.c on the sf run (`make trace`, sf sample 1 cut at 0.6 us) named the devices of dummy
+cells in the diverging tries: xdr7's access and pull-down with a source at -5e8 V, then xdl12's devices at NaN in every
+retry. A dummy's storage nodes sat behind off devices only (rail, bitlines and, in the dummy rows, the wordline all at
+VSS), so at -40 C nothing but femtoamps of leakage held them, and a Newton step on such a node can run away; the real
+cells' nodes are cleared by every erase and never float that long.
+**Fix:** every dummy's storage nodes are strapped to VSS over its rail segment (layout/whisp_array.tcl), and the
+netlist generator ties them to VSS alike. DRC and LVS pass as before (1944 devices, 66 ports); the wiring drops to
+829.7 fF. The same sf cut and the slow sample cut at 2.2 us then ran past the old stops with no failed try there
+(hand runs of the decks signoff wrote, with the new array netlist).
+
+## 39. The function bench stops at sf, slow and fast, and is over its time
+**Seen:** benches/function.sp (rows 0 and 1 enrolled at tap 3 and evaluated, then row 1's pattern test, with the
+sequencer's new last_row input at 1) read 0 wrong bits on both samples at typical (22.4 and 22.7 minutes a run with
+six to eight other runs on the machine) and at fs. It stopped ('timestep too small') on both sf samples at 5.47 and
+7.21 us, both slow samples at 3.58 and 7.28 us and fast sample 1 at 12.43 us; fast sample 2 was not finished
+(`make function-run` and the helper's runs of the same deck, schematic with the strapped dummies of note 38).
+**Cause:** traced only at slow sample 1 (tools/osdi_trace.c): the first try that ran away, at 3.58113 us, was on the
+POL line as it fell for the pass toward 0, in the sequencer's POL buffer and the tilt block's POL inverter (3.5e7 and
+5.7e7 V); the 7.28 us stop lies where TAP and POL return to 0 at the enrolment's end. These are the stack and edge
+runaways of note 33, now at the tilted passes' control edges, which the macro bench (untilted) never switches.
+**Status:** the bench is outside CI (mk/function.mk), and function_every_corner stays in signoff/pending. A 0.5 ns
+step cap did not cure a slow case and cost half as much time again; the bridges' edges and the POL and TAP paths are
+next.
