@@ -41,15 +41,15 @@ wall times a run on that loaded machine. Rows not met stand in signoff/pending, 
 
 | row | limit | run | result | time a run |
 |---|---|---|---|---|
-| read_access | <= 4 ns (extracted) | read, slow, 8 samples, extracted array (CI, whisp_array.toml) | CI_READ_EXT | CI_READ_EXT_T |
-| read_access (schematic) | <= 4 ns | read, slow, 8 samples (CI, whisp.toml) | CI_READ_SCH | as above |
+| read_access | <= 4 ns (extracted) | read, slow, 8 samples, extracted array (CI, whisp_array.toml) | 1.61 to 1.74 ns on the extracted array, no read error | about 4 min |
+| read_access (schematic) | <= 4 ns | read, slow, 8 samples (CI, whisp.toml) | 1.63 to 1.68 ns | about 2 min |
 | ramp_stability | >= 45 deg | ramp, typical / slow / fast (CI) | 94.5 / 100.8 / 90.3 deg (sf 117.2, fs 91.4); ramp 0.92 / 1.03 / 0.85 us; RDY at 0.981 / 0.981 / 0.980 VDD; VDDA at release 0.350 / 0.275 / 0.278 V | about 2 min |
-| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 43.8 / 43.0 / 44.9 %; no run stopped (design review M5, design notes 33) | 3.4 to 3.8 / 4.1 to 5.2 / 2.9 to 3.3 min |
+| ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 43.8 / 43.0 / 44.9 %; no run stopped (design review M5, design notes 33) | 3.2 to 3.8 / 4.2 to 4.9 / 3.2 to 3.5 min |
 | selected_fraction | >= 30 % | puf, typical, 16 samples (CI), tap 3 | 62.5 %; from final bits (`make puf-pool` on CI's run) sigma_ft 26.22 mV, mean flip tilt 3.63 mV, T/sigma_ft 0.511, fit 61.3 % (fast: 63.7 % counted, fit 61.2 %, 27.04 mV, 0.512) | as above |
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples (CI) | 0 / 0 / 0 | as above |
 | puf_unresolved (project) | 0 cell-ramps | as above | 0 / 0 / 0 | as above |
-| evaluation_energy | <= 4 nJ | macro, typical, 2 samples (CI) | 0.307 / 0.303 nJ (VDD 0.276 / 0.270, IREF 0.032 / 0.033 nJ), 19.2 / 18.9 pJ a row, over an evaluation of 26.3 / 27.1 us | 42.5 to 42.6 min |
-| macro_typical | 0 bits | as above | 0 wrong bits over 256 on both samples, 16 rows read, the row pattern and its complement read back, no error line | as above |
+| evaluation_energy | <= 4 nJ | macro, typical, 2 samples (CI) | sample 1: 0.309 nJ over an evaluation of 26.3 us; sample 2 stopped at 23.998 us ('timestep too small'), so not measured (pending; design notes, 37) | 49 min (sample 1) |
+| macro_typical | 0 bits | as above | sample 1: 0 wrong bits over 256, 16 rows read, the row pattern and its complement read back; sample 2 stopped in row 14's ramp since the array gained its dummy ring, so not met (pending) | as above |
 | noise_error (stretch) | <= 1e-6 | noise, typical, 4 samples (CI) | an estimate: 1.1e-28 to 9.0e-11 | about 10 s |
 | standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3294 nA, missed (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical (CI) | error code 1 (RDY timeout), 0 mask rows, VDDA at most 190 mV | 2.3 min |
@@ -59,18 +59,19 @@ wall times a run on that loaded machine. Rows not met stand in signoff/pending, 
 | release_zero, release_column_spread, release_polarity (project) | <= 3 mV, <= 10 %, <= 10 % | release, typical / slow / fast, 2 samples (CI), tap 3 | 1 ns after the column gates' drive falls: 1.37 / 2.27 / 0.51 mV; 16.4 to 17.4 / 31.6 to 36.9 / 8.9 to 25.9 % (missed, pending); 2.5 / 3.2 / 0.96 % | 1.3 to 2.3 min |
 | sigma_d (architecture budget, outside CI) | <= 0.35 sigma_ft | `make sigd-run SIGD_JOBS=4`, typical and fast, 4 samples | bound on sigma_d 0.042 to 0.107 sigma_ft at typical (sigma_ft 27.1 mV), 0.068 to 0.160 at fast (28.2 mV); met | about 21 min |
 | puf stop rate (design review M5, outside CI) | no stop | ramp 0 of the puf deck, slow, 64 samples on each of base seeds 31 and 32 | none of 128 at the trapezoidal rule and 1 ns cap, before the deck held the output latches through the operating point (not rerun with that .ic); 1 of 128 at gear and 1 ns, 6 of 128 at gear and 2 ns (design notes, 33) | 39 to 43 s |
-| remanence_changed, remanence_forced (project) | 0 bits, 16 cells | remanence, slow (ss, 1.08 V, -40 C), 2 samples (CI) | CI_REM | CI_REM_T |
-| tilt_zero_ones_pol (project) | <= 4 % | tilt, typical / slow / fast, 2 samples (CI) | CI_S8 | as tilt |
-| function_every_corner | 0 bits | function, five corners, 2 samples (`make function-run`, outside CI) | FUNC_RES | FUNC_T |
+| remanence_changed, remanence_forced (project) | 0 bits, 16 cells | remanence, slow (ss, 1.08 V, -40 C), 2 samples (CI) | 16 of 16 cells forced on both samples, 0 decisions changed, storage nodes within 0.015 mV of VSS at the erase's end (hand run of the same deck) | about 3 min |
+| tilt_zero_ones_pol (project) | <= 4 % | tilt, typical / slow / fast, 2 samples (CI) | 0 % on all six runs: no cell's bit differs between POL=1 and POL=0 | as tilt |
+| function_every_corner | 0 bits | function, five corners, 2 samples (`make function-run`, outside CI) | 0 wrong bits at typical and fs on both samples; stopped at sf and slow (both samples) and fast (sample 1), so not met (pending; design notes, 39) | 22.4 to 22.7 min at typical |
 | drawn array (whisp_array.toml) | no DRC error, LVS match | drc, lvs, pex (CI) | no violation; 1944 devices and 66 ports match; 2475.6 um2, 829.7 fF of wiring | seconds |
 | kit rules LU.b and wide-line spacing | 20 um; 0.22 / 0.24 um | `make kit-rules` on the drawn array (CI) | farthest N+ point 15.63 um from a tie; 0.240 um beside a wide Metal1 line, no wide line on Metal2 to TopMetal2 | about 1 s |
-| planted faults | each caught | replica_pulldown_off (read, whisp.toml), crossing_via_dropped (lvs, whisp_array.toml) (CI) | CI_FAULTS | as their checks |
+| planted faults | each caught | replica_pulldown_off (read, whisp.toml), crossing_via_dropped (lvs, whisp_array.toml) (CI) | replica_pulldown_off: read_access 7 ns on all 8 samples; crossing_via_dropped: LVS fails (nets and devices unmatched) | as their checks |
 | corner crossings (outside CI) | every row | `make cross-run`: ramp, read, release at four crossings, puf at two (doc/corner-crossings.md) | every figure met; read 0.74 to 1.65 ns, phase margin 90.5 to 105.4 deg, puf 0 flips | 2 to 7 min |
 | rails (not in CI) | rail within 10 mV, unaddressed nodes < 20 mV | rails, fast and typical, on the netlist of design notes 13 (not rerun since) | rail within 0.75 mV; unaddressed rails 0.16 mV, but their cells' nodes 53 mV (fast) and 65 to 82 mV (typical), coupled from the n-well on VDDA | about 2.5 min |
 
-CI (.ci/run on a clean clone of commit 77ef17e, 8 cores, this machine) ended SIGNOFF OPEN with every open item in
-signoff/pending and exit 0, in 44 minutes wall time (the spec item 2557 s); signoff starts the two macro runs and
-the 48 puf runs first.
+CI (.ci/run on a clean clone of commit 4ff217d, 8 cores, this machine) ended with SIGNOFF FAIL for whisp.toml only
+because macro sample 2 stopped, in 56.5 minutes wall time (whisp.toml's spec item 2895 s); whisp_array.toml ended
+SIGNOFF PASS (no ../shared/lock beside that clone, so its lock check was not applicable). The next commit lists
+macro_typical and evaluation_energy in signoff/pending; it changes nothing else that a bench reads.
 
 ## Commands
 

@@ -639,12 +639,24 @@ seven other runs on the machine). On the schematic both samples had ended in 42.
 **Cause:** not traced. The stop lies where note 33's stops lay, in a deciding row's ramp; the extraction adds the
 dummy ring's 408 devices and the coupling capacitors between every pair of neighbouring nets, which make each
 time point dearer and change the Newton path. One stop in 31 ramps says little about a rate (note 33).
-**Status:** signoff/whisp.toml keeps the array's schematic (with the dummy ring, without wire estimates, which the
-drawn comparison forbids), and signoff/whisp_array.toml judges read access on the extraction: 1.68 and 1.72 ns at
+**Status:** the dummy cells' storage nodes were found floating (note 38) and are now strapped; the extraction was
+rerun once with them strapped, and both samples were stopped at 52 minutes unfinished to free the cores, so its run
+time is still over the cap. signoff/whisp.toml keeps the array's schematic, and signoff/whisp_array.toml judges read
+access on the extraction: 1.68 and 1.72 ns at
 slow on 2 samples (`signoff sim signoff/whisp_array.toml read --corner slow --samples 2`). The array's schematic is
 typed out flat by scripts/gen_array.tcl with the extraction's node names (xr3_xc0_q), so every deck probes both
 netlists alike. The macro on the extraction stays open in signoff/pending (array_extracted_macro) until its stop
 rate and run time are measured and cut.
+On the schematic with the strapped dummies and no array wire estimates, sample 1 ran the whole job in 46 minutes
+with 0 wrong bits (0.298 nJ) and sample 2 stopped at 5.498 us ('cause unrecorded'); the trace showed the try running
+away on bitlines BLB9 and BLB11 (-1e7 V), first reported by the dummy rows' access devices on them. The schematic's
+wire estimates, which the drawn comparison keeps out of whisp_array, were then put back on the macro's own nets by
+the whole-macro decks (whisp_arraywire in benches/macro.sp, function.sp and iref_off.sp), as the netlist that CI had
+run clean carried them. In CI on that netlist (commit 4ff217d) sample 1 again ran the whole job with 0 wrong bits
+(0.309 nJ, 49 minutes), and sample 2 stopped later, at 23.998 us in row 14's ramp ('trouble with node iref'). The
+netlist before the dummy ring ran both samples clean, so the ring's 408 devices on the bitlines and wordlines are the
+first suspect; macro_typical and evaluation_energy stand in signoff/pending until the stop is traced and cured. A run
+of the same deck with the dummy ring left out of the simulated array was started to tell the two apart.
 
 ## 38. The dummy cells' floating storage nodes stopped the whole macro at sf and slow
 **Seen:** with the dummy ring in the array's netlist, the function bench stopped ('timestep too small', named at node
