@@ -19,8 +19,9 @@ supply.
 
 ## Results
 
-Run of `make cross-run` on this commit's netlists (the array extracted from layout/whisp_array.tcl, the other blocks
-as schematics), one run a bench and crossing, nominal devices.
+Run of `make cross-run` (the array extracted from layout/whisp_array.tcl, the other blocks as schematics), one run a
+bench and crossing, nominal devices. These runs came before the dummy cells' storage nodes were strapped to VSS
+(design notes, 38) and were not rerun since.
 
 | block, bench | figure | cross_slow_cold | cross_fast_hot_low | cross_ff_wcs | cross_ss_bcs | limit |
 |---|---|---|---|---|---|---|
