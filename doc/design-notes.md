@@ -653,10 +653,12 @@ away on bitlines BLB9 and BLB11 (-1e7 V), first reported by the dummy rows' acce
 wire estimates, which the drawn comparison keeps out of whisp_array, were then put back on the macro's own nets by
 the whole-macro decks (whisp_arraywire in benches/macro.sp, function.sp and iref_off.sp), as the netlist that CI had
 run clean carried them. In CI on that netlist (commit 4ff217d) sample 1 again ran the whole job with 0 wrong bits
-(0.309 nJ, 49 minutes), and sample 2 stopped later, at 23.998 us in row 14's ramp ('trouble with node iref'). The
-netlist before the dummy ring ran both samples clean, so the ring's 408 devices on the bitlines and wordlines are the
-first suspect; macro_typical and evaluation_energy stand in signoff/pending until the stop is traced and cured. A run
-of the same deck with the dummy ring left out of the simulated array was started to tell the two apart.
+(0.309 nJ, 49 minutes), and sample 2 stopped later, at 23.998 us in row 14's ramp ('trouble with node iref'). A run of the
+same deck with the dummy ring left out of the simulated array (a scratch copy, typical, 2 samples) then ran sample 2
+clean with 0 wrong bits and stopped sample 1 at 31.836 us ('cause unrecorded', in the pattern test). So the ring is
+not the one cause: this session also changed the sequencer's netlist (last_row) and typed the array out flat, and
+any such change moves where a diverged try falls (note 33). macro_typical and evaluation_energy stand in
+signoff/pending until the stop rate of the whole-macro deck is measured over more draws and cut.
 
 ## 38. The dummy cells' floating storage nodes stopped the whole macro at sf and slow
 **Seen:** with the dummy ring in the array's netlist, the function bench stopped ('timestep too small', named at node
