@@ -185,8 +185,8 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
        at 500 ps edges (three of three stopped at 200 ps; design notes, 30). The remaining stops were M5's diverged
        Newton tries; at the trapezoidal rule and the 1 ns cap both samples ran the whole job with no error line in
        42.2 and 42.8 minutes, 0 wrong bits and 0.303 to 0.307 nJ (design notes, 33). CI caps the run at 55
-       minutes; in CI both samples ran in 42.5 and 42.6 minutes and both rows were met. Since the array gained its
-       drawn dummy ring, sample 2 stops at 23.998 us in row 14's ramp (CI of commit 4ff217d; sample 1 met with 0
+       minutes; in CI both samples ran in 42.5 and 42.6 minutes and both rows were met. On this change's netlist (dummy
+       ring, flat array, the sequencer's last_row) sample 2 stops at 23.998 us in row 14's ramp (CI of commit 4ff217d; sample 1 met with 0
        wrong bits and 0.309 nJ), so both rows are pending again (design notes, 37). Bench ``function``
        (outside CI, design notes 39): 0 wrong bits at typical and fs, but stops at sf, slow and fast at the tilted
        passes' POL and TAP edges, and 22.4 to 22.7 minutes a run at typical; function_every_corner is pending.

@@ -49,7 +49,7 @@ wall times a run on that loaded machine. Rows not met stand in signoff/pending, 
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples (CI) | 0 / 0 / 0 | as above |
 | puf_unresolved (project) | 0 cell-ramps | as above | 0 / 0 / 0 | as above |
 | evaluation_energy | <= 4 nJ | macro, typical, 2 samples (CI) | sample 1: 0.309 nJ over an evaluation of 26.3 us; sample 2 stopped at 23.998 us ('timestep too small'), so not measured (pending; design notes, 37) | 49 min (sample 1) |
-| macro_typical | 0 bits | as above | sample 1: 0 wrong bits over 256, 16 rows read, the row pattern and its complement read back; sample 2 stopped in row 14's ramp since the array gained its dummy ring, so not met (pending) | as above |
+| macro_typical | 0 bits | as above | sample 1: 0 wrong bits over 256, 16 rows read, the row pattern and its complement read back; sample 2 stopped in row 14's ramp on this netlist (the dummy ring, the flat array and the sequencer's last_row input all came in this change), so not met (pending; design notes, 37) | as above |
 | noise_error (stretch) | <= 1e-6 | noise, typical, 4 samples (CI) | an estimate: 1.1e-28 to 9.0e-11 | about 10 s |
 | standby_current (stretch) | <= 100 nA | standby, fast (CI) | 3294 nA, missed (the blocks' logic on VDD leaks at ff, 125 C) | under 1 min |
 | iref_off_error, iref_off_mask (project) | ERROR, no mask | iref_off, typical (CI) | error code 1 (RDY timeout), 0 mask rows, VDDA at most 190 mV | 2.3 min |
