@@ -90,12 +90,7 @@ XS VDDL 0 RST_N START OP0 OP1 TC0 TC1 TC2 LR0 LR1 LR2 LR3 RR0 RR1 RR2 RR3 RS0 RS
 + whisp_seq_io
 XM VDDM 0 IREF RAMP RDY ERASE ROW0 ROW1 ROW2 ROW3 WLEN PRE_N TILT_EN TAP0 TAP1 TAP2 POL COL0 COL1 RD WE
 + DIN0 DIN1 DIN2 DIN3 DOUT0 DOUT1 DOUT2 DOUT3 whisp_macro
-* the schematic array's wire estimates on the macro's own nets; an extracted array brings its wiring instead
-XARRW xm.bl0 xm.bl1 xm.bl2 xm.bl3 xm.bl4 xm.bl5 xm.bl6 xm.bl7 xm.bl8 xm.bl9 xm.bl10 xm.bl11 xm.bl12 xm.bl13 xm.bl14
-+ xm.bl15 xm.blb0 xm.blb1 xm.blb2 xm.blb3 xm.blb4 xm.blb5 xm.blb6 xm.blb7 xm.blb8 xm.blb9 xm.blb10 xm.blb11
-+ xm.blb12 xm.blb13 xm.blb14 xm.blb15 xm.wl0 xm.wl1 xm.wl2 xm.wl3 xm.wl4 xm.wl5 xm.wl6 xm.wl7 xm.wl8 xm.wl9 xm.wl10
-+ xm.wl11 xm.wl12 xm.wl13 xm.wl14 xm.wl15 xm.vddr0 xm.vddr1 xm.vddr2 xm.vddr3 xm.vddr4 xm.vddr5 xm.vddr6 xm.vddr7
-+ xm.vddr8 xm.vddr9 xm.vddr10 xm.vddr11 xm.vddr12 xm.vddr13 xm.vddr14 xm.vddr15 0 whisp_arraywire
+.include benches/arraywire.inc
 
 .control
 set num_threads=1

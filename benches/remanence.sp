@@ -137,7 +137,7 @@ let vsup = v(vdd)[0]
 let vhalf = vsup/2
 let tr = cs_t_off + cs_t_ramp
 
-* forcing took, rail and the erase's residue
+* forcing took, and the erase's residue
 let tchk = cs_t_force - 1n
 let tclr = cs_t_off + cs_t_bias - 1n
 let forced = 0

@@ -10,7 +10,7 @@ FUNC_JOBS    ?= 4
 .PHONY: function-run
 
 # The function bench is listed only in this copy of the configuration, so signoff run never runs it: ten of its
-# runs would not fit CI beside the macro bench (design notes, 38).
+# runs would not fit CI beside the macro bench (design notes, 39).
 $(FUNC_CONFIG): signoff/whisp.toml mk/function.mk
 	@mkdir -p $(@D)
 	{ cat signoff/whisp.toml; printf '\n# needs build/whisp_seq_gates.spice from make\n[[bench]]\nname = "function"\ndeck = "benches/function.sp"\npost = "tclsh scripts/function_figures.tcl"\nminutes = 40\n'; } > $@

@@ -17,21 +17,32 @@ puts "* Each row has its own supply rail (VDDR<r>, from whisp_wl), on VDDA only 
 puts "* VNW is the PMOS n-well. The macro ties it to VDDA, which every rail is at or below, so no junction"
 puts "* forward-biases; the well ramps and is clamped with VDDA, and in gated standby it leaks nothing."
 puts ""
-puts {.subckt whisp_cell BL BLB WL VDDC VNW VSS
-* Minimum devices: the power-up decision is set by the pair mismatch, so no device is made larger than its role
-* needs (delvto sigma: lv nmos 3.9 mV um / sqrt(WL), lv pmos 2.2 mV um / sqrt(WL)).
-* Pull-ups: the kit's minimum 0.15/0.13; weakest against the access devices, so writes stay easy.
-XPL Q QB VDDC VNW sg13_lv_pmos w=0.15u l=0.13u
-XPR QB Q VDDC VNW sg13_lv_pmos w=0.15u l=0.13u
-* Pull-downs: twice the access width (cell ratio 2), so a read with bitlines at VDD does not upset the cell at fs.
-XNL Q QB VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XNR QB Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-* Access devices: minimum width; with the wordline high through the ramp they join each storage node to its own
-* floating bitline, whose charge is the tilt.
-XAL BL WL Q VSS sg13_lv_nmos w=0.15u l=0.13u
-XAR BLB WL QB VSS sg13_lv_nmos w=0.15u l=0.13u
-.ends whisp_cell
+# The cell's six devices, written once for whisp_cell and for the flat array; the reasons go with whisp_cell.
+proc cell_devices {prefix q qb bl blb wl vddc {reasons 0}} {
+    if {$reasons} {
+        puts "* Minimum devices: the power-up decision is set by the pair mismatch, so no device is made larger than its role"
+        puts "* needs (delvto sigma: lv nmos 3.9 mV um / sqrt(WL), lv pmos 2.2 mV um / sqrt(WL))."
+        puts "* Pull-ups: the kit's minimum 0.15/0.13; weakest against the access devices, so writes stay easy."
+    }
+    puts "X${prefix}PL $q $qb $vddc VNW sg13_lv_pmos w=0.15u l=0.13u"
+    puts "X${prefix}PR $qb $q $vddc VNW sg13_lv_pmos w=0.15u l=0.13u"
+    if {$reasons} {
+        puts "* Pull-downs: twice the access width (cell ratio 2), so a read with bitlines at VDD does not upset the cell at fs."
+    }
+    puts "X${prefix}NL $q $qb VSS VSS sg13_lv_nmos w=0.30u l=0.13u"
+    puts "X${prefix}NR $qb $q VSS VSS sg13_lv_nmos w=0.30u l=0.13u"
+    if {$reasons} {
+        puts "* Access devices: minimum width; with the wordline high through the ramp they join each storage node to its own"
+        puts "* floating bitline, whose charge is the tilt."
+    }
+    puts "X${prefix}AL $bl $wl $q VSS sg13_lv_nmos w=0.15u l=0.13u"
+    puts "X${prefix}AR $blb $wl $qb VSS sg13_lv_nmos w=0.15u l=0.13u"
 }
+
+puts ".subckt whisp_cell BL BLB WL VDDC VNW VSS"
+cell_devices "" Q QB BL BLB WL VDDC 1
+puts ".ends whisp_cell"
+puts ""
 
 # Row: 16 cells, each its own instance (its own mismatch draw).
 puts ".subckt whisp_row [ports BL $N] [ports BLB $N] WL VDDR VNW VSS"
@@ -60,12 +71,7 @@ puts ""
 proc flat_cell {name bl blb wl vddc {q ""} {qb ""}} {
     if {$q eq ""} { set q ${name}_q }
     if {$qb eq ""} { set qb ${name}_qb }
-    puts "X${name}_PL $q $qb $vddc VNW sg13_lv_pmos w=0.15u l=0.13u"
-    puts "X${name}_PR $qb $q $vddc VNW sg13_lv_pmos w=0.15u l=0.13u"
-    puts "X${name}_NL $q $qb VSS VSS sg13_lv_nmos w=0.30u l=0.13u"
-    puts "X${name}_NR $qb $q VSS VSS sg13_lv_nmos w=0.30u l=0.13u"
-    puts "X${name}_AL $bl $wl $q VSS sg13_lv_nmos w=0.15u l=0.13u"
-    puts "X${name}_AR $blb $wl $qb VSS sg13_lv_nmos w=0.15u l=0.13u"
+    cell_devices ${name}_ $q $qb $bl $blb $wl $vddc
 }
 
 puts ".subckt whisp_array [ports BL $N] [ports BLB $N] [ports WL $N] [ports VDDR $N] VNW VSS"
@@ -92,7 +98,6 @@ foreach corner {0 1 2 3} {
 }
 puts ".ends whisp_array"
 puts ""
-
 
 puts ".subckt whisp_arraywire [ports BL $N] [ports BLB $N] [ports WL $N] [ports VDDR $N] VSS"
 puts "* the schematic array's wire estimates, row by row, for the whole-macro decks"
