@@ -35,9 +35,10 @@ names its run. Rows whose test is not built or not met stand in signoff/pending 
      - high
      - Header gate pre-bias, RDY at 0.97 VDD, hold counted from RDY.
      - Bench ``ramp`` prints ramp time and VDDA at wordline fall at every corner: ramp 0.92 / 1.03 / 0.85 us and
-       VDDA at wordline fall 0.996 to 0.997 VDD at typical / slow / fast (one sample each, current netlist). Bench
-       ``macro`` compares the host port's response with Q/QB at wordline fall: 0 wrong bits over 256 on both
-       samples (M1).
+       VDDA at wordline fall 0.996 to 0.997 VDD at typical / slow / fast (one sample each, current netlist). The
+       ramp bench ties the other rows' rails to VSS without their switches, whose leakage at 125 C makes the
+       macro's ramp longer. Bench ``macro`` compares the host port's response with Q/QB at wordline fall: 0 wrong
+       bits over 256 on both samples (M1).
    * - S4
      - A storage node holds 0.15 to 0.3 V after a 200 ns clamp at 27 and -40 C, so remanence looks like margin.
      - high

@@ -43,9 +43,9 @@ wall times a run on that loaded machine. Rows not met stand in signoff/pending, 
 |---|---|---|---|---|
 | read_access | <= 4 ns (extracted) | read, slow, 8 samples, extracted array (CI, whisp_array.toml) | 1.61 to 1.74 ns on the extracted array, no read error | about 4 min |
 | read_access (schematic) | <= 4 ns | read, slow, 8 samples (CI, whisp.toml) | 1.63 to 1.68 ns | about 2 min |
-| ramp_stability | >= 45 deg | ramp, typical / slow / fast (CI) | 94.5 / 100.8 / 90.3 deg (sf 117.2, fs 91.4); ramp 0.92 / 1.03 / 0.85 us; RDY at 0.981 / 0.981 / 0.980 VDD; VDDA at release 0.350 / 0.275 / 0.278 V | about 2 min |
+| ramp_stability | >= 45 deg | ramp, typical / slow / fast (CI) | 94.5 / 100.8 / 90.3 deg (sf 117.2, fs 91.4); ramp 0.92 / 1.03 / 0.85 us; RDY at 0.981 / 0.981 / 0.980 VDD; VDDA at release 0.350 / 0.275 / 0.278 V. The ramp bench ties the other rows' rails to VSS without their switches, whose leakage at 125 C makes the macro's ramp longer. | about 2 min |
 | ones_fraction | 38-62 % | puf, typical / slow / fast, 16 samples (CI) | 43.8 / 43.0 / 44.9 %; no run stopped (design review M5, design notes 33) | 3.2 to 3.8 / 4.2 to 4.9 / 3.2 to 3.5 min |
-| selected_fraction | >= 30 % | puf, typical, 16 samples (CI), tap 3 | 62.5 %; from final bits (`make puf-pool` on CI's run) sigma_ft 26.22 mV, mean flip tilt 3.63 mV, T/sigma_ft 0.511, fit 61.3 % (fast: 63.7 % counted, fit 61.2 %, 27.04 mV, 0.512) | as above |
+| selected_fraction | >= 30 % | puf, typical, 16 samples (CI), tap 3 | Enrolment uses tap 3 (13.4 mV at 1.2 V and 27 C). The selected fraction and flip figures hold at that tap, and a larger tap selects fewer cells. 62.5 %; from final bits (`make puf-pool` on CI's run) sigma_ft 26.22 mV, mean flip tilt 3.63 mV, T/sigma_ft 0.511, fit 61.3 % (fast: 63.7 % counted, fit 61.2 %, 27.04 mV, 0.512) | as above |
 | selected_flips | <= 1 cell | puf, typical / slow / fast, 16 samples (CI) | 0 / 0 / 0 | as above |
 | puf_unresolved (project) | 0 cell-ramps | as above | 0 / 0 / 0 | as above |
 | evaluation_energy | <= 4 nJ | macro, typical, 2 samples (CI) | sample 1: 0.309 nJ over an evaluation of 26.3 us; sample 2 stopped at 23.998 us ('timestep too small'), so not measured (pending; design notes, 37) | 49 min (sample 1) |

@@ -71,9 +71,13 @@ metal in the top cell.
 The statistics benches (puf, tilt, release, noise, remanence) still carry the schematic's wire estimates and a load
 of 15 erased rows (whisp_rowwire, whisp_rowload): 3.6 fF for the wordline and the rail, and 4.3 fF of wire on each
 bitline. The drawn array puts 17 erased rows on each bitline (the dummy rows), 5.35 fF of wire, 8.0 fF on a
-wordline and 22.1 fF on a rail. The read, macro, function, ramp, iref_off and standby benches simulate the
-extraction itself.
+wordline and 22.1 fF on a rail. The read bench of signoff/whisp_array.toml simulates the extraction, and the
+benches of signoff/whisp.toml simulate the array's schematic.
 
 ![The lower left corner of the drawn array](whisp_array.png)
 
 doc/whisp_array.png is rendered from the GDS by layout/whisp_array_png.py (`make layout-png`).
+
+## Sequencer (whisp_seq)
+rtl/whisp_seq.sv, in sg13g2_stdcell. The sequencer is clocked at 50 MHz (20 ns). Its row timing and the RDY timeout
+of 100 cycles (2 us) count that clock, so a faster clock shortens the timeout below the ramp.

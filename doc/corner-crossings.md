@@ -37,6 +37,9 @@ bench and crossing, nominal devices. These runs came before the dummy cells' sto
 | | polarity mismatch | 0.006 % | 0.020 % | 0.099 % | 0.064 % | <= 10 % |
 | | zero tilt at release | < 0.001 mV | < 0.001 mV | < 0.001 mV | < 0.001 mV | <= 3 mV |
 
+The ramp bench ties the other rows' rails to VSS without their switches, whose leakage at 125 C makes the macro's
+ramp longer.
+
 The array's power-up was run at the two passive crossings as well, with mismatch (`signoff sim
 build/whisp_crossings.toml puf --corner cross_ff_wcs,cross_ss_bcs --samples 2`, the puf bench's nine ramps, enrolment
 at 1.2 V and 27 C and the field ramps at 1.08 and 1.32 V by -40 and 125 C, as in CI):
